@@ -1,0 +1,160 @@
+# ------------------------------------------------------------------------------
+# entropy_math.py : min-entropy estimate from offsets and noise
+# ------------------------------------------------------------------------------
+"""Statistics of the entropy bench, free of any simulator.
+
+A cell with trip offset x (left half's threshold minus the right one's) and
+rms differential noise sigma_noise powers up to a one (Q high, the left half's
+output) with probability p = Phi(x / sigma_noise). The figures are estimates
+from fixed-seed mismatch and small-signal noise.
+"""
+
+import math
+
+import numpy as np
+
+
+class EntropyError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Per-cell probability and min-entropy
+# ------------------------------------------------------------------------------
+
+def _finite(name, value):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise EntropyError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(number):
+        raise EntropyError(f"{name} is not finite: {value!r}")
+    return number
+
+
+def _noise(sigma_noise):
+    sigma_noise = _finite("noise sigma", sigma_noise)
+    if sigma_noise <= 0:
+        raise EntropyError(f"noise sigma must be positive, got {sigma_noise}")
+    return sigma_noise
+
+
+def phi(z):
+    return 0.5 * math.erfc(-z / math.sqrt(2.0))
+
+
+def p_one(offset, sigma_noise):
+    """Probability of a one (Q high) for a cell with the given offset."""
+    return phi(_finite("offset", offset) / _noise(sigma_noise))
+
+
+def min_entropy(offset, sigma_noise):
+    """-log2 max(p, 1 - p) of one cell, in bits."""
+    z = abs(_finite("offset", offset)) / _noise(sigma_noise)
+    # log1p of the small tail keeps far cells accurate where p rounds to 1
+    return -math.log1p(-0.5 * math.erfc(z / math.sqrt(2.0))) / math.log(2.0)
+
+
+# ------------------------------------------------------------------------------
+# Offset distribution
+# ------------------------------------------------------------------------------
+
+def fit_gaussian(offsets):
+    """Mean and sample sigma of a set of offsets."""
+    values = np.asarray(list(offsets), dtype=float)
+    if values.size < 2:
+        raise EntropyError(f"need at least two offsets to fit a Gaussian, got {values.size}")
+    if not np.all(np.isfinite(values)):
+        raise EntropyError(f"{int(np.sum(~np.isfinite(values)))} offsets are not finite")
+    return float(values.mean()), float(values.std(ddof=1))
+
+
+def mean_min_entropy(mean, sigma_offset, sigma_noise, points=4001, span=10.0):
+    """Average of min_entropy over offsets drawn from N(mean, sigma_offset)."""
+    mean = _finite("offset mean", mean)
+    sigma_offset = _finite("offset sigma", sigma_offset)
+    sigma_noise = _noise(sigma_noise)
+    if sigma_offset < 0:
+        raise EntropyError(f"offset sigma must not be negative, got {sigma_offset}")
+    if sigma_offset == 0:
+        return min_entropy(mean, sigma_noise)
+
+    # Two grids, one over the Gaussian and one over the noise width at zero
+    # offset, so the peak of h is resolved even when sigma_noise << sigma_offset.
+    wide = np.linspace(mean - span * sigma_offset, mean + span * sigma_offset, points)
+    narrow = np.linspace(-span * sigma_noise, span * sigma_noise, points)
+    grid = np.union1d(wide, narrow[(narrow > wide[0]) & (narrow < wide[-1])])
+
+    density = np.exp(-0.5 * ((grid - mean) / sigma_offset) ** 2) / (sigma_offset * math.sqrt(2.0 * math.pi))
+    bits = np.array([min_entropy(x, sigma_noise) for x in grid])
+    return float(np.trapezoid(density * bits, grid))
+
+
+# ------------------------------------------------------------------------------
+# Decision supply of a powering-up cell
+# ------------------------------------------------------------------------------
+
+def decision_supply(time, vdda, q, qb):
+    """VDDA at which |Q - QB| exceeds VDDA / 2 for good, interpolated in time.
+
+    While VDDA is still near zero, nanovolt differences between Q and QB can
+    exceed VDDA / 2, so the crossing taken is the last upward one, and the cell
+    must still be decided at the end of the waveform.
+    """
+    arrays = [np.asarray(a, dtype=float) for a in (time, vdda, q, qb)]
+    if len({a.size for a in arrays}) != 1 or arrays[0].size < 2:
+        raise EntropyError("waveform columns are empty or of unequal length")
+    if not all(np.all(np.isfinite(a)) for a in arrays):
+        raise EntropyError("waveform holds a value that is not finite")
+    time, vdda, q, qb = arrays
+
+    margin = np.abs(q - qb) - 0.5 * vdda
+    if margin[-1] <= 0:
+        raise EntropyError("|Q - QB| does not exceed VDDA / 2 at the end: the cell did not decide")
+    below = np.nonzero(margin <= 0)[0]
+    if below.size == 0:
+        raise EntropyError("|Q - QB| exceeds VDDA / 2 from the first time point: no power-up seen")
+    index = int(below[-1]) + 1
+
+    share = margin[index - 1] / (margin[index - 1] - margin[index])
+    return float(vdda[index - 1] + share * (vdda[index] - vdda[index - 1]))
+
+
+def decision_supplies(time, vdda, pairs):
+    """Decision supply of every (q, qb) pair, in the given order."""
+    pairs = list(pairs)
+    if not pairs:
+        raise EntropyError("no cells to find a decision supply for")
+    found = []
+    for number, (q, qb) in enumerate(pairs):
+        try:
+            found.append(decision_supply(time, vdda, q, qb))
+        except EntropyError as error:
+            raise EntropyError(f"cell {number}: {error}") from None
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Simulator output
+# ------------------------------------------------------------------------------
+
+def figure(values, name):
+    """One finite value from a {name: value} map of a log."""
+    if name not in values:
+        raise EntropyError(f"the log has no line '{name} = <number>'")
+    return _finite(name, values[name])
+
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    lines = [line.split() for line in open(path) if line.strip()]
+    if len(lines) < 3:
+        raise EntropyError(f"{path} holds no waveform")
+    names = lines[0]
+    try:
+        rows = np.array([[float(item) for item in line] for line in lines[1:]])
+    except ValueError as error:
+        raise EntropyError(f"{path}: unreadable number ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise EntropyError(f"{path}: rows do not match the {len(names)} column names")
+    return {name.lower(): rows[:, column] for column, name in enumerate(names)}

@@ -1,0 +1,192 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# harvest_post.py : harvest figures from the deck's records
+# ------------------------------------------------------------------------------
+"""Turn the records that benches/harvest.sp writes into the harvest figures."""
+
+import math
+import os
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROWS = 16
+COLUMNS = 16
+EVENTS = ("t_req", "t_sleep", "t_vdda", "t_hold", "t_full", "t_read", "t_erase", "t_done", "t_settled")
+
+
+class RecordError(ValueError):
+    pass
+
+
+@dataclass
+class Row:
+    wordline: float
+    capture: float
+    valid: float
+    vdda_at_wordline: float
+    wordline_in_wake: float
+    vssc_peak: float
+    swing: float
+
+
+@dataclass
+class Cell:
+    first: float
+    last: float
+    latched: float
+    separation: float
+    decision: float
+    data: float
+
+
+@dataclass
+class Records:
+    vdd: float = math.nan
+    charge: float = math.nan
+    vdda_min: float = math.nan
+    bias: tuple = ()
+    events: dict = field(default_factory=dict)
+    rows: dict = field(default_factory=dict)
+    words: dict = field(default_factory=dict)
+    cells: dict = field(default_factory=dict)
+
+
+def _numbers(words, count, line_number):
+    if len(words) != count:
+        raise RecordError(f"line {line_number}: expected {count} numbers, found {len(words)}")
+    try:
+        values = [float(word) for word in words]
+    except ValueError:
+        raise RecordError(f"line {line_number}: not a number in {' '.join(words)!r}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise RecordError(f"line {line_number}: a value is not finite")
+    return values
+
+
+def read(text):
+    records = Records()
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        kind, rest = words[0], words[1:]
+        if kind == "vdd":
+            (records.vdd,) = _numbers(rest, 1, number)
+        elif kind == "charge":
+            (records.charge,) = _numbers(rest, 1, number)
+        elif kind == "vdda_min":
+            (records.vdda_min,) = _numbers(rest, 1, number)
+        elif kind == "bias":
+            records.bias = tuple(_numbers(rest, 2, number))
+        elif kind == "event" and len(rest) == 2 and rest[0] in EVENTS:
+            records.events[rest[0]] = _numbers(rest[1:], 1, number)[0]
+        elif kind == "row":
+            values = _numbers(rest, 8, number)
+            records.rows[int(values[0])] = Row(*values[1:])
+        elif kind == "word":
+            values = _numbers(rest, 1 + COLUMNS, number)
+            records.words[int(values[0])] = values[1:]
+        elif kind == "cell":
+            values = _numbers(rest, 8, number)
+            records.cells[(int(values[0]), int(values[1]))] = Cell(*values[2:])
+        else:
+            raise RecordError(f"line {number}: unknown record {line.strip()!r}")
+
+    missing = [name for name in EVENTS if name not in records.events]
+    missing += [name for name in ("vdd", "charge", "vdda_min") if not math.isfinite(getattr(records, name))]
+    missing += [f"row {row}" for row in range(ROWS) if row not in records.rows]
+    missing += [f"cell {row} {column}" for row in range(ROWS) for column in range(COLUMNS) if (row, column) not in records.cells]
+    if not records.bias:
+        missing.append("bias")
+    if missing:
+        raise RecordError("missing records: " + ", ".join(missing[:6]) + (" ..." if len(missing) > 6 else ""))
+    return records
+
+
+def figures(records):
+    vdd = records.vdd
+    half = vdd / 2
+    events = records.events
+
+    # states recorded at the end of release and of the read
+    reference = {key: cell.first > 0 for key, cell in records.cells.items()}
+    final = {key: cell.last > 0 for key, cell in records.cells.items()}
+    latched = {key: cell.latched > half for key, cell in records.cells.items()}
+    undecided = sum(abs(cell.first) < half for cell in records.cells.values())
+
+    read_errors = sum(latched[key] != reference[key] for key in reference)
+    read_flips = sum(final[key] != reference[key] for key in reference)
+
+    # output words against the reference; a missing word counts as wrong
+    bit_errors, repeated, previous = 0, 0, None
+    for row in range(ROWS):
+        word = records.words.get(row)
+        if word is None:
+            bit_errors += 1
+            previous = None
+            continue
+        bits = [value > half for value in word]
+        if bits != [reference[(row, column)] for column in range(COLUMNS)]:
+            bit_errors += 1
+        repeated += bits == previous
+        previous = bits
+
+    data_delays = [records.cells[(row, column)].data - records.rows[row].wordline
+                   for row in range(ROWS) for column in range(COLUMNS)]
+    last_data = max(cell.data for cell in records.cells.values())
+    separations = [cell.separation - events["t_hold"] for cell in records.cells.values()]
+    decisions = [cell.decision for cell in records.cells.values()]
+
+    return {
+        "bit_errors": bit_errors,
+        "read_errors": read_errors,
+        "read_flips": read_flips,
+        "undecided_cells": undecided,
+        "repeated_words": repeated,
+        "ones_fraction": sum(reference.values()) / len(reference),
+        "wl_to_data_ns": max(data_delays) * 1e9,
+        "enable_to_data_ns": (last_data - events["t_req"]) * 1e9,
+        "energy_pj": vdd * records.charge * 1e12,
+        "vdda_at_wl_min_v": min(row.vdda_at_wordline for row in records.rows.values()),
+        "vdda_dip_mv": (vdd - records.vdda_min) * 1e3,
+        "vssc_bounce_mv": max(row.vssc_peak for row in records.rows.values()) * 1e3,
+        "wl_wake_max_mv": max(row.wordline_in_wake for row in records.rows.values()) * 1e3,
+        "stack_settle_ns": (events["t_settled"] - events["t_vdda"]) * 1e9,
+        "stack_n_v": records.bias[0],
+        "stack_p_v": records.bias[1],
+        "first_separation_ns": min(separations) * 1e9,
+        "last_decision_margin_ns": (events["t_full"] - max(decisions)) * 1e9,
+        "decision_after_settle_ns": (min(cell.separation for cell in records.cells.values()) - events["t_settled"]) * 1e9,
+    }
+
+
+def state_bits(records):
+    return [[int(records.cells[(row, column)].first > 0) for column in range(COLUMNS)] for row in range(ROWS)]
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("error: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    path = Path(folder) / "harvest_data.txt"
+    if not path.is_file():
+        print(f"error: no records at {path}; the deck did not finish", file=sys.stderr)
+        return 1
+    try:
+        records = read(path.read_text())
+        values = figures(records)
+    except RecordError as error:
+        print(f"error: {path}: {error}", file=sys.stderr)
+        return 1
+
+    for row, bits in enumerate(state_bits(records)):
+        print(f"bits row {row:2d}: {''.join(map(str, bits))}")
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -9,7 +9,7 @@ CORNERS := tt slow_cold fast_hot
 JOBS    ?= $(shell nproc)
 RUNS    := build/runs
 
-.PHONY: all netlists rtl typ corners mc harvest entropy standby layout pex model \
+.PHONY: all netlists rtl check-seed typ corners mc harvest entropy standby layout pex model \
         datasheet test signoff pending clean
 
 all: netlists rtl
@@ -17,13 +17,16 @@ all: netlists rtl
 # ------------------------------------------------------------------------------
 # Sources
 # ------------------------------------------------------------------------------
-netlists: circuits/array_core.spice circuits/entropy_array.spice benches/harvest.sp
+netlists: circuits/array_core.spice circuits/entropy_array.spice benches/harvest.sp benches/rewake.sp
 
 circuits/array_core.spice circuits/entropy_array.spice: scripts/gen_netlists.py
 	$(PYTHON) scripts/gen_netlists.py
 
 benches/harvest.sp: scripts/gen_harvest.py
 	$(PYTHON) scripts/gen_harvest.py
+
+benches/rewake.sp: scripts/gen_rewake.py
+	$(PYTHON) scripts/gen_rewake.py
 
 rtl: build/rtl/harvest_cosim.vvp
 

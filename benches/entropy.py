@@ -24,7 +24,7 @@ import kit  # noqa: E402
 ROWS = 16
 COLUMNS = 16
 CENTRE = (8, 8)
-CELL_FILES = ("ns_half", "plain_cell", "row_stack", "stack_bias", "sleep_header")
+CELL_FILES = ("ns_half", "plain_half", "row_stack", "stack_bias", "sleep_header")
 NOISE_SWEEP = "dec 10 1meg 100g"
 POWER_UP = {"sleep_fall_ns": 2.0, "edge_ps": 100, "stop_ns": 60.0, "step_ps": 20}
 NOTE = "entropy figures are estimates from fixed-seed mismatch and .noise (devices are silent in transient)"
@@ -76,10 +76,16 @@ def checked(setup):
     return setup
 
 
+def plain_cell():
+    """plain_cell is a level above the listed leaves, so the deck carries it without its include."""
+    text = (kit.ROOT / "circuits" / "plain_cell.spice").read_text()
+    return "".join(line + "\n" for line in text.splitlines() if not line.lower().startswith(".include"))
+
+
 def preamble(title, setup):
     return (f"* {title}\n"
             f".include {setup['header']}\n"
-            f".include {setup['netlist']}\n")
+            f".include {setup['netlist']}\n" + plain_cell())
 
 
 def cells():

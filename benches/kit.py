@@ -74,6 +74,8 @@ def spiceinit(folder):
     """ngspice reads .spiceinit from the folder it starts in."""
     osdi = pdk_root() / "ihp-sg13g2/libs.tech/ngspice/osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    # XSPICE bridges would otherwise cut trtol to 1 and triple the harvest's steps
+    lines += ["set xtrtol=7"]
     lines += [f"osdi {osdi / name}" for name in OSDI]
     cells = pdk_root() / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice"
     lines += [f"setcs sourcepath = ( $sourcepath '{ROOT}' '{cells}' )"]

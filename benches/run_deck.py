@@ -29,7 +29,14 @@ def prepared(deck, seed, corner):
         if match and not match.group(1).startswith(("/", "$")) and (deck.parent / match.group(1)).exists():
             line = f".include {(deck.parent / match.group(1)).resolve()}"
         body.append(line.replace("$ROOT", str(kit.ROOT)))
-    return f"{lines[0]}\n{kit.header(corner, seed)}" + "\n".join(body)
+
+    # The last .param wins, so the corner's values go after the deck's defaults.
+    header = kit.header(corner, seed).splitlines()
+    models = [line for line in header if not line.startswith(".param")]
+    parameters = [line for line in header if line.startswith(".param")]
+    while body and body[-1].strip().lower() in ("", ".end"):
+        body.pop()
+    return "\n".join([lines[0], *models, *body, *parameters, ".end", ""])
 
 
 def main():

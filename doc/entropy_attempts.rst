@@ -146,10 +146,167 @@ Longer devices raise both cells' min-entropy by about 30 percent, and the ratio
 stays near 1. The ratio of at least 2 is missed at every corner and seed of
 attempt 2, as argued in section 3.
 
-5. Status
+5. Attempt 3, Lower Wake Current
+--------------------------------
+
+Attempt 3 keeps the cells of ``circuits/`` and lowers the wake row current,
+and with it the rail width, through the replica feed of stack_bias. Both rhigh
+feed resistors are lengthened at w = 0.5 um, and the replicas stay four row
+stacks wide. A narrower replica would raise the row current at the same feed.
+A wider one would lower it only by adding gate area and capacitance to the bias
+lines, so the feed length is the lever used. The stack_bias copies are held
+under ``build/entropy3/``, one folder per point, each with a cells file that
+takes every other cell from ``circuits/``.
+
+The feed lengths were found on one self-biased row at the wake bias
+(``python3 build/entropy3/calibrate/calibrate.py tt 54 73 215 750 2900``, tt,
+seed 1). Settling is the time from VDDA at 95 % until both lines stay within
+5 mV of their final value, with 16 row stacks on the lines, HOLD high and
+PRESET released 30 ns after VDDA, so it includes the 30 ns of PRESET
+(``python3 build/entropy3/settle.py tt`` and ``python3 build/entropy3/settle.py
+tt present``, tt, seed 1). The feed is the replica current estimated from the
+line voltage and the nominal resistance. The resistor area is the body of the
+two resistors, to which the spacing of the folds adds. The points and their costs are given in
+the following table.
+
+=========  =======  ======  =======  ==========  ========
+Point      rhigh l  R       Feed     Body area   Settling
+           (um)     (MOhm)  (uA)     (um2)       (ns)
+=========  =======  ======  =======  ==========  ========
+present    73       0.22    4.2      73          40.0
+row_1u     54       0.16    5.5      54          38.8
+row_0u3    215      0.64    1.5      215         50.6
+row_0u1    750      2.2     0.45     750         94.4
+row_0u03   2900     8.6     0.12     2900        291.4
+=========  =======  ======  =======  ==========  ========
+
+The settling tail grows about as C n kT/q / I, because it is set by the
+replica diodes in weak inversion. The 0.03 uA point misses the 100 ns allowed
+by the harvest, and the 0.1 uA point meets it by 6 ns.
+
+Each point was run from the project root by the command below, with POINT as
+in the table.
+
+.. code-block:: sh
+
+   python3 benches/entropy.py --corner tt --seed 1 --out build/entropy3/POINT/tt_1 --netlist build/entropy3/POINT/cells.spice
+
+The sweep at tt, seed 1, is given in the following table (supplies in V,
+offsets in mV, noise in uV). The present bias is the run of attempt 1.
+
+=========  ======  =====  =====  =====  =====  ======  ======  ========  =======
+Point      Row uA  VDDC   VSSC   Width  Ratio  NS bit  Plain   NS sigma  NS
+                                                       bit     offset    noise
+=========  ======  =====  =====  =====  =====  ======  ======  ========  =======
+present    0.740   0.949  0.197  0.752  1.066  0.1066  0.1001  16.85     3319
+row_1u     0.959   0.962  0.194  0.768  1.065  0.1066  0.1001  16.88     3322
+row_0u3    0.290   0.900  0.205  0.696  1.066  0.1067  0.1001  16.78     3305
+row_0u1    0.097   0.841  0.210  0.631  1.059  0.1060  0.1001  16.71     3270
+row_0u03   0.029   0.773  0.212  0.561  1.028  0.1029  0.1001  16.66     3164
+=========  ======  =====  =====  =====  =====  ======  ======  ========  =======
+
+Over 1.5 decades of row current the rails narrow from 0.77 V to 0.56 V, the
+offset sigma stays between 16.66 mV and 16.88 mV, and the noise falls by 5 %.
+The ratio is flat down to 0.3 uA and then falls. row_0u3 is the best point by
+0.001, which is well inside the spread between seeds, and it is level with the
+present bias.
+
+row_0u3 was then run at the other corners and at seed 2, with the same command
+and CORNER and SEED in place of tt and 1. Its figures are given in the
+following table (offsets in mV, noise in uV, supplies in V).
+
+=========  ====  =====  ======  ======  ========  =======  ========  =======  ======  =====  =====  =======
+Corner     Seed  Ratio  NS bit  Plain   NS sigma  NS       Plain     Plain    Dec.    VDDC   VSSC   Row uA
+                                bit     offset    noise    sigma     noise    supply
+=========  ====  =====  ======  ======  ========  =======  ========  =======  ======  =====  =====  =======
+tt         1     1.066  0.1067  0.1001  16.78     3305     12.59     2318     0.773   0.900  0.205  0.290
+tt         2     1.044  0.1066  0.1021  16.87     3315     12.34     2317     0.772   0.950  0.250  0.294
+slow_cold  1     1.043  0.0980  0.0939  17.15     3099     12.67     2186     0.862   0.985  0.149  0.123
+fast_hot   1     1.081  0.1179  0.1090  16.75     3656     12.72     2556     0.635   0.764  0.242  0.735
+=========  ====  =====  ======  ======  ========  =======  ========  =======  ======  =====  =====  =======
+
+The entropy ratio of at least 2 is missed by every point of the sweep and by
+row_0u3 at every corner and seed. The worst figure of row_0u3 is 1.043 at
+slow_cold, seed 1.
+
+5.1 Decision Time of a Starved Row
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One row of 16 ns_cell with its row_stack was simulated on the row_0u3 bias at
+tt, seed 1 (``python3 build/entropy3/row.py row_0u3 tt 1``). Fifteen bare row
+stacks stand in for the gate load of the other rows. VDDA steps up at 1 ns,
+PRESET falls at 31 ns and HOLD at 150 ns. The bitlines sit on VDDA and the
+wordline is low. The run uses method=gear, reltol=1e-4 and a maximum step of
+0.25 ns over 800 ns. A cell counts as decided from the last time \|Q - QB\|
+rises through 0.9 of the rail. The results are given in the following table,
+with times counted from HOLD release.
+
+================================================  ================
+Figure                                            Value
+================================================  ================
+STACK_P, STACK_N at HOLD release                  0.879 V, 0.265 V
+First cell past 0.9 of the rail at that instant   44.4 ns
+Last cell past 0.9 of the rail at that instant    92.5 ns
+Last cell past 0.9 of the final rail (1.08 V)     142.0 ns
+VDDC, VSSC at 800 ns                              1.200 V, 0.000 V
+================================================  ================
+
+Every cell of the row is decided 142 ns after HOLD release, well inside the
+650 ns before the stacks are released. The last figure is set by the VDDC ramp
+and is the same for every cell. Once a cell has decided it draws only leakage,
+so both stacks leave saturation and the rails return to VDDA and VSS. The
+starved rails of the operating point (0.90 V and 0.21 V) therefore exist only
+while the cells are near their trip points. The transient was not run at
+slow_cold, where the row current is 0.12 uA. Scaled by the current, the ramp
+there would take about 340 ns, which is an estimate and not a simulation.
+
+6. Closing Analysis
+-------------------
+
+Attempt 3 confirms section 3. Where the offset spread is much wider than the
+noise, the estimate is close to proportional to noise over offset sigma. At tt,
+seed 1, this quotient is 197 for row_0u3 and 184 for the plain cell at its
+decision supply, a factor of 1.07. A ratio of 2 needs a factor of about 2,
+that is noise near 6.2 mV at the present offset, or an offset sigma near
+9.0 mV at the present noise. Starving the rails moves neither.
+
+The offset of a self-biased half is its trip point, a weighted mean of the
+threshold shifts of its two devices. In weak inversion the weights follow the
+slope factors, and current-factor mismatch enters only through n kT/q times
+its relative spread, so the offset stays near the threshold mismatch at any
+current. The sweep holds it between 16.66 mV and 16.88 mV.
+
+The noise of a self-biased half is that of a single-pole node, kT/C times a
+factor near one (about n/2 in weak inversion, about gamma in strong
+inversion), independent of the current. Integrated from 1 kHz it is 3331 uV
+at 0.3 uA and 3322 uV at 0.03 uA, while from 1 MHz it is 3297 uV and 3177 uV
+(``python3 build/entropy3/calibrate/noise_band.py tt 54 215 750 2900``, tt,
+seed 1, one self-biased row). At about 1 nA per half the pole falls below
+10 MHz, and the noise below the fixed 1 MHz start of the integration is lost
+from the figure. A lower current therefore lowers the estimate, which is why the
+ratio falls at 0.03 uA.
+
+The plain cell is judged at its own decision supply of 0.77 V, so narrow rails
+are already credited to it. The rails of the noise-sensitive cell would have to
+be narrower than that supply to give it a regime the plain cell does not also
+get, and at 0.03 uA they are 0.56 V wide without a change in noise over offset.
+
+The method credits the DC offset and the noise of a settled node. It has no
+term for the time a cell spends near its trip point while the rails ramp,
+which section 5.1 puts at 44 ns to 92 ns after HOLD release for the starved
+row. Whether that
+slower decision lets noise decide more cells cannot be shown here, because
+ngspice devices are silent in transient.
+
+7. Status
 ---------
 
-Two attempts are recorded and both miss the entropy ratio. A third attempt has
-not been made. It would have to change what section 3 names as the limit,
-either the wake bias (rails much closer together than 0.75 V) or an estimate
-that accounts for the regeneration time.
+Three attempts are recorded and all three miss the entropy ratio of 2.
+Attempt 3 reaches 1.066 at tt, seed 1, and 1.043 at its worst corner
+(slow_cold, seed 1). No change to stack_bias is proposed. The row_0u3 feed
+triples the resistor body and slows the settling from 40.0 ns to 50.6 ns for no
+gain, and lower currents cost more area and settling while lowering the
+estimate. The ratio can be met only by a cell whose noise over offset differs
+from that of the plain cell by a factor of 2, for which the rail width is no
+lever, or by an estimate that credits the dynamics of the decision, which
+changes the fixed method rather than the circuit.

@@ -130,7 +130,9 @@ module harvest_sequencer #(
             S_READ:    begin stack_d = 1'b1; pre_n_d = !phase_b_d; wl_d = !phase_b_d; end
             S_EPREP:   begin preset_d = 1'b1; pre_n_d = 1'b1; end
             S_ERASE:   begin hold_d = 1'b1; preset_d = 1'b1; erase_d = 1'b1; pre_n_d = 1'b1; end
-            S_DISCH:   begin sleep_d = 1'b1; hold_d = 1'b1; end
+            // Erase and its bitline clamps stay on while VDDA collapses, and precharge
+            // stays off, so the erased cells are held at VSS until the wordlines fall.
+            S_DISCH:   begin sleep_d = 1'b1; hold_d = 1'b1; erase_d = 1'b1; pre_n_d = 1'b1; end
             S_RERASE:  begin hold_d = 1'b1; preset_d = 1'b1; erase_d = 1'b1; pre_n_d = 1'b1; end
             default:   begin sleep_d = 1'b1; hold_d = 1'b1; end   // S_RESET
         endcase

@@ -16,6 +16,7 @@ MAX_STEP_PS = 250
 CONTROLS = ["sleep", "hold", "preset", "stack_full", "erase", "pre_n", "a0", "a1", "a2", "a3", "wl_en", "sae"]
 # lines that load all 16 columns get the larger buffer
 STRONG = {"pre_n": "sg13g2_buf_8", "sae": "sg13g2_buf_8", "erase": "sg13g2_buf_8", "hold": "sg13g2_buf_4"}
+IDLE_HIGH = ["sleep", "hold", "busy"]
 MONITORS = ["dvalid", "done", "busy"] + [f"d{bit}" for bit in range(COLUMNS)]
 SEQUENCER_OUT = ([f"d{bit}" for bit in reversed(range(COLUMNS))]
                  + ["dvalid", "done", "busy", "sleep", "hold", "preset", "stack_full", "erase", "pre_n",
@@ -33,7 +34,9 @@ def netlist(skip_erase=False):
         ".include ../circuits/entropy_array.spice",
         ".include sg13g2_stdcell.spice",
         ".param vdd=1.2",
-        ".option method=gear reltol=1e-4",
+        "* Trapezoidal steps passed the cells' decision on every sample tried, where gear",
+        "* stopped on some with 'timestep too small'.",
+        ".option method=trap reltol=1e-4",
         "",
         "* " + "-" * 78,
         "* Supply and stimulus",
@@ -64,9 +67,13 @@ def netlist(skip_erase=False):
         '.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/harvest_cosim.vvp"] delay=10p',
         "",
         "* controls through always-on kit buffers",
-        f"abridge_out [{' '.join(CONTROLS + MONITORS)}]",
-        f"+ [{' '.join(name + '_d' for name in CONTROLS + MONITORS)}] dac_logic",
-        ".model dac_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)",
+        "* Before the first clock edge the sequencer's outputs are unknown. The bridges",
+        "* then give the idle levels, so the operating point is the gated macro.",
+        f"abridge_idle_high [{' '.join(IDLE_HIGH)}] [{' '.join(name + '_d' for name in IDLE_HIGH)}] dac_idle_high",
+        f"abridge_out [{' '.join(name for name in CONTROLS + MONITORS if name not in IDLE_HIGH)}]",
+        f"+ [{' '.join(name + '_d' for name in CONTROLS + MONITORS if name not in IDLE_HIGH)}] dac_idle_low",
+        ".model dac_idle_high dac_bridge(out_low=0 out_high={vdd} out_undef={vdd} t_rise=100p t_fall=100p)",
+        ".model dac_idle_low dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p)",
     ]
     for name in CONTROLS:
         lines.append(f"xbuf_{name} {name}_m {name}_d vdd 0 {STRONG.get(name, 'sg13g2_buf_2')}")
@@ -83,7 +90,11 @@ def netlist(skip_erase=False):
         f"+ {' '.join(f'q{column}' for column in range(COLUMNS))}",
         "+ vdd_macro 0 entropy_array",
         "",
-        f".tran 0.5n {STOP_NS}n 0 {MAX_STEP_PS}p",
+        "* The operating point with the co-simulation takes minutes of gmin and source",
+        "* stepping. The run starts from the gated state instead, with every node at 0",
+        "* but the supply and the always-on lines that hold the macro asleep.",
+        ".ic v(vdd)={vdd} v(sleep_m)={vdd} v(hold_m)={vdd} v(xdut.xheader.gate)={vdd}",
+        f".tran 0.5n {STOP_NS}n 0 {MAX_STEP_PS}p uic",
         "",
         ".control",
         "save " + " ".join(_saved()),
@@ -121,7 +132,7 @@ def _measures():
         "meas tran t_hold when v(hold_m)=$&half fall=1 td=$&t_sleep",
         "meas tran t_full when v(stack_full_m)=$&half rise=1 td=$&t_sleep",
         "meas tran t_read when v(wl_en_m)=$&half rise=1 td=$&t_full",
-        "meas tran t_erase when v(pre_n_m)=$&half rise=1 td=$&t_read rise=17",
+        "meas tran t_erase when v(pre_n_m)=$&half rise=17 td=$&t_full",
         "meas tran t_done when v(done_d)=$&half fall=1 td=$&t_req",
         "let i_read = floor(mean(time lt t_read) * length(time))",
         "let i_erase = floor(mean(time lt t_erase) * length(time))",
@@ -138,8 +149,8 @@ def _measures():
         "meas tran charge integ i(vmacro) from=$&t_req to=$&t_done",
         "echo \"charge $&charge\" >> harvest_data.txt",
         "",
-        "* bias settling",
-        "let settle_from = t_full - 5n",
+        "* bias settling, against the lines as the cells are released",
+        "let settle_from = t_hold - 1n",
         "meas tran stack_n_final find v(xdut.stack_n) at=$&settle_from",
         "meas tran stack_p_final find v(xdut.stack_p) at=$&settle_from",
         "let bias_error = max(abs(v(xdut.stack_n) - stack_n_final), abs(v(xdut.stack_p) - stack_p_final))",
@@ -160,7 +171,8 @@ def _measures():
             f"meas tran vdda_wl{row} find v(xdut.vdda) at=$&t_wl{row}",
             f"meas tran wl_wake{row} max v(xdut.wl{row}) from=$&t_sleep to=$&t_full",
             f"meas tran vssc_max{row} max v(xdut.xarray.vssc{row}) from=$&t_read to=$&t_erase",
-            f"meas tran swing{row} find v(xdut.xarray.vddc{row})-v(xdut.xarray.vssc{row}) at=$&t_full",
+            f"let rail{row} = v(xdut.xarray.vddc{row}) - v(xdut.xarray.vssc{row})",
+            f"meas tran swing{row} find rail{row} at=$&t_full",
             f"echo \"row {row} $&t_wl{row} $&t_cap{row} $&t_valid{row} $&vdda_wl{row} $&wl_wake{row} $&vssc_max{row} $&swing{row}\" >> harvest_data.txt",
             f"let word_at = t_valid{row} + 5n",
         ]

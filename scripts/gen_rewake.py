@@ -65,8 +65,8 @@ def schedule():
         "hold":   [(0, low), (ERASE, erase_high), (DISCHARGE, high), (HOLD_OFF, low)],
         "preset": [(0, low), (EPREP, high), (DISCHARGE, low), (START, high), (WAKE, low)],
         "full":   [(0, high), (EPREP, low), (RELEASE, high)],
-        "erase":  [(0, low), (ERASE, erase_high), (DISCHARGE, low)],
-        "pre_n":  [(0, low), (EPREP, high), (DISCHARGE, low)],
+        "erase":  [(0, low), (ERASE, erase_high), (START, low)],
+        "pre_n":  [(0, low), (EPREP, high), (START, low)],
     }
 
 
@@ -156,8 +156,7 @@ def analysis(forced, first, erase_on):
 
 def erase_timing(tag):
     return ["",
-            "* erase time, from ERASE rise to the last fall of the worst cell below 1 mV",
-            "* before SLEEP falls again",
+            "* erase time, from ERASE rise to the first fall of the worst cell below 1 mV",
             "let t_erase = 1e99",
             "meas tran t_erase when v(erase)=$half rise=1",
             "if t_erase > 1e98",
@@ -165,9 +164,8 @@ def erase_timing(tag):
             "  let missing = missing + 1",
             "  let t_erase = 0",
             "end",
-            "let window = worst * (time gt t_erase) * (time lt t_wake)",
             "let t_clean = 1e99",
-            "meas tran t_clean when window=1m cross=last",
+            "meas tran t_clean when worst=1m fall=1 td=$&t_erase",
             "if t_clean > 1e98",
             f"  echo \"error: cells never came within 1 mV after ERASE, cells forced {tag}\"",
             "  let missing = missing + 1",

@@ -230,7 +230,7 @@ def harvest_cycles(p, words):
     for i in range(p["ERASE_CYCLES"]):
         add(f"erase[{i}]", dict(RUN, hold=1, erase=1, preset=1, pre_n=1))
     for i in range(p["DISCHARGE_CYCLES"]):
-        add(f"discharge[{i}]", dict(RUN, sleep=1, hold=1))
+        add(f"discharge[{i}]", dict(RUN, sleep=1, hold=1, erase=1, pre_n=1))
     add("done", dict(IDLE, done=1))
     add("idle", IDLE)
     return cycles
@@ -241,7 +241,7 @@ def reset_cycles(p):
     for i in range(p["START_CYCLES"] + p["ERASE_CYCLES"]):
         cycles.append((f"reset_erase[{i}]", dict(RUN, hold=1, preset=1, erase=1, pre_n=1)))
     for i in range(p["DISCHARGE_CYCLES"]):
-        cycles.append((f"reset_discharge[{i}]", dict(RUN, sleep=1, hold=1)))
+        cycles.append((f"reset_discharge[{i}]", dict(RUN, sleep=1, hold=1, erase=1, pre_n=1)))
     for i in range(3):
         cycles.append((f"idle_after_reset[{i}]", IDLE))  # done does not pulse
     return [(label, v, v) for label, v in cycles]

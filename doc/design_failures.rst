@@ -1,0 +1,62 @@
+=====================================
+Entropy array design failures and fixes
+=====================================
+
+1. Failures met
+===============
+
+Each design failure met so far is listed below with its cause and its fix, in
+the order it was met. A failure that is still open is also in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - failure
+     - cause
+     - fix
+   * - Transients of the array with four or more rows stopped with "timestep
+       too small" shortly after HOLD fell.
+     - With per-device mismatch, 256 cells start to regenerate together from
+       near zero rails, and the default maximum step let the integrator step
+       into a region it could not leave. Without mismatch the same deck ran.
+     - A maximum step of 0.25 ns in the array decks (0.1 ns in the stack bias
+       and rewake decks) and second-order gear integration.
+   * - The harvest's operating point took minutes of gmin and source stepping.
+     - Before the first clock edge the co-simulated sequencer's outputs are
+       unknown, and the bridges drove every control line to mid-rail, half
+       powering the macro.
+     - The bridges give the idle levels for unknown outputs, and the harvest
+       starts from the gated state with uic.
+   * - The harvest took over 50 minutes at tt.
+     - ngspice cuts trtol to 1 for the whole circuit once XSPICE devices are
+       present, which roughly triples the steps, on top of the slow operating
+       point above.
+     - set xtrtol=7 in the start-up lines, with the second-order gear method,
+       which also passed the cells' decision where trtol of 3 and 7 with
+       sixth-order gear did not.
+   * - The decoder's select lines rose to half of VDDA during the VDDA ramp.
+     - Until VDDA passes the nMOS threshold no pull-down of the NOR3
+       conducts, while the gates around the select line couple it up.
+     - Open. The wordlines stay at about 60 mV, every VDDC is clamped then,
+       and a wider output nMOS made it worse (85 mV) through its overlap
+       capacitance.
+   * - An erase with powered cells left a bitline at 472 mV in the column
+       bench.
+     - The cells pushed current into the bitline clamps.
+     - The erase runs with HOLD high, so every VDDC is clamped to VSS and the
+       cells are unpowered while the wordlines are high.
+   * - After the erase the cells were recharged to about 0.25 V with 77 mV of
+       imbalance.
+     - PRE_N fell at the start of the discharge while the wordlines were
+       still high, so the precharge drove the bitlines into the erased cells.
+     - PRE_N stays high through the discharge and falls with the next start.
+   * - The decision supply of the plain cells read as about 2 nV.
+     - While VDDA is near zero, nanovolt differences exceed VDDA / 2.
+     - The last upward crossing is taken, and the cell must still be decided
+       at the end of the run.
+   * - The entropy ratio stays near 1 against 2.
+     - Trip offset and kT/C noise scale alike with device area and with the
+       rail width, so a plain cell of equal area judged at its own decision
+       supply ends up with the same noise-to-offset ratio.
+     - Open after three attempts (doc/entropy_attempts.rst).

@@ -1,0 +1,160 @@
+# ------------------------------------------------------------------------------
+# test_harvest_post.py : harvest figures from known records
+# ------------------------------------------------------------------------------
+import os
+import random
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import harvest_post  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "harvest"
+VDD = 1.2
+T_REQ = 300e-9
+T_HOLD = 490e-9
+T_FULL = 1140e-9
+T_READ = 1180e-9
+
+
+def records(data_delay=None, changes=None, drop=()):
+    """A clean harvest record; data_delay maps (row, column) to a wordline-to-data delay."""
+    generator = random.Random(7)
+    states = {(row, column): generator.choice((-1.0, 1.0)) for row in range(16) for column in range(16)}
+    changes = changes or {}
+    lines = [f"vdd {VDD}"]
+    events = {"t_req": T_REQ, "t_sleep": 335e-9, "t_vdda": 350e-9, "t_hold": T_HOLD, "t_full": T_FULL,
+              "t_read": T_READ, "t_erase": 1500e-9, "t_done": 1720e-9, "t_settled": 420e-9}
+    lines += [f"event {name} {value}" for name, value in events.items() if name not in drop]
+    lines += ["charge 50e-12", "vdda_min 1.15", "bias 0.3 0.84"]
+    for row in range(16):
+        wordline = T_READ + row * 20e-9 + 0.3e-9
+        lines.append(f"row {row} {wordline} {wordline + 9.7e-9} {wordline + 10e-9} 1.19 0.004 0.020 1.19")
+        if ("word", row) not in drop:
+            bits = [VDD if states[(row, column)] > 0 else 0.0 for column in range(16)]
+            for column, value in changes.get(("word", row), {}).items():
+                bits[column] = value
+            lines.append(f"word {row} " + " ".join(str(bit) for bit in bits))
+        for column in range(16):
+            first = states[(row, column)] * 1.19
+            cell = {"first": first, "last": first, "latched": VDD if first > 0 else 0.0,
+                    "separation": T_HOLD + 20e-9, "decision": T_HOLD + 60e-9,
+                    "data": wordline + (data_delay or {}).get((row, column), 5.2e-9)}
+            cell.update(changes.get((row, column), {}))
+            lines.append(f"cell {row} {column} " + " ".join(str(cell[key]) for key in
+                                                            ("first", "last", "latched", "separation", "decision", "data")))
+    return "\n".join(lines) + "\n", states
+
+
+def figures(text):
+    return harvest_post.figures(harvest_post.read(text))
+
+
+def test_clean_harvest():
+    text, _ = records()
+    values = figures(text)
+    assert values["bit_errors"] == 0
+    assert values["read_errors"] == 0
+    assert values["read_flips"] == 0
+    assert values["energy_pj"] == pytest.approx(60.0)
+    assert values["wl_to_data_ns"] == pytest.approx(5.2)
+    last_data = T_READ + 15 * 20e-9 + 0.3e-9 + 5.2e-9
+    assert values["enable_to_data_ns"] == pytest.approx((last_data - T_REQ) * 1e9)
+    assert values["vdda_dip_mv"] == pytest.approx(50.0)
+    assert values["vssc_bounce_mv"] == pytest.approx(20.0)
+    assert values["stack_settle_ns"] == pytest.approx(70.0)
+    assert values["first_separation_ns"] == pytest.approx(20.0)
+    assert values["last_decision_margin_ns"] == pytest.approx((T_FULL - T_HOLD - 60e-9) * 1e9)
+
+
+@pytest.mark.parametrize("slow", [(0, 0), (15, 15), (7, 3)])
+def test_worst_row_is_picked_wherever_it_lies(slow):
+    text, _ = records(data_delay={slow: 5.9e-9})
+    assert figures(text)["wl_to_data_ns"] == pytest.approx(5.9)
+
+
+def test_latched_bit_that_differs_is_a_read_error():
+    text, states = records()
+    key = (4, 9)
+    wrong = 0.0 if states[key] > 0 else VDD
+    text, _ = records(changes={key: {"latched": wrong}})
+    values = figures(text)
+    assert values["read_errors"] == 1
+    assert values["bit_errors"] == 0
+
+
+def test_disturbed_next_row_counts_as_flip_and_word_error():
+    # A wordline pulse on the next row before its read writes a cell; the
+    # reference taken at the end of release still holds the old state.
+    text, states = records()
+    key = (5, 2)
+    flipped = -states[key] * 1.19
+    flipped_bit = VDD if flipped > 0 else 0.0
+    text, _ = records(changes={key: {"last": flipped, "latched": flipped_bit},
+                               ("word", 5): {2: flipped_bit}})
+    values = figures(text)
+    assert values["read_flips"] == 1
+    assert values["read_errors"] == 1
+    assert values["bit_errors"] == 1
+
+
+def test_missing_word_is_an_error():
+    text, _ = records(drop=(("word", 11),))
+    assert figures(text)["bit_errors"] == 1
+
+
+def test_separation_before_hold_release_is_negative():
+    text, _ = records(changes={(2, 2): {"separation": T_HOLD - 5e-9}})
+    assert figures(text)["first_separation_ns"] == pytest.approx(-5.0)
+
+
+def test_repeated_words_counted():
+    text, states = records()
+    changes = {}
+    for column in range(16):
+        value = states[(0, column)] * 1.19
+        changes[(1, column)] = {"first": value, "last": value, "latched": VDD if value > 0 else 0.0}
+        changes.setdefault(("word", 1), {})[column] = VDD if value > 0 else 0.0
+    text, _ = records(changes=changes)
+    values = figures(text)
+    assert values["repeated_words"] >= 1
+    assert values["bit_errors"] == 0
+
+
+@pytest.mark.parametrize("damage", ["garbled", "missing_event", "missing_cell", "unknown"])
+def test_damaged_records_fail(damage):
+    text, _ = records()
+    if damage == "garbled":
+        text = text.replace("charge 50e-12", "charge failed")
+    elif damage == "missing_event":
+        text, _ = records(drop=("t_full",))
+    elif damage == "missing_cell":
+        text = "\n".join(line for line in text.splitlines() if not line.startswith("cell 9 9 "))
+    else:
+        text += "voltage 3\n"
+    with pytest.raises(harvest_post.RecordError):
+        figures(text)
+
+
+def test_command_fails_without_records(tmp_path):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "harvest_post.py")], env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "no records" in done.stderr
+
+
+def test_command_prints_figures():
+    CASES.mkdir(parents=True, exist_ok=True)
+    text, _ = records()
+    (CASES / "harvest_data.txt").write_text(text)
+    environment = dict(os.environ, SIGNOFF_DIR=str(CASES))
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "harvest_post.py")], env=environment,
+                          capture_output=True, text=True, check=True)
+    assert "bit_errors = 0" in done.stdout
+    assert "energy_pj = 60" in done.stdout
+    assert done.stdout.count("bits row") == 16

@@ -183,6 +183,13 @@ def main():
 
     for row, bits in enumerate(state_bits(records)):
         print(f"bits row {row:2d}: {''.join(map(str, bits))}")
+    for row in range(ROWS):
+        cells = [records.cells[(row, column)] for column in range(COLUMNS)]
+        line = records.rows[row]
+        print(f"row {row:2d}: VDDA at wordline rise {line.vdda_at_wordline:.4f} V, "
+              f"first separation {(min(cell.separation for cell in cells) - records.events['t_hold']) * 1e9:.1f} ns "
+              f"and last decision {(max(cell.decision for cell in cells) - records.events['t_hold']) * 1e9:.1f} ns after HOLD falls, "
+              f"wordline to data {(max(cell.data for cell in cells) - line.wordline) * 1e9:.3f} ns")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -20,8 +20,9 @@ the order it was met. A failure that is still open is also in signoff/pending.
      - With per-device mismatch, 256 cells start to regenerate together from
        near zero rails, and the default maximum step let the integrator step
        into a region it could not leave. Without mismatch the same deck ran.
-     - A maximum step of 0.25 ns in the array decks (0.1 ns in the stack bias
-       and rewake decks) and second-order gear integration.
+     - A maximum step of 0.1 ns in the harvest, stack bias and rewake decks.
+       At 0.25 ns two slow_cold samples of the harvest and one tt sample still
+       stopped there, with gear and with trapezoidal steps alike.
    * - The harvest's operating point took minutes of gmin and source stepping.
      - Before the first clock edge the co-simulated sequencer's outputs are
        unknown, and the bridges drove every control line to mid-rail, half
@@ -32,9 +33,8 @@ the order it was met. A failure that is still open is also in signoff/pending.
      - ngspice cuts trtol to 1 for the whole circuit once XSPICE devices are
        present, which roughly triples the steps, on top of the slow operating
        point above.
-     - set xtrtol=7 in the start-up lines, with the second-order gear method,
-       which also passed the cells' decision where trtol of 3 and 7 with
-       sixth-order gear did not.
+     - set xtrtol=7 in the start-up lines. One harvest then takes about 16
+       minutes on one thread with the 0.1 ns maximum step.
    * - The decoder's select lines rose to half of VDDA during the VDDA ramp.
      - Until VDDA passes the nMOS threshold no pull-down of the NOR3
        conducts, while the gates around the select line couple it up.
@@ -50,7 +50,10 @@ the order it was met. A failure that is still open is also in signoff/pending.
        imbalance.
      - PRE_N fell at the start of the discharge while the wordlines were
        still high, so the precharge drove the bitlines into the erased cells.
-     - PRE_N stays high through the discharge and falls with the next start.
+     - PRE_N stays high and ERASE stays on through the discharge, so the
+       bitline clamps hold the cells while the wordlines collapse with VDDA.
+       The imbalance at the next wake fell to 25 mV, still above the 1 mV
+       budget, with no cell repeating its forced state. Open.
    * - The decision supply of the plain cells read as about 2 nV.
      - While VDDA is near zero, nanovolt differences exceed VDDA / 2.
      - The last upward crossing is taken, and the cell must still be decided

@@ -11,7 +11,7 @@ ROWS = 16
 COLUMNS = 16
 REQ_NS = 300
 STOP_NS = 1800
-MAX_STEP_PS = 250
+MAX_STEP_PS = 100
 
 CONTROLS = ["sleep", "hold", "preset", "stack_full", "erase", "pre_n", "a0", "a1", "a2", "a3", "wl_en", "sae"]
 # lines that load all 16 columns get the larger buffer
@@ -34,8 +34,8 @@ def netlist(skip_erase=False):
         ".include ../circuits/entropy_array.spice",
         ".include sg13g2_stdcell.spice",
         ".param vdd=1.2",
-        "* Trapezoidal steps passed the cells' decision on every sample tried, where gear",
-        "* stopped on some with 'timestep too small'.",
+        "* The 100 ps maximum step is needed when 256 mismatched cells decide together.",
+        "* At 250 ps some samples stopped there with 'timestep too small'.",
         ".option method=trap reltol=1e-4",
         "",
         "* " + "-" * 78,

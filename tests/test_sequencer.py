@@ -1,4 +1,4 @@
-"""harvest_sequencer: Icarus simulation checked cycle by cycle against the spec.
+"""harvest_sequencer: Icarus simulation checked cycle by cycle against the harvest sequence.
 
 The test writes a testbench and a row pattern into tests/cases/sequencer/,
 compiles rtl/harvest_sequencer.sv with iverilog -g2012, runs vvp, and reads
@@ -253,7 +253,7 @@ def diff(expected, got):
 
 
 def check(text, p, words=WORDS, harvests=3, completed=2, resets=2):
-    """Return the list of deviations of a trace from the spec (empty if it passes)."""
+    """Return the list of deviations of a trace from the expected sequence (empty if it passes)."""
     tr = Trace(text)
     errors = []
     posedges = tr.edges("clk", "0", "1")

@@ -1,5 +1,7 @@
-* cosim_smoke.sp : harvest_sequencer under ngspice d_cosim (Icarus, ivlng)
-*
+cosim_smoke: harvest_sequencer under ngspice d_cosim
+* ------------------------------------------------------------------------------
+* cosim_smoke.sp : sequencer alone under d_cosim and Icarus
+* ------------------------------------------------------------------------------
 * compile (from the repository root):
 *   mkdir -p build/seq && iverilog -g2012 -s harvest_cosim -o build/seq/harvest_cosim.vvp rtl/harvest_cosim.sv rtl/harvest_sequencer.sv
 * run (from the repository root):

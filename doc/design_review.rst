@@ -54,7 +54,7 @@ first.
      - The decoder would select a row while WL_EN is low.
      - The NOR of the predecoded lines takes WL_EN inverted on VDDA.
      - Decoder bench (benches/decoder.sp) and the harvest's wl_wake_max_mv.
-       Open. The decoder bench at tt gave 61 mV on the wordlines during the VDDA ramp, and the harvest (``signoff run signoff/entropy_array.toml``, tt sample 1) gave 243 mV, against 50 mV. Every VDDC is clamped by HOLD during the ramp, so no cell is powered. Once VDDA has settled the wordlines stay under 0.2 mV. Listed in signoff/pending.
+       Open. The decoder bench at tt gave 61 mV on the wordlines during the VDDA ramp, and the harvest (``signoff run signoff/entropy_array.toml``, sample 1) gave 247 mV at tt and 319 mV at slow_cold, against 50 mV. Every VDDC is clamped by HOLD during the ramp, so no cell is powered. Once VDDA has settled the wordlines stay under 0.2 mV. Listed in signoff/pending.
    * - R5
      - high
      - With minimum devices the entropy ratio is about 1.05.

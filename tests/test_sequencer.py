@@ -1,6 +1,7 @@
-"""harvest_sequencer: Icarus simulation checked cycle by cycle against the harvest sequence.
-
-The test writes a testbench and a row pattern into tests/cases/sequencer/,
+# ------------------------------------------------------------------------------
+# test_sequencer.py : harvest sequencer in Icarus, cycle by cycle
+# ------------------------------------------------------------------------------
+"""The test writes a testbench and a row pattern into tests/cases/sequencer/,
 compiles rtl/harvest_sequencer.sv with iverilog -g2012, runs vvp, and reads
 back an event trace ($fmonitor: one line per time step in which anything
 changed). The checker rebuilds the expected outputs of every clock cycle

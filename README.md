@@ -72,7 +72,52 @@ standby figures come from `signoff run signoff/entropy_array.toml` on the schema
 figures are estimates from fixed-seed mismatch and `.noise`, because ngspice devices
 are silent in transient.
 
-RESULTS_TABLE
+The run behind every figure of the table is `signoff run -j 8 signoff/entropy_array.toml`
+on this tree, at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot
+(ff, 1.32 V, 85 C), mismatch samples 1 and 2. Each figure is the worst of the runs
+that its row names.
+
+| row | figure | limit | corners | level | result |
+|---|---|---|---|---|---|
+| entropy_ratio | 1.036 (slow_cold, sample 2), best 1.073 | at least 2 | all | schematic cells, estimate | missed, open |
+| entropy_bits (stretch) | 0.0986 bit (slow_cold, sample 1) | at least 0.08 bit | all | schematic cells, estimate | met |
+| harvest_typical | 0 bit errors | 0 | tt | schematic | met |
+| harvest_corners | 0 bit errors | 0 | all | schematic | met |
+| read_errors | 0 | 0 | all | schematic array, schematic periphery | met on the schematic |
+| read_flips | 0 | 0 | all | schematic array, schematic periphery | met on the schematic |
+| wl_to_data | 4.97 ns (fast_hot) | at most 6 ns | all | schematic | met on the schematic |
+| wl_to_data_stretch | 4.97 ns (fast_hot) | 4 ns | all | schematic | missed (stretch) |
+| enable_to_data | 1200.5 ns (slow_cold) | at most 1500 ns | all | schematic | met |
+| energy | 43.8 pJ (sample 2) | at most 140 pJ | tt | transistors | met |
+| standby | 10.3 nA | at most 100 nA | fast_hot | transistors | met |
+| model_latency | not printed | at most 15 % | all | model | not built, open |
+| sequencer_bench, sequencer_reset, flow rows | not printed | as locked | tt | logic | not built, open |
+
+The read rows ask for the extracted array. The array is not drawn yet, so these
+rows are met on the schematic only, and the drawn array is on the pending list.
+
+The harvest also prints the figures of the design review. Their worst values over
+the same six runs are listed below.
+
+| figure | worst | corner |
+|---|---|---|
+| VDDA at a wordline rise | 1.062 V (18 mV below 1.08 V) | slow_cold |
+| VDDA dip during the read | 118 mV | fast_hot |
+| VSSC bounce | 44.7 mV | fast_hot |
+| bias lines settled after VDDA reached 95 % | 25.7 ns | fast_hot |
+| first cell separating after HOLD falls | 3.7 ns | fast_hot |
+| first separation after the bias settled | 147 ns | fast_hot |
+| last decision before STACK_FULL | 533 ns | slow_cold |
+| highest wordline during the wake (VDDA ramp) | 319 mV | slow_cold |
+
+The entropy bench judges the plain cell at its decision supply, which a power-up
+transient through the header gives as 0.86 V (slow_cold), 0.77 V (tt) and 0.63 V
+(fast_hot). Against full rails the ratio is 1.03 to 1.24, and with the stacks
+fully on it is 0.88 to 1.05.
+
+One harvest took 17 to 20 minutes of wall time in that run, with six harvests and
+the other benches sharing 8 cores (tt 17 minutes, slow_cold and fast_hot 19 to 20
+minutes). The whole sign-off run took 20 minutes.
 
 Rows that are not met, and parts that are not built yet, are listed in
 `signoff/pending`, which CI prints. The entropy ratio is the main open row. Three

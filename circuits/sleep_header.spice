@@ -8,6 +8,7 @@
 * ------------------------------------------------------------------------------
 * Always-on gate driver
 * ------------------------------------------------------------------------------
+* first stage at minimum logic size, pMOS doubled
 xd1n  sleep_n SLEEP   VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xd1p  sleep_n SLEEP   VDD VDD sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * drives about 60 fF of header gate in under 300 ps
@@ -32,6 +33,7 @@ xcap  VDDA VSS cap_cmim w=57u l=57u
 * ------------------------------------------------------------------------------
 * empties 5 pF of VDDA to under 1 mV within 160 ns
 xcla  VDDA    gate VSS VSS sg13_lv_nmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* each bias line carries under 1 pF, so 0.5 um empties it within the discharge
 xclp  STACK_P gate VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xcln  STACK_N gate VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends sleep_header

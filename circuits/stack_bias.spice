@@ -10,6 +10,7 @@
 * Mode decode
 * ------------------------------------------------------------------------------
 * weak = NOR(STACK_FULL, PRESET); high only while the replicas drive the lines
+* minimum logic, series pMOS doubled; every gate here drives only switches
 xwkp1 wka  STACK_FULL VDDA VDDA sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xwkp2 weak PRESET     wka  VDDA sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xwkn1 weak STACK_FULL VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u

@@ -88,7 +88,7 @@ first.
        would push CI far past its aim.
      - Only probed nodes are saved, the clock stays inside the co-simulation,
        and no fault aims at a harvest row.
-     - Run times in the README's results. A harvest takes about 16 minutes on one thread with the 0.1 ns maximum step, recorded in the README's results.
+     - Run times in the README's results. A harvest took 17 to 20 minutes in ``signoff run -j 8 signoff/entropy_array.toml`` with six harvests sharing 8 cores, recorded in the README's results. A harvest alone on one thread was not timed.
    * - R10
      - medium
      - The first planted stack_bias fault could not fail the rows it aimed at.

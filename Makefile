@@ -10,7 +10,7 @@ JOBS    ?= $(shell nproc)
 RUNS    := build/runs
 
 .PHONY: all netlists rtl check-seed typ corners mc harvest entropy standby layout pex model \
-        datasheet test signoff pending clean
+        datasheet test signoff pending clean rules access entropy-attempts crossings rewake
 
 all: netlists rtl
 
@@ -40,9 +40,10 @@ build/rtl/harvest_cosim.vvp: rtl/harvest_cosim.sv rtl/harvest_sequencer.sv
 check-seed:
 	@echo "$(SEED)" | grep -Eq '^[1-9][0-9]*$$' || { echo "error: SEED must be a whole number of 1 or more, not '$(SEED)'" >&2; exit 2; }
 
-harvest: all check-seed
+# the harvest simulates the extracted array, as sign-off does
+harvest: all check-seed pex
 	$(PYTHON) benches/run_deck.py benches/harvest.sp --corner $(CORNER) --seed $(SEED) \
-	    --out $(RUNS)/harvest/$(CORNER)_$(SEED) --post "$(PYTHON) benches/harvest_post.py" \
+	    --cell array_core=build/extracted/array_core.spice --out $(RUNS)/harvest/$(CORNER)_$(SEED) --post "$(PYTHON) benches/harvest_post.py" \
 	    | grep -E '^(bits row|bit_errors|read_errors|read_flips|enable_to_data_ns|energy_pj) '
 	$(PYTHON) benches/entropy.py --corner $(CORNER) --seed $(SEED) --out $(RUNS)/entropy/$(CORNER)_$(SEED) \
 	    | grep -E '^(min_entropy_bits|ratio) |estimate'
@@ -53,6 +54,12 @@ entropy: check-seed
 standby:
 	$(PYTHON) benches/run_deck.py benches/standby.sp --corner fast_hot --out $(RUNS)/standby/fast_hot
 
+# remanence: cells forced to the complement of their power-up state, then to it
+rewake: netlists check-seed
+	$(PYTHON) benches/run_deck.py benches/rewake.sp --corner $(CORNER) --seed $(SEED) \
+	    --out $(RUNS)/rewake/$(CORNER)_$(SEED) --post "$(PYTHON) benches/rewake_post.py" \
+	    | grep -E '^(rewake_remanence_mv|rewake_remanence_start_mv|forced_repeats|natural_changes|undecided_cells) '
+
 typ: all
 	$(MAKE) --no-print-directory harvest CORNER=tt SEED=$(SEED)
 	$(MAKE) --no-print-directory standby
@@ -62,13 +69,36 @@ corners: all
 	    $(MAKE) --no-print-directory harvest CORNER=$$corner SEED=$(SEED) || exit 1; \
 	done
 
+# each block's shortest bench at the corner crossings; writes doc/crossings.rst
+crossings:
+	$(PYTHON) scripts/crossings.py --out $(RUNS)/crossings --doc doc/crossings.rst
+
+# the three recorded attempts at the entropy ratio, about 10 minutes on 2 cores
+entropy-attempts:
+	$(PYTHON) scripts/entropy_attempts.py --out $(RUNS)/entropy_attempts
+
 mc: check-seed
 	for seed in 1 2 3 4; do \
 	    $(MAKE) --no-print-directory entropy CORNER=$(CORNER) SEED=$$seed || exit 1; \
 	done
 
+# shortest wordline-to-SAE delay that reads, and a forced pulse on the next row
+access:
+	for corner in $(CORNERS); do \
+	    $(PYTHON) benches/access_time.py --corner $$corner --start-ps 0 --stop-ps 400 --step-ps 20 \
+	        $$( [ $$corner = fast_hot ] && echo --pulse ) --out $(RUNS)/access/$$corner || exit 1; \
+	done
+
 layout pex:
 	@echo "error: make $@: the array layout (Magic Tcl from the kit's generators) is not built yet; see signoff/pending" >&2; exit 1
+
+# both rules run even when the first fails
+rules:
+	@test -f build/layout/array_core.gds || { echo "error: make rules: build/layout/array_core.gds is missing (make layout)" >&2; exit 1; }
+	@status=0; \
+	$(PYTHON) scripts/rule_lub.py build/layout/array_core.gds array_core || status=1; \
+	$(PYTHON) scripts/rule_wide_metal.py build/layout/array_core.gds array_core || status=1; \
+	exit $$status
 
 model:
 	@echo "error: make model: the real-number model of the macro is not built yet; see signoff/pending" >&2; exit 1

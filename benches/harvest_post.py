@@ -49,6 +49,7 @@ class Records:
     events: dict = field(default_factory=dict)
     rows: dict = field(default_factory=dict)
     words: dict = field(default_factory=dict)
+    splits: dict = field(default_factory=dict)
     cells: dict = field(default_factory=dict)
 
 
@@ -87,6 +88,9 @@ def read(text):
         elif kind == "word":
             values = _numbers(rest, 1 + COLUMNS, number)
             records.words[int(values[0])] = values[1:]
+        elif kind == "split":
+            values = _numbers(rest, 1 + COLUMNS, number)
+            records.splits[int(values[0])] = values[1:]
         elif kind == "cell":
             values = _numbers(rest, 8, number)
             records.cells[(int(values[0]), int(values[1]))] = Cell(*values[2:])
@@ -96,6 +100,7 @@ def read(text):
     missing = [name for name in EVENTS if name not in records.events]
     missing += [name for name in ("vdd", "charge", "vdda_min") if not math.isfinite(getattr(records, name))]
     missing += [f"row {row}" for row in range(ROWS) if row not in records.rows]
+    missing += [f"split {row}" for row in range(ROWS) if row not in records.splits]
     missing += [f"cell {row} {column}" for row in range(ROWS) for column in range(COLUMNS) if (row, column) not in records.cells]
     if not records.bias:
         missing.append("bias")
@@ -148,6 +153,7 @@ def figures(records):
         "wl_to_data_ns": max(data_delays) * 1e9,
         "enable_to_data_ns": (last_data - events["t_req"]) * 1e9,
         "energy_pj": vdd * records.charge * 1e12,
+        "bitline_split_min_mv": min(abs(value) for split in records.splits.values() for value in split) * 1e3,
         "vdda_at_wl_min_v": min(row.vdda_at_wordline for row in records.rows.values()),
         "vdda_dip_mv": (vdd - records.vdda_min) * 1e3,
         "vssc_bounce_mv": max(row.vssc_peak for row in records.rows.values()) * 1e3,

@@ -49,7 +49,11 @@ def corner(name):
 
 def header(name, seed=None):
     """Model sections, seed, temperature and vdd, as signoff writes them."""
-    entry = corner(name)
+    return header_for(corner(name), seed)
+
+
+def header_for(entry, seed=None):
+    """The same header for any process, supply, temperature and passive corners."""
     folder = pdk_root() / "ihp-sg13g2/libs.tech/ngspice/models"
     end = "_mismatch" if seed is not None else ""
     process = entry["process"]
@@ -64,6 +68,38 @@ def header(name, seed=None):
     lines = [f".lib {folder}/corner{file}.lib {section}" for file, section in sections.items()]
     lines += [f".option seed={seed or 1}", f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
     return "\n".join(lines) + "\n"
+
+
+INCLUDE = re.compile(r"""(?i)^\.include\s+['"]?([^'"\s]+)['"]?\s*$""")
+SUBCKT = re.compile(r"(?i)^\.subckt\s+(\S+)")
+
+
+def inlined(path, replaced, seen=None):
+    """Text of a netlist with its project includes expanded and the cells in
+    replaced (name to netlist file) swapped for those netlists."""
+    seen = set() if seen is None else seen
+    path = Path(path).resolve()
+    if path in seen:
+        return []
+    seen.add(path)
+    lines, skipping = [], None
+    for line in path.read_text().splitlines():
+        match = INCLUDE.match(line.strip())
+        if match and not skipping:
+            target = (path.parent / match.group(1)).resolve()
+            if ROOT in target.parents and target.is_file():
+                lines += inlined(target, replaced, seen)
+                continue
+        subckt = SUBCKT.match(line.strip())
+        if subckt and subckt.group(1).lower() in replaced:
+            skipping = subckt.group(1).lower()
+            continue
+        if skipping:
+            if line.strip().lower().startswith(".ends"):
+                skipping = None
+            continue
+        lines.append(line)
+    return lines
 
 
 def stdcells():

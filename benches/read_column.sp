@@ -6,8 +6,12 @@ read_column: one column of 16 noise-sensitive cells, precharge, drivers, sense a
 .include ../circuits/precharge.spice
 .include ../circuits/wl_driver.spice
 .include ../circuits/sense_amp.spice
+.include sg13g2_stdcell.spice
 
 .param vdd=1.2
+* SAE rises sae_delay after the select of each row. A pulse of pulse_width on
+* row 4's select, as WL_EN falls after the row 3 read, is off unless pulse_on=1.
+.param sae_delay=5n pulse_on=0 pulse_width=150p
 .option method=gear reltol=1e-4
 
 * ------------------------------------------------------------------------------
@@ -20,16 +24,19 @@ vvss  vss  0 0
 * ------------------------------------------------------------------------------
 * Controls through always-on kit buffers
 * ------------------------------------------------------------------------------
-* Row 3 (stored 1) is read with SAE 5 ns after its wordline, then row 10
-* (stored 0). Precharge and the bitline clamps are checked after both reads.
+* Row 3 (stored 1) is read, then row 10 (stored 0). Precharge and the bitline
+* clamps are checked after both reads.
 vpre   pre_n_in 0 pwl(0 0 2n 0 2.1n {vdd} 10n {vdd} 10.1n 0 14n 0 14.1n {vdd} 22n {vdd} 22.1n 0
 +                  33n 0 33.1n {vdd})
 vsel3  sel3_in  0 pwl(0 0 2.5n 0 2.6n {vdd} 8.5n {vdd} 8.6n 0)
 vsel10 sel10_in 0 pwl(0 0 14.5n 0 14.6n {vdd} 20.5n {vdd} 20.6n 0)
-vsae   sae_in   0 pwl(0 0 7.6n 0 7.7n {vdd} 9.5n {vdd} 9.6n 0 19.6n 0 19.7n {vdd} 21.5n {vdd} 21.6n 0)
+vsae   sae_in   0 pwl(0 0 {2.5n+sae_delay} 0 {2.6n+sae_delay} {vdd} 9.5n {vdd} 9.6n 0
++                  {14.5n+sae_delay} 0 {14.6n+sae_delay} {vdd} 21.5n {vdd} 21.6n 0)
+vsel4  sel4_in  0 pwl(0 0 8.6n 0 8.62n {pulse_on*vdd} {8.62n+pulse_width} {pulse_on*vdd} {8.64n+pulse_width} 0)
 verase erase_in 0 pwl(0 0 33.5n 0 33.6n {vdd})
 xbpre   pre_n pre_n_in vdd vss sg13g2_buf_1
 xbsel3  sel3  sel3_in  vdd vss sg13g2_buf_1
+xbsel4  sel4  sel4_in  vdd vss sg13g2_buf_1
 xbsel10 sel10 sel10_in vdd vss sg13g2_buf_1
 xbsae   sae   sae_in   vdd vss sg13g2_buf_1
 xberase erase erase_in vdd vss sg13g2_buf_1
@@ -54,7 +61,7 @@ xc3   bl blb wl3   vdda vss vdda vss ns_cell
 xwl3   sel3  vss   wl3   vdda vss wl_driver
 cwl3   wl3   0 18f
 xc4   bl blb wl4   vdda vss vdda vss ns_cell
-xwl4   vss   vss   wl4   vdda vss wl_driver
+xwl4   sel4  vss   wl4   vdda vss wl_driver
 cwl4   wl4   0 18f
 xc5   bl blb wl5   vdda vss vdda vss ns_cell
 xwl5   vss   vss   wl5   vdda vss wl_driver
@@ -136,6 +143,20 @@ bflips flipped 0 v =
 .meas tran wl_q_one  trig v(wl3)  val='vdd/2' rise=1 targ v(q) val='vdd/2' rise=1
 .meas tran wl_q_zero trig v(wl10) val='vdd/2' rise=1 targ v(q) val='vdd/2' td=14n fall=1
 .meas tran wl_to_q_ps param='1e12*max(wl_q_one, wl_q_zero)'
+
+* wordline to SAE and the bitline split that SAE sees
+.meas tran t_wl3   when v(wl3)='vdd/2'  rise=1
+.meas tran t_wl10  when v(wl10)='vdd/2' rise=1
+.meas tran t_sae3  when v(sae)='vdd/2'  rise=1
+.meas tran t_sae10 when v(sae)='vdd/2'  rise=2
+.meas tran wl_to_sae_ps param='1e12*min(t_sae3 - t_wl3, t_sae10 - t_wl10)'
+.meas tran split_one  find par('v(bl)-v(blb)') when v(sae)='vdd/2' rise=1
+.meas tran split_zero find par('v(bl)-v(blb)') when v(sae)='vdd/2' rise=2
+.meas tran split_mv param='1000*min(split_one, -split_zero)'
+
+* row 4's wordline above half supply, with pulse_on=1
+.meas tran wl4_max max v(wl4) from=8n to=10n
+.meas tran wl4_peak param='wl4_max'
 
 * Q after each SAE fall
 .meas tran q_one  find v(q) at=9.9n

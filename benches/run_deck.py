@@ -19,10 +19,21 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kit  # noqa: E402
 
 
-def prepared(deck, seed, corner):
-    """The deck with the corner header in place of its title and absolute include paths."""
-    text = deck.read_text()
-    lines = text.split("\n")
+def prepared(deck, seed, corner, replaced=None, header=None):
+    """The deck with the corner header in place of its title and absolute include paths.
+
+    replaced maps a cell name to a netlist (an extraction) that stands in for its
+    schematic, as sign-off does for a drawn cell. header, when given, stands in
+    for the corner's model lines.
+    """
+    lines = deck.read_text().split("\n")
+    if replaced:
+        for path in replaced.values():
+            if not Path(path).is_file():
+                kit.fail(f"no netlist at {path}; run make pex first")
+        lines = lines[:1] + kit.inlined(deck, replaced)[1:]
+        for path in replaced.values():
+            lines += Path(path).read_text().splitlines()
     body = []
     for line in lines[1:]:
         match = re.match(r"""(?i)^\.include\s+['"]?([^'"\s]+)""", line)
@@ -31,7 +42,7 @@ def prepared(deck, seed, corner):
         body.append(line.replace("$ROOT", str(kit.ROOT)))
 
     # The last .param wins, so the corner's values go after the deck's defaults.
-    header = kit.header(corner, seed).splitlines()
+    header = (header or kit.header(corner, seed)).splitlines()
     models = [line for line in header if not line.startswith(".param")]
     parameters = [line for line in header if line.startswith(".param")]
     while body and body[-1].strip().lower() in ("", ".end"):
@@ -46,6 +57,8 @@ def main():
     parser.add_argument("--seed", type=int, default=None)
     parser.add_argument("--out", required=True)
     parser.add_argument("--post", default=None, help="command run in the out folder after the deck")
+    parser.add_argument("--cell", action="append", default=[], metavar="NAME=NETLIST",
+                        help="simulate this netlist in place of the cell's schematic")
     arguments = parser.parse_args()
 
     deck = Path(arguments.deck).resolve()
@@ -60,7 +73,13 @@ def main():
             stale.unlink()
 
     target = folder / "run.sp"
-    target.write_text(prepared(deck, arguments.seed, arguments.corner))
+    replaced = {}
+    for entry in arguments.cell:
+        name, _, path = entry.partition("=")
+        if not name or not path:
+            kit.fail(f"--cell takes NAME=NETLIST, not {entry!r}")
+        replaced[name.lower()] = str(Path(path).resolve())
+    target.write_text(prepared(deck, arguments.seed, arguments.corner, replaced))
     try:
         log = kit.run(target)
     except (kit.SimulationError, subprocess.TimeoutExpired) as error:

@@ -13,7 +13,9 @@
 module harvest_sequencer #(
     parameter int START_CYCLES     = 3,
     parameter int HOLD_CYCLES      = 15,
-    parameter int WAKE_CYCLES      = 80,
+    // The latest cell decision at slow_cold came 297 ns after SLEEP fell; 45
+    // cycles release the stacks about 180 ns after it.
+    parameter int WAKE_CYCLES      = 45,
     parameter int RELEASE_CYCLES   = 4,
     parameter int ROWS             = 16,  // at most 16: addr is 4 bits
     parameter int ERASE_CYCLES     = 4,

@@ -10,7 +10,7 @@ from pathlib import Path
 ROWS = 16
 COLUMNS = 16
 REQ_NS = 300
-STOP_NS = 1800
+STOP_NS = 1450
 MAX_STEP_PS = 100
 
 CONTROLS = ["sleep", "hold", "preset", "stack_full", "erase", "pre_n", "a0", "a1", "a2", "a3", "wl_en", "sae"]
@@ -23,8 +23,13 @@ SEQUENCER_OUT = ([f"d{bit}" for bit in reversed(range(COLUMNS))]
                     "a3", "a2", "a1", "a0", "wl_en", "sae"])
 
 
-def cell(row, column):
-    return f"xdut.xarray.xr{row}c{column}"
+def cell_node(row, column, side):
+    """Cell storage node as the simulated array names it.
+
+    The drawn array is simulated from its flat extraction, where the schematic's
+    xr0c0/q becomes the single net xr0c0_q.
+    """
+    return f"xdut.xarray.xr{row}c{column}_{side}"
 
 
 def netlist(skip_erase=False):
@@ -116,7 +121,8 @@ def _saved():
     nodes += [f"xdut.xarray.vddc{row}" for row in range(ROWS)] + [f"xdut.xarray.vssc{row}" for row in range(ROWS)]
     nodes += [f"xdut.xsense{column}.out_bl" for column in range(COLUMNS)]
     nodes += [f"xdut.xsense{column}.out_blb" for column in range(COLUMNS)]
-    nodes += [f"{cell(row, column)}.{side}" for row in range(ROWS) for column in range(COLUMNS) for side in ("q", "qb")]
+    nodes += [f"xdut.bl{column}" for column in range(COLUMNS)] + [f"xdut.blb{column}" for column in range(COLUMNS)]
+    nodes += [cell_node(row, column, side) for row in range(ROWS) for column in range(COLUMNS) for side in ("q", "qb")]
     return nodes
 
 
@@ -178,15 +184,18 @@ def _measures():
             f"meas tran swing{row} find rail{row} at=$&t_full",
             f"echo \"row {row} $&t_wl{row} $&t_cap{row} $&t_valid{row} $&vdda_wl{row} $&wl_wake{row} $&vssc_max{row} $&swing{row}\" >> harvest_data.txt",
             f"let word_at = t_valid{row} + 5n",
+            f"meas tran t_sae{row} when v(sae_m)=$&half rise={row + 1} td=$&t_full",
         ]
+        for column in range(COLUMNS):
+            out.append(f"meas tran s{row}_{column} find v(xdut.bl{column},xdut.blb{column}) at=$&t_sae{row}")
+        out.append(f"echo \"split {row} " + " ".join(f"$&s{row}_{column}" for column in range(COLUMNS)) + "\" >> harvest_data.txt")
         for bit in range(COLUMNS):
             out.append(f"meas tran w{row}_{bit} find v(d{bit}_d) at=$&word_at")
         out.append(f"echo \"word {row} " + " ".join(f"$&w{row}_{bit}" for bit in range(COLUMNS)) + "\" >> harvest_data.txt")
         for column in range(COLUMNS):
-            name = cell(row, column)
             sense = f"xdut.xsense{column}"
             out += [
-                f"let d = v({name}.q) - v({name}.qb)",
+                f"let d = v({cell_node(row, column, 'q')}) - v({cell_node(row, column, 'qb')})",
                 "let first = d[i_read]",
                 "let last = d[i_erase]",
                 f"let split = abs(d)",

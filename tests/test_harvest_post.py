@@ -21,7 +21,7 @@ T_FULL = 1140e-9
 T_READ = 1180e-9
 
 
-def records(data_delay=None, changes=None, drop=()):
+def records(data_delay=None, changes=None, drop=(), splits=None):
     """A clean harvest record; data_delay maps (row, column) to a wordline-to-data delay."""
     generator = random.Random(7)
     states = {(row, column): generator.choice((-1.0, 1.0)) for row in range(16) for column in range(16)}
@@ -39,6 +39,11 @@ def records(data_delay=None, changes=None, drop=()):
             for column, value in changes.get(("word", row), {}).items():
                 bits[column] = value
             lines.append(f"word {row} " + " ".join(str(bit) for bit in bits))
+        if ("split", row) not in drop:
+            split = [0.9 * (1 if states[(row, column)] > 0 else -1) for column in range(16)]
+            for column, value in (splits or {}).get(row, {}).items():
+                split[column] = value
+            lines.append(f"split {row} " + " ".join(str(value) for value in split))
         for column in range(16):
             first = states[(row, column)] * 1.19
             cell = {"first": first, "last": first, "latched": VDD if first > 0 else 0.0,
@@ -69,6 +74,15 @@ def test_clean_harvest():
     assert values["stack_settle_ns"] == pytest.approx(70.0)
     assert values["first_separation_ns"] == pytest.approx(20.0)
     assert values["last_decision_margin_ns"] == pytest.approx((T_FULL - T_HOLD - 60e-9) * 1e9)
+    assert values["bitline_split_min_mv"] == pytest.approx(900.0)
+
+
+@pytest.mark.parametrize("narrow", [(0, 0), (15, 15), (6, 11)])
+def test_narrowest_split_is_picked_with_either_sign(narrow):
+    row, column = narrow
+    for sign in (1, -1):
+        text, _ = records(splits={row: {column: sign * 0.12}, 15 - row: {15 - column: sign * 0.35}})
+        assert figures(text)["bitline_split_min_mv"] == pytest.approx(120.0)
 
 
 @pytest.mark.parametrize("slow", [(0, 0), (15, 15), (7, 3)])
@@ -125,13 +139,15 @@ def test_repeated_words_counted():
     assert values["bit_errors"] == 0
 
 
-@pytest.mark.parametrize("damage", ["garbled", "missing_event", "missing_cell", "unknown"])
+@pytest.mark.parametrize("damage", ["garbled", "missing_event", "missing_cell", "missing_split", "unknown"])
 def test_damaged_records_fail(damage):
     text, _ = records()
     if damage == "garbled":
         text = text.replace("charge 50e-12", "charge failed")
     elif damage == "missing_event":
         text, _ = records(drop=("t_full",))
+    elif damage == "missing_split":
+        text, _ = records(drop=(("split", 8),))
     elif damage == "missing_cell":
         text = "\n".join(line for line in text.splitlines() if not line.startswith("cell 9 9 "))
     else:

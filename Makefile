@@ -89,8 +89,14 @@ access:
 	        $$( [ $$corner = fast_hot ] && echo --pulse ) --out $(RUNS)/access/$$corner || exit 1; \
 	done
 
-layout pex:
-	@echo "error: make $@: the array layout (Magic Tcl from the kit's generators) is not built yet; see signoff/pending" >&2; exit 1
+layout:
+	rm -f build/layout/array_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/array_core.tcl </dev/null
+	@test -s build/layout/array_core.gds || { echo "error: make layout: magic wrote no build/layout/array_core.gds" >&2; exit 1; }
+	$(PYTHON) scripts/plot_layout.py build/layout/array_core.gds doc/array_core_layout.png
+
+pex: layout
+	signoff extract signoff/array_core.toml array_core
 
 # both rules run even when the first fails
 rules:
@@ -109,16 +115,22 @@ datasheet:
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: all
+test: all layout
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory rules
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory pending
 
-signoff: all
-	@set -e; for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml|*/corners.toml) continue;; esac; \
-	    signoff run -j $(JOBS) $$config; \
-	done
+# Both configurations run side by side; the array's few short runs take two jobs.
+signoff: all layout
+	@mkdir -p build/logs; \
+	array_jobs=$$( [ $(JOBS) -ge 4 ] && echo 2 || echo 1 ); \
+	macro_jobs=$$(( $(JOBS) - array_jobs )); [ $$macro_jobs -ge 1 ] || macro_jobs=1; \
+	signoff run -j $$macro_jobs signoff/entropy_array.toml > build/logs/entropy_array.log 2>&1 & macro=$$!; \
+	signoff run -j $$array_jobs signoff/array_core.toml > build/logs/array_core.log 2>&1 & array=$$!; \
+	wait $$macro; macro_status=$$?; wait $$array; array_status=$$?; \
+	cat build/logs/entropy_array.log build/logs/array_core.log; \
+	[ $$macro_status -eq 0 ] && [ $$array_status -eq 0 ]
 
 pending:
 	@echo "Open items (signoff/pending):"

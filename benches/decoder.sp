@@ -1,9 +1,11 @@
-decoder: row decoder and 16 wordline drivers, ramp, address walk, enable, erase
+decoder: row decoder, 16 wordline drivers and wordline clamps, ramp, address walk, enable, erase
 * ------------------------------------------------------------------------------
 * decoder.sp : row decoder with wordline drivers
 * ------------------------------------------------------------------------------
 .include ../circuits/row_decoder.spice
 .include ../circuits/wl_driver.spice
+.include ../circuits/wl_clamp.spice
+.include sg13g2_stdcell.spice
 
 .param vdd=1.2
 .option method=gear reltol=1e-4
@@ -54,6 +56,8 @@ va3   a3_in 0 pwl(
 + )
 ven   wl_en_in 0 pulse(0 {vdd} 65n 100p 100p 1.9n 4n 16)
 verase erase_in 0 pwl(0 0 130n 0 130.1n {vdd} 134n {vdd} 134.1n 0)
+* HOLD covers the ramp, falls before the walk and rises again with the erase
+vhold hold_in  0 pwl(0 {vdd} 32n {vdd} 32.1n 0 130n 0 130.1n {vdd})
 
 xba0  a0    a0_in    vdd vss sg13g2_buf_1
 xba1  a1    a1_in    vdd vss sg13g2_buf_1
@@ -61,9 +65,10 @@ xba2  a2    a2_in    vdd vss sg13g2_buf_1
 xba3  a3    a3_in    vdd vss sg13g2_buf_1
 xben   wl_en wl_en_in vdd vss sg13g2_buf_1
 xberase erase erase_in vdd vss sg13g2_buf_1
+xbhold hold  hold_in  vdd vss sg13g2_buf_1
 
 * ------------------------------------------------------------------------------
-* Decoder, drivers and wordline loads
+* Decoder, drivers, clamps and wordline loads
 * ------------------------------------------------------------------------------
 xdec a0 a1 a2 a3 wl_en
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
@@ -101,6 +106,9 @@ xwl14  sel14  erase wl14  vdda vss wl_driver
 cwl14  wl14  0 20f
 xwl15  sel15  erase wl15  vdda vss wl_driver
 cwl15  wl15  0 20f
+
+xclamp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ hold erase vdd vss wl_clamp
 
 * ------------------------------------------------------------------------------
 * Checks (bench only)

@@ -10,7 +10,7 @@ from pathlib import Path
 ROWS = 16
 COLUMNS = 16
 REQ_NS = 300
-STOP_NS = 1450
+STOP_NS = 1400
 MAX_STEP_PS = 100
 
 CONTROLS = ["sleep", "hold", "preset", "stack_full", "erase", "pre_n", "a0", "a1", "a2", "a3", "wl_en", "sae"]
@@ -133,6 +133,9 @@ def _measures():
         "let rail = v(vdd)[0]",
         "echo \"vdd $&rail\" > harvest_data.txt",
         "",
+        "* bitline splits, sampled at each SAE rise",
+        *[f"let split{column} = v(xdut.bl{column}) - v(xdut.blb{column})" for column in range(COLUMNS)],
+        "",
         "* sequence events",
         f"meas tran t_req when v(req_pin)=$&half rise=1",
         f"meas tran t_sleep when v(sleep_m)=$&half fall=1 td=$&t_req",
@@ -187,7 +190,7 @@ def _measures():
             f"meas tran t_sae{row} when v(sae_m)=$&half rise={row + 1} td=$&t_full",
         ]
         for column in range(COLUMNS):
-            out.append(f"meas tran s{row}_{column} find v(xdut.bl{column},xdut.blb{column}) at=$&t_sae{row}")
+            out.append(f"meas tran s{row}_{column} find split{column} at=$&t_sae{row}")
         out.append(f"echo \"split {row} " + " ".join(f"$&s{row}_{column}" for column in range(COLUMNS)) + "\" >> harvest_data.txt")
         for bit in range(COLUMNS):
             out.append(f"meas tran w{row}_{bit} find v(d{bit}_d) at=$&word_at")

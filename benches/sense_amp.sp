@@ -3,6 +3,7 @@ sense_amp: StrongARM sense amplifier, 100 mV below vdd, both signs
 * sense_amp.sp : sense amplifier decision, delay and hold
 * ------------------------------------------------------------------------------
 .include ../circuits/sense_amp.spice
+.include sg13g2_stdcell.spice
 
 .param vdd=1.2
 .param split=0.1

@@ -246,18 +246,38 @@ if full_a > 1e98 | wake_a > 1e98
   let missing = missing + 1
 end
 
+* settling from the preset, against the wake bias at HOLD release; the cells
+* decide afterwards and move the lines again
+let t_href = t_release - 1n
+set t_href = $&t_href
+let n_href = 1e99
+meas tran n_href find v(stack_n) at=$t_href
+let p_href = 1e99
+meas tran p_href find v(stack_p) at=$t_href
+let herr_n = abs(v(stack_n) - n_href)
+let herr_p = abs(v(stack_p) - p_href)
+let herr = herr_n + (herr_p - herr_n) * (herr_p gt herr_n)
+let herr = herr * (time gt t_awake) * (time lt t_href)
+let t_hsettled = 1e99
+meas tran t_hsettled when herr=5m cross=last
+if n_href > 1e98 | p_href > 1e98 | t_hsettled > 1e98
+  echo "error: settling of the bias lines before HOLD release not found"
+  let missing = missing + 1
+end
+
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
 if missing = 0
   let settle_ns = 1e9 * (t_settled - t_awake)
+  let settle_hold_ns = 1e9 * (t_hsettled - t_awake)
   let stack_n_v = n_ref
   let stack_p_v = p_ref
   let row_current_ua = 1e6 * row_a
   let full_current_ua = 1e6 * full_a
   let wake_current_ua = 1e6 * wake_a
   let row_decide_ns = 1e9 * (t_decide - t_release)
-  print settle_ns stack_n_v stack_p_v row_current_ua full_current_ua wake_current_ua row_decide_ns
+  print settle_ns settle_hold_ns stack_n_v stack_p_v row_current_ua full_current_ua wake_current_ua row_decide_ns
 end
 .endc
 

@@ -29,8 +29,9 @@ xprp  preset_n PRESET VDDA VDDA sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p
 xfsn  feedn STACK_FULL VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 4 uA at tt from about 0.85 V across 200 kOhm of rhigh
 xrn   feedn repn VSS rhigh w=0.5u l=73u
-* four row stacks of 16 um in parallel
-xrepn repn repn VSS VSS sg13_lv_nmos w=64u l=0.13u ng=16 as=10.9p ad=12.2p ps=86u pd=88u
+* four row stacks of 16 um in parallel, in the stacks' 1 um fingers so the
+* narrow-width threshold shift matches
+xrepn repn repn VSS VSS sg13_lv_nmos w=64u l=0.13u ng=64 as=12.3p ad=12.3p ps=89.6u pd=89.6u
 * series switch; opens the replica from the line in full mode and preset
 xsn   STACK_N weak repn VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * rail switch; line to VDDA in full mode and preset
@@ -39,8 +40,8 @@ xrsn  STACK_N weak VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68
 * ------------------------------------------------------------------------------
 * Level-up replica
 * ------------------------------------------------------------------------------
-* four row stacks of 4 um in parallel
-xrepp repp repp VDDA VDDA sg13_lv_pmos w=16u l=0.13u ng=4 as=2.72p ad=3.04p ps=19.4u pd=19.5u
+* four row stacks of 4 um in parallel, in the stacks' 1 um fingers
+xrepp repp repp VDDA VDDA sg13_lv_pmos w=16u l=0.13u ng=16 as=3.19p ad=3.19p ps=23.4u pd=23.4u
 * 4 uA at tt from about 0.85 V across 200 kOhm of rhigh
 xrp   repp feedp VSS rhigh w=0.5u l=73u
 * feed switch; open in full mode

@@ -32,9 +32,9 @@ CROSSINGS = {
 # (figure, lowest, highest); None leaves a side open
 BENCHES = {
     "sense_amp": ("benches/sense_amp.sp", [("errors", None, 0), ("delay_ps", None, 600)]),
-    "row_decoder, wl_driver, wl_clamp": ("benches/decoder.sp", [("errors", None, 0), ("wl_ramp_max_mv", None, 50),
-                                                               ("wl_idle_max_mv", None, 50)]),
-    "stack_bias, row_stack": ("benches/stack_bias.sp", [("settle_ns", None, 100), ("full_current_ua", None, 1.0),
+    "row_decoder, wl_driver, wl_clamp": ("benches/decoder.sp", [("wrong_rows", None, 0), ("erase_low_rows", None, 0),
+                                                               ("max_wl_idle_mv", None, 50), ("wl_rise_ps", None, 300)]),
+    "stack_bias, row_stack": ("benches/stack_bias.sp", [("settle_hold_ns", None, 100), ("full_current_ua", None, 1.0),
                                                         ("row_current_ua", 0.3, 2.0)]),
     "precharge, ns_cell, wl_driver, sense_amp": ("benches/read_column.sp",
                                                  [("errors", None, 0), ("flips", None, 0),

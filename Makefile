@@ -10,7 +10,7 @@ JOBS    ?= $(shell nproc)
 RUNS    := build/runs
 
 .PHONY: all netlists rtl check-seed typ corners mc harvest entropy standby layout pex model \
-        datasheet test signoff pending clean rules access entropy-attempts crossings rewake
+        datasheet test signoff pending clean rules access entropy-attempts crossings rewake balance
 
 all: netlists rtl
 
@@ -58,7 +58,7 @@ standby:
 rewake: netlists check-seed
 	$(PYTHON) benches/run_deck.py benches/rewake.sp --corner $(CORNER) --seed $(SEED) \
 	    --out $(RUNS)/rewake/$(CORNER)_$(SEED) --post "$(PYTHON) benches/rewake_post.py" \
-	    | grep -E '^(rewake_remanence_mv|rewake_remanence_start_mv|forced_repeats|natural_changes|undecided_cells) '
+	    | grep -E '^(rewake_remanence_mv|rewake_remanence_start_mv|forced_repeats|state_dependent_cells|natural_changes|wake_changes|undecided_cells|vdda_at_wake_mv) '
 
 typ: all
 	$(MAKE) --no-print-directory harvest CORNER=tt SEED=$(SEED)
@@ -97,6 +97,10 @@ layout:
 
 pex: layout
 	signoff extract signoff/array_core.toml array_core
+
+# q against qb coupling of every bit cell in the extracted array
+balance: pex
+	$(PYTHON) scripts/cell_balance.py build/extracted/array_core.spice
 
 # both rules run even when the first fails
 rules:

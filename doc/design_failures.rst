@@ -68,3 +68,64 @@ the order it was met. A failure that is still open is also in signoff/pending.
        supply ends up with the same noise-to-offset ratio.
      - Open after three attempts, each with its command in
        doc/entropy_attempts.rst.
+   * - With the estimated wire loads removed from the schematic array, the
+       wordlines rose to 619 mV during the VDDA ramp at slow_cold (harvest,
+       ``python3 benches/run_deck.py benches/harvest.sp --corner slow_cold
+       --seed 1``, schematic array).
+     - No decoder pull-down conducts below the nMOS threshold, and a lighter
+       wordline couples up further.
+     - The always-on wordline clamp of circuits/wl_clamp.spice. The extracted
+       harvest at slow_cold, seed 1, then gave 5.9 mV.
+   * - The harvest on the extracted array stopped its bitline split measures
+       with "no such vector as v(xdut.bl0,xdut.blb0)".
+     - A meas in a control block takes no differential voltage.
+     - The deck defines one difference vector per column with let and
+       samples it at each SAE rise.
+   * - The first access sweep read without error with 9 mV of bitline split at
+       SAE (read column bench at slow_cold, no mismatch).
+     - Without mismatch the sense amplifier has no offset, so any split
+       reads.
+     - The sweep runs two mismatch samples and also asks for at least 100 mV
+       of split at SAE.
+   * - The sense amplifier and read column decks stopped with "unknown
+       subckt" when run at a corner by hand.
+     - Neither deck included the kit's standard cells that buffer its
+       controls.
+     - Both decks include sg13g2_stdcell.spice.
+   * - The stack bias bench missed the 100 ns settling budget at every corner
+       crossing (229 ns to 293 ns, ``make crossings``).
+     - Its settle_ns is taken against the lines 5 ns before STACK_FULL, after
+       the cells have decided and moved them, not against the wake bias.
+     - The bench also prints settle_hold_ns, against the lines at HOLD
+       release as the harvest measures it: 25 ns at tt and 24.9 ns to 36.3 ns
+       at the crossings.
+   * - The drawn level-down and level-up stacks are 1 um fingers (sixteen and
+       four), while the replicas of stack_bias kept 4 um fingers. The wake
+       row current in the entropy bench moved from 0.74 uA to 0.78 uA at tt
+       with the stacks as drawn.
+     - The row pitch leaves room for 1 um fingers only, and narrow fingers
+       have a different threshold from wide ones, so the replica no longer
+       mirrored the stack 4 to 1.
+     - row_stack gives the drawn fingers (ng=16 and ng=4, with their junction
+       areas) and the replicas use 1 um fingers too (ng=64 and ng=16). The
+       stack bias bench at tt then gave 0.82 uA a row.
+   * - Drawing the array, the kit's DRC flagged pSD.b, c, e, f and Cnt.g1 at
+       every n-well tie, pSD.j and Gat.d in the row stack, and M2.c1 at the
+       ends of the VDDA spine.
+     - Magic grows the pull-up's P+ implant over an n-well tie placed 0.21 um
+       from the pMOS diffusion, the stack's nMOS gates sat 0.23 um from the
+       tie implant, and a via sat at a spine's end with no end cap.
+     - The n-well tie line moved 0.15 um further out (cell height 2.44 um to
+       2.59 um), the stack nMOS rose 0.15 um, and the spines run 0.3 um past
+       the array.
+   * - On the extracted array only 19.5 % of the cells powered up to a one at
+       slow_cold, seed 1, against 46 % on the schematic.
+     - The storage nodes did not see the same surroundings: q coupled 113 aF
+       to VSSC and qb 107 aF to VDDC, against 49 aF and 44 aF the other way,
+       so the rising row rails pushed qb up more than any mismatch.
+     - Open. Two twisted cross-couplings were drawn and extracted on copies
+       and left a worst mismatch of 61 aF and 104 aF, against 64 aF for the
+       present cell and a 5 aF budget (``make balance``), because the q and qb
+       wires must cross the cell's centre line on different layers. A
+       point-symmetric cell (n-well in the middle, nMOS pairs on both sides,
+       VSSC rails at the edges) is the next attempt. Listed in signoff/pending.

@@ -154,3 +154,143 @@ The cases of the second reading are listed in the table below.
        once. The sequencer's self-checking bench around the model, which must
        reset in each phase, is not built yet and is listed in
        signoff/pending.
+
+4. Review of the first landing
+==============================
+
+The netlists, benches, pending list and one whole sign-off run of the first
+landing were read as at a design review. The findings are listed in the table
+below with their fixes and the runs that cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run, and what it gave
+   * - D1
+     - high
+     - Q[15:0] left the gated VDDA domain with no isolation. A Q that was high
+       when SLEEP rose floated about a threshold above the collapsing VDDA,
+       so an always-on receiver could draw crowbar current.
+     - An always-on nMOS clamp on each Q, gated by SLEEP (circuits/q_clamp.spice).
+       The sequencer still masks Q.
+     - The standby bench now holds every Q high when SLEEP rises and keeps a
+       kit buffer on VDD behind each Q. At fast_hot (``python3
+       benches/run_deck.py benches/standby.sp --corner fast_hot``) the clamp
+       pulled the highest Q under 10 % of VDD 0.15 ns after SLEEP rose, the
+       gated macro drew 13.3 nA and the 16 receivers 94.4 nA. Without the clamp,
+       on a copy, Q stayed at 187 mV at slow_cold. The standby row is judged on
+       the extracted array in the sign-off run of section 6.
+   * - D2
+     - medium
+     - Wordlines reached 247 mV at tt and 319 mV at slow_cold during the VDDA
+       ramp, against 50 mV.
+     - Per wordline, two 0.6 um nMOS in series to VSS, gated by HOLD and by
+       ERASE inverted on VDD (circuits/wl_clamp.spice). HOLD covers the ramp
+       and is low during every read, and the clamp is off while ERASE is high.
+     - The decoder bench with a 30 ns ramp gave 1.8 mV at tt, 2.6 mV at
+       slow_cold and 1.3 mV at fast_hot (``python3 benches/run_deck.py
+       benches/decoder.sp --corner CORNER``), against 61 mV without the clamp.
+       The harvest prints wl_wake_max_mv, which is now the row wl_wake of the
+       project's own configuration (section 6).
+   * - D3
+     - medium
+     - The rewake budget of 1 mV mixed mismatch with remanence.
+     - The rewake bench forces every cell to the complement of its natural
+       state and, in a second run, to its natural state, and compares the two
+       next wakes cell by cell.
+     - ``make rewake CORNER=tt SEED=1`` and ``CORNER=slow_cold``. See
+       section 6 for the figures.
+   * - D4
+     - medium
+     - wl_to_data measures the clock, because SAE fires half a cycle after the
+       wordline, so it cannot show the read path's margin.
+     - The read column bench is swept in select-to-SAE delay at each corner
+       (``make access``). A delay passes when both mismatch samples read a one
+       and a zero without error and the bitline split at SAE is at least
+       100 mV, the sense amplifier's budget input. The harvest prints the
+       smallest bitline split at SAE (bitline_split_min_mv).
+     - Shortest passing wordline-to-SAE delay, schematic column with estimated
+       loads, seeds 1 and 2: 84 ps at tt, 146 ps at slow_cold and 52 ps at
+       fast_hot, with wordline to Q of 0.28 ns, 0.47 ns and 0.20 ns.
+   * - D5
+     - medium
+     - Attempts 2 and 3 at the entropy ratio ran on copies under build/, so
+       they could not be rerun from the repository.
+     - The longer halves of attempt 2 are sources in circuits/attempts/, and
+       scripts/entropy_attempts.py writes the feed variants of attempt 3 from
+       circuits/stack_bias.spice.
+     - ``make entropy-attempts`` reran all three and printed their tables.
+       The ratio lay between 1.004 and 1.088 against 2.
+
+The record-level case of the forced wordline pulse stays in
+tests/test_harvest_post.py. The read column bench was also run once at
+fast_hot with a 150 ps pulse on the select of the row after the one just read,
+as WL_EN falls (``make access``). That wordline peaked at 1.35 V and the cell
+on it flipped (pulse_flips = 1), which is the disturbance the ordering of ADDR
+half a cycle after WL_EN prevents.
+
+5. Review of the changed plan
+=============================
+
+The changes of the plan for the drawn array, the model and the CI time were
+reviewed once more. The findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run, and what it gave
+   * - C1
+     - high
+     - A harvest post script that simulates block decks through
+       $SIGNOFF_HEADER finds no file.
+     - The model and its block decks are not built yet. When they are, the
+       post takes the models, seed and temperature from the top of the run's
+       own deck.
+     - Open with model_latency in signoff/pending.
+   * - C2
+     - high
+     - The extracted array is flat, so the hierarchical probe
+       xdut.xarray.xr0c0.q does not exist.
+     - The harvest generator writes the flat names (xdut.xarray.xr0c0_q),
+       and ``make harvest`` swaps the extraction in for the schematic array
+       as sign-off does.
+     - A harvest on the extracted array at slow_cold, seed 1, resolved all
+       512 cell probes and read 0 bit errors (``python3 benches/run_deck.py
+       benches/harvest.sp --corner slow_cold --seed 1 --cell
+       array_core=build/extracted/array_core.spice``).
+   * - C3
+     - high
+     - With ties along every row, one dropped tie never leaves an N+ area
+       more than 20 um from a tie.
+     - The planted layout fault is a slip in the tie procedure: the inner
+       loop steps by the array width instead of the tie pitch. The real ties
+       are not thinned.
+     - On a patched copy the own LU.b script found 212 N+ areas up to 57.1 um
+       from a tie, and the kit's DRC 194 LU.b errors. Both are
+       [[fault]] entries of signoff/array_core.toml.
+   * - C4
+     - medium
+     - A harvest on the extracted array could come near the 40-minute limit
+       of its bench.
+     - The configurations run side by side. The wake is 45 cycles, set from
+       the latest cell decision at slow_cold on the schematic (297 ns after
+       SLEEP fell) plus more than 100 ns.
+     - The extracted slow_cold harvest above took 25 minutes with five other
+       simulations on the machine, with its last decision 136 ns before
+       STACK_FULL. The CI run of section 6 records each time.
+   * - C5
+     - medium
+     - A dummy ring that shares nets with the real array fails LVS.
+     - Every dummy device has drain, gate and source on one net, VSS for
+       nMOS and VDDA for pMOS, so LVS drops it.
+     - LVS of array_core matched (``signoff run signoff/array_core.toml``).

@@ -84,14 +84,14 @@ def document(results, command):
         "Each block's shortest bench was run once at each crossing below, on the schematic, with",
         "no mismatch. The crossings are listed in the following table.",
         "",
-        "=================  =======  ======  ======  ==========  ==========",
-        "Crossing           Process  VDD (V)  T (C)  Resistors   Capacitors",
-        "=================  =======  ======  ======  ==========  ==========",
+        "=================  =======  =======  =====  =========  ==========",
+        "Crossing           Process  VDD (V)  T (C)  Resistors  Capacitors",
+        "=================  =======  =======  =====  =========  ==========",
     ]
     for name, entry in CROSSINGS.items():
-        lines.append(f"{name:<17}  {entry['process']:<7}  {entry['vdd']:<6}  {entry['temp']:<6}  "
-                     f"{entry.get('res', 'typ'):<10}  {entry.get('cap', 'typ'):<10}")
-    lines += ["=================  =======  ======  ======  ==========  ==========", "",
+        lines.append(f"{name:<17}  {entry['process']:<7}  {entry['vdd']:<7}  {entry['temp']:<5}  "
+                     f"{entry.get('res', 'typ'):<9}  {entry.get('cap', 'typ')}")
+    lines += ["=================  =======  =======  =====  =========  ==========", "",
               f"The run that made this page is ``{command}``. Its figures are given in the",
               "following table. A figure that is missing means that the bench did not run to its end.", ""]
     width = [40, 17, 22, 12, 14, 7]

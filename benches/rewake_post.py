@@ -7,7 +7,8 @@
 Every cell has one record per run (powerup, complement, natural) with its
 imbalance Q - QB in volts at four instants: held (before the erase), start
 (SLEEP fall of the second wake), decide (HOLD fall) and final (after the
-release).
+release). Each run also records the times of the SLEEP and HOLD falls and VDDA
+at the SLEEP fall.
 """
 
 import math
@@ -19,6 +20,7 @@ ROWS = 16
 COLUMNS = 16
 RUNS = ("powerup", "complement", "natural")
 INSTANTS = ("held", "start", "decide", "final")
+EVENTS = ("t_start", "t_decide", "vdda_start")
 # a measure that failed leaves its 1e99 default
 UNSET = 1e98
 
@@ -28,41 +30,58 @@ class DataError(ValueError):
 
 
 def parse(text):
-    """({run: rail}, {run: {(row, column): {instant: volts}}}) from the data file."""
+    """({run: rail}, {run: {event: value}}, {run: {(row, column): {instant: volts}}}) from the data file."""
     rails = {}
+    events = {}
     records = {run: {} for run in RUNS}
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
         if not words:
             continue
+        shapes = {"vdd": 3, "event": 2 + len(EVENTS), "cell": 4 + len(INSTANTS)}
+        if words[0] not in shapes or len(words) != shapes[words[0]] or words[1] not in RUNS:
+            raise DataError(f"line {number} not understood: {line!r}")
+        kind, run = words[0], words[1]
         try:
-            if words[0] == "vdd" and len(words) == 3 and words[1] in RUNS:
-                rails[words[1]] = float(words[2])
-                continue
-            if words[0] == "cell" and len(words) == 8 and words[1] in RUNS:
+            if kind == "cell":
                 row, column = int(words[2]), int(words[3])
-                values = [float(word) for word in words[4:]]
-            else:
-                raise DataError(f"line {number} not understood: {line!r}")
+            values = [float(word) for word in words[4 if kind == "cell" else 2:]]
         except ValueError as error:
             raise DataError(f"line {number} not understood: {line!r}") from error
-        if not (0 <= row < ROWS and 0 <= column < COLUMNS):
-            raise DataError(f"line {number}: no cell at row {row}, column {column}")
-        if any(not math.isfinite(value) or abs(value) > UNSET for value in values):
-            raise DataError(f"line {number}: a measure failed for row {row}, column {column}")
-        if (row, column) in records[words[1]]:
-            raise DataError(f"line {number}: row {row}, column {column} repeated in run {words[1]}")
-        records[words[1]][(row, column)] = dict(zip(INSTANTS, values))
+        failed = any(not math.isfinite(value) or abs(value) > UNSET for value in values)
+
+        if kind == "vdd":
+            if run in rails:
+                raise DataError(f"line {number}: supply of run {run} repeated")
+            rails[run] = values[0]
+        elif kind == "event":
+            if failed:
+                raise DataError(f"line {number}: an event was not found in run {run}")
+            if run in events:
+                raise DataError(f"line {number}: events of run {run} repeated")
+            events[run] = dict(zip(EVENTS, values))
+        else:
+            if not (0 <= row < ROWS and 0 <= column < COLUMNS):
+                raise DataError(f"line {number}: no cell at row {row}, column {column}")
+            if failed:
+                raise DataError(f"line {number}: a measure failed for row {row}, column {column}")
+            if (row, column) in records[run]:
+                raise DataError(f"line {number}: row {row}, column {column} repeated in run {run}")
+            records[run][(row, column)] = dict(zip(INSTANTS, values))
 
     for run in RUNS:
         if run not in rails or rails[run] <= 0:
             raise DataError(f"no supply recorded for run {run}")
+        if run not in events:
+            raise DataError(f"no events recorded for run {run}")
+        if not 0 < events[run]["t_start"] < events[run]["t_decide"]:
+            raise DataError(f"run {run}: HOLD did not fall after SLEEP")
         if len(records[run]) != ROWS * COLUMNS:
             raise DataError(f"run {run} has {len(records[run])} cells, not {ROWS * COLUMNS}")
-    return rails, records
+    return rails, events, records
 
 
-def figures(rails, records):
+def figures(rails, events, records):
     """Remanence and repeat figures; raises DataError when a run did not do what it must."""
     natural = {cell: record["final"] > 0 for cell, record in records["powerup"].items()}
 
@@ -78,16 +97,28 @@ def figures(rails, records):
     undecided = max(sum(abs(record["final"]) < rails[run] / 2 for record in records[run].values())
                     for run in RUNS)
     complement, forced_natural = records["complement"], records["natural"]
+    after_complement = {cell: record["final"] > 0 for cell, record in complement.items()}
+    after_natural = {cell: record["final"] > 0 for cell, record in forced_natural.items()}
+    # positive when the second wake leans towards the state forced before the erase
+    toward = [(complement[cell]["decide"] - forced_natural[cell]["decide"]) * (-1 if natural[cell] else 1)
+              for cell in natural]
     return {
         "rewake_remanence_mv": 1e3 * max(abs(complement[cell]["decide"] - forced_natural[cell]["decide"])
                                          for cell in natural),
         "rewake_remanence_start_mv": 1e3 * max(abs(complement[cell]["start"] - forced_natural[cell]["start"])
                                                for cell in natural),
-        "forced_repeats": sum((complement[cell]["final"] > 0) != natural[cell] for cell in natural),
-        "natural_changes": sum((forced_natural[cell]["final"] > 0) != natural[cell] for cell in natural),
+        # A cell that wakes against its power-up state after both forced states does
+        # not follow either, so it counts as a wake change and not as a repeat.
+        "forced_repeats": sum(after_complement[cell] != natural[cell] and after_natural[cell] == natural[cell]
+                              for cell in natural),
+        "state_dependent_cells": sum(after_complement[cell] != after_natural[cell] for cell in natural),
+        "natural_changes": sum(after_natural[cell] != natural[cell] for cell in natural),
+        "wake_changes": sum(after_complement[cell] == after_natural[cell] != natural[cell] for cell in natural),
         "wake_imbalance_mv": 1e3 * max(abs(records[run][cell]["start"])
                                        for run in ("complement", "natural") for cell in natural),
         "undecided_cells": undecided,
+        "toward_forced_mean_mv": 1e3 * sum(toward) / len(toward),
+        "vdda_at_wake_mv": 1e3 * max(abs(events[run]["vdda_start"]) for run in RUNS),
     }
 
 
@@ -98,8 +129,7 @@ def main():
         print(f"error: no rewake data at {path}", file=sys.stderr)
         return 1
     try:
-        rails, records = parse(path.read_text())
-        found = figures(rails, records)
+        found = figures(*parse(path.read_text()))
     except DataError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -55,8 +55,15 @@ the order it was met. A failure that is still open is also in signoff/pending.
      - PRE_N stays high and ERASE stays on through the discharge, so the
        bitline clamps hold the cells while the wordlines collapse with VDDA.
        The imbalance at the next wake fell to 25 mV in the same run after the
-       change, still above the 1 mV budget, with no cell repeating its forced
-       state. Open.
+       change, with no cell repeating its forced state. The part of it that
+       depends on the previous state is 0.040 mV at tt and 0.0022 mV at
+       slow_cold (``make rewake``, seed 1).
+   * - The forced runs of the rewake bench hung in gmin stepping for more
+       than 10 minutes.
+     - The operating point was solved with 256 latches pinned by .ic.
+     - Every forced run starts with uic from a consistent set of about 890
+       initial values (supplies, controls, bias, rails, bitlines and both
+       nodes of every cell). Each run then takes 4 to 5 minutes.
    * - The decision supply of the plain cells read as about 2 nV.
      - While VDDA is near zero, nanovolt differences exceed VDDA / 2.
      - The last upward crossing is taken, and the cell must still be decided

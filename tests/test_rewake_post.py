@@ -15,11 +15,16 @@ import rewake_post  # noqa: E402
 VDD = 1.2
 
 
-def records(decide=None, start=None, final=None, held=None, drop=()):
-    """Clean data of the three runs; the maps take (run, row, column) to a value in volts."""
+def records(decide=None, start=None, final=None, held=None, drop=(), events=None):
+    """Clean data of the three runs; the maps take (run, row, column) to a value in volts
+    and a run to its (t_start, t_decide, vdda_start)."""
     generator = random.Random(3)
     natural = {(row, column): generator.choice((True, False)) for row in range(16) for column in range(16)}
     lines = [f"vdd {run} {VDD}" for run in rewake_post.RUNS]
+    for run in rewake_post.RUNS:
+        found = (events or {}).get(run, (230.2e-9, 410.1e-9, 2e-5))
+        if found is not None:
+            lines.append(f"event {run} " + " ".join(f"{value:.6e}" for value in found))
     for run in rewake_post.RUNS:
         for (row, column), state in natural.items():
             if (run, row, column) in drop:
@@ -48,6 +53,8 @@ def test_clean_records_give_no_remanence():
     assert found["natural_changes"] == 0
     assert found["undecided_cells"] == 0
     assert found["wake_imbalance_mv"] == pytest.approx(2.0)
+    assert found["toward_forced_mean_mv"] == pytest.approx(0.0)
+    assert found["vdda_at_wake_mv"] == pytest.approx(0.02)
 
 
 def test_signed_difference_at_the_decision():
@@ -66,6 +73,24 @@ def test_worst_cell_is_picked_in_both_orders(order):
     assert figures(text)["rewake_remanence_mv"] == pytest.approx(8.0)
 
 
+def test_lean_towards_the_forced_state_is_positive():
+    _, natural = records()
+    # every complement wake 0.256 mV towards its forced state
+    lean = {("complement", row, column): (0.0005 - 0.000256) if state else (-0.0005 + 0.000256)
+            for (row, column), state in natural.items()}
+    text, _ = records(decide=lean)
+    found = figures(text)
+    assert found["toward_forced_mean_mv"] == pytest.approx(0.256)
+    assert found["rewake_remanence_mv"] == pytest.approx(0.256)
+
+
+@pytest.mark.parametrize("order", [("complement", "natural"), ("natural", "complement")])
+def test_highest_supply_at_wake_is_picked_in_both_orders(order):
+    events = {order[0]: (230e-9, 410e-9, 0.004), order[1]: (230e-9, 410e-9, -0.009)}
+    text, _ = records(events=events)
+    assert figures(text)["vdda_at_wake_mv"] == pytest.approx(9.0)
+
+
 def test_start_figure_is_separate():
     _, natural = records()
     sign = 1 if natural[(5, 6)] else -1
@@ -82,7 +107,33 @@ def test_cell_following_its_forced_state_is_a_repeat():
     text, _ = records(final=flipped)
     found = figures(text)
     assert found["forced_repeats"] == 3
+    assert found["state_dependent_cells"] == 3
     assert found["natural_changes"] == 0
+    assert found["wake_changes"] == 0
+
+
+def test_cell_changed_after_both_forced_states_is_no_repeat():
+    _, natural = records()
+    final = {}
+    for run in ("complement", "natural"):
+        for row, column in ((1, 2), (14, 3)):
+            final[(run, row, column)] = -VDD if natural[(row, column)] else VDD
+    text, _ = records(final=final)
+    found = figures(text)
+    assert found["forced_repeats"] == 0
+    assert found["state_dependent_cells"] == 0
+    assert found["natural_changes"] == 2
+    assert found["wake_changes"] == 2
+
+
+def test_cell_leaving_only_its_natural_state_depends_on_it():
+    _, natural = records()
+    text, _ = records(final={("natural", 8, 8): -VDD if natural[(8, 8)] else VDD})
+    found = figures(text)
+    assert found["forced_repeats"] == 0
+    assert found["state_dependent_cells"] == 1
+    assert found["natural_changes"] == 1
+    assert found["wake_changes"] == 0
 
 
 def test_undecided_cell_is_counted():
@@ -115,6 +166,30 @@ def test_missing_supply_fails():
     text, _ = records()
     with pytest.raises(rewake_post.DataError, match="no supply"):
         figures("\n".join(line for line in text.splitlines() if not line.startswith("vdd natural")))
+
+
+def test_missing_events_fail():
+    text, _ = records(events={"natural": None})
+    with pytest.raises(rewake_post.DataError, match="no events"):
+        figures(text)
+
+
+def test_event_not_found_fails():
+    text, _ = records(events={"complement": (230e-9, 1e99, 0.0)})
+    with pytest.raises(rewake_post.DataError, match="not found"):
+        figures(text)
+
+
+def test_hold_before_sleep_fails():
+    text, _ = records(events={"powerup": (410e-9, 230e-9, 0.0)})
+    with pytest.raises(rewake_post.DataError, match="HOLD did not fall"):
+        figures(text)
+
+
+def test_garbled_event_fails():
+    text, _ = records()
+    with pytest.raises(rewake_post.DataError, match="not understood"):
+        figures(text.replace("event natural", "event natural 1e-9", 1))
 
 
 def test_forced_state_not_held_fails():

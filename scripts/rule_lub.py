@@ -15,6 +15,9 @@ import sys
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from gds_input import InputError, load_top  # noqa: E402
+
 # ------------------------------------------------------------------------------
 # Rule and layers (sg13g2.lyp)
 # ------------------------------------------------------------------------------
@@ -31,36 +34,6 @@ CONT  = (6, 0)
 DISK_SIDES = 256
 
 RESOLUTION_UM = 0.001
-
-
-class InputError(Exception):
-    pass
-
-
-# ------------------------------------------------------------------------------
-# Input
-# ------------------------------------------------------------------------------
-def load_top(path, top_name):
-    if not os.path.isfile(path):
-        raise InputError(f"GDS file not found: {path}")
-    if os.path.getsize(path) == 0:
-        raise InputError(f"GDS file is empty: {path}")
-
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise InputError(f"cannot read {path}: {error}") from None
-
-    if layout.cells() == 0:
-        raise InputError(f"GDS file holds no cells: {path}")
-    top = layout.cell(top_name)
-    if top is None:
-        names = ", ".join(cell.name for cell in layout.top_cells()) or "none"
-        raise InputError(f"top cell {top_name} not in {path} (top cells: {names})")
-    if top.dbbox().empty():
-        raise InputError(f"top cell {top_name} in {path} holds no shapes")
-    return layout, top
 
 
 def region(layout, top, layer):

@@ -14,6 +14,9 @@ from collections import namedtuple
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from gds_input import InputError, load_top  # noqa: E402
+
 # ------------------------------------------------------------------------------
 # Rules (widths and runs are exclusive bounds, spaces inclusive)
 # ------------------------------------------------------------------------------
@@ -35,36 +38,6 @@ FILLER  = 22
 # Spaces are searched out to twice the rule, so the smallest space beside a
 # wide line is reported even when it passes.
 SEARCH_FACTOR = 2.0
-
-
-class InputError(Exception):
-    pass
-
-
-# ------------------------------------------------------------------------------
-# Input
-# ------------------------------------------------------------------------------
-def load_top(path, top_name):
-    if not os.path.isfile(path):
-        raise InputError(f"GDS file not found: {path}")
-    if os.path.getsize(path) == 0:
-        raise InputError(f"GDS file is empty: {path}")
-
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise InputError(f"cannot read {path}: {error}") from None
-
-    if layout.cells() == 0:
-        raise InputError(f"GDS file holds no cells: {path}")
-    top = layout.cell(top_name)
-    if top is None:
-        names = ", ".join(cell.name for cell in layout.top_cells()) or "none"
-        raise InputError(f"top cell {top_name} not in {path} (top cells: {names})")
-    if top.dbbox().empty():
-        raise InputError(f"top cell {top_name} in {path} holds no shapes")
-    return layout, top
 
 
 def metal(layout, top, layer):

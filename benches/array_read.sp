@@ -490,7 +490,7 @@ bflips flips 0 v = v(flip0) + v(flip1) + v(flip2) + v(flip3) + v(flip4) + v(flip
 bsplit5 split5 0 v = min(-(v(bl0)-v(blb0)), min((v(bl1)-v(blb1)), min(-(v(bl2)-v(blb2)), min((v(bl3)-v(blb3)), min(-(v(bl4)-v(blb4)), min((v(bl5)-v(blb5)), min(-(v(bl6)-v(blb6)), min((v(bl7)-v(blb7)), min(-(v(bl8)-v(blb8)), min((v(bl9)-v(blb9)), min(-(v(bl10)-v(blb10)), min((v(bl11)-v(blb11)), min(-(v(bl12)-v(blb12)), min((v(bl13)-v(blb13)), min(-(v(bl14)-v(blb14)), (v(bl15)-v(blb15)))))))))))))))))
 bsplit10 split10 0 v = min((v(bl0)-v(blb0)), min(-(v(bl1)-v(blb1)), min((v(bl2)-v(blb2)), min(-(v(bl3)-v(blb3)), min((v(bl4)-v(blb4)), min(-(v(bl5)-v(blb5)), min((v(bl6)-v(blb6)), min(-(v(bl7)-v(blb7)), min((v(bl8)-v(blb8)), min(-(v(bl9)-v(blb9)), min((v(bl10)-v(blb10)), min(-(v(bl11)-v(blb11)), min((v(bl12)-v(blb12)), min(-(v(bl13)-v(blb13)), min((v(bl14)-v(blb14)), -(v(bl15)-v(blb15)))))))))))))))))
 
-.tran 5p 26n 0 10p
+.tran 5p 26n 0 50p
 
 * ------------------------------------------------------------------------------
 * Figures

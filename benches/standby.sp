@@ -128,9 +128,10 @@ bqmin q_min 0 v =
 * ------------------------------------------------------------------------------
 * The idle current is averaged from a transient, because a failed operating
 * point would fall back to a transient one without notice. VDDA is empty about
-* 160 ns after SLEEP rises, so the window opens at 300 ns.
+* 160 ns after SLEEP rises, so the window opens at 300 ns. A 2 ns maximum step
+* gave the same figures as 0.25 ns on the extracted array in less time.
 .save i(vmacro) i(vbuffers) i(vreceivers) v(xdut.vdda) v(sleep) v(q_max) v(q_min)
-.tran 0.5n 500n 0 0.25n
+.tran 0.5n 400n 0 2n
 
 .control
 run
@@ -141,15 +142,15 @@ run
 let missing = 0
 let half = 0.5 * vecmax(v(sleep))
 let macro_a = 1e99
-meas tran macro_a avg i(vmacro) from=300n to=500n
+meas tran macro_a avg i(vmacro) from=300n to=400n
 let buffers_a = 1e99
-meas tran buffers_a avg i(vbuffers) from=300n to=500n
+meas tran buffers_a avg i(vbuffers) from=300n to=400n
 let receivers_a = 1e99
-meas tran receivers_a avg i(vreceivers) from=300n to=500n
+meas tran receivers_a avg i(vreceivers) from=300n to=400n
 let vdda_v = 1e99
-meas tran vdda_v avg v(xdut.vdda) from=300n to=500n
+meas tran vdda_v avg v(xdut.vdda) from=300n to=400n
 let q_gated_v = 1e99
-meas tran q_gated_v max v(q_max) from=300n to=500n
+meas tran q_gated_v max v(q_max) from=300n to=400n
 let q_awake_v = 1e99
 meas tran q_awake_v find v(q_min) at=19n
 let t_sleep = 1e99

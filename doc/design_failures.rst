@@ -136,3 +136,17 @@ the order it was met. A failure that is still open is also in signoff/pending.
        wires must cross the cell's centre line on different layers. A
        point-symmetric cell (n-well in the middle, nMOS pairs on both sides,
        VSSC rails at the edges) is the next attempt. Listed in signoff/pending.
+   * - In the first CI run on the extracted array the standby bench did not
+       finish within its 10 minutes, so the standby row and the header-gate
+       fault could not be judged.
+     - The extracted array's 7,000 capacitors slow every step of the 500 ns
+       transient, which ran at a 0.25 ns maximum step.
+     - The transient stops at 400 ns, with the window at 300 to 400 ns, at a
+       2 ns maximum step (same 13.3 nA at fast_hot), and the bench may take 20
+       minutes. It then took 7.4 minutes in CI.
+   * - In the same run the own row decide_after_settle read -30.6 ns at
+       fast_hot against at least 100 ns.
+     - The first cell to pass 0.1 V of imbalance does so while HOLD clamps its
+       rails, pushed by the drawn cell's unequal coupling (the failure above),
+       so the figure shows no decision.
+     - Open with the cell balance. Listed in signoff/pending.

@@ -183,8 +183,8 @@ below with their fixes and the runs that cover them.
        benches/run_deck.py benches/standby.sp --corner fast_hot``) the clamp
        pulled the highest Q under 10 % of VDD 0.15 ns after SLEEP rose, the
        gated macro drew 13.3 nA and the 16 receivers 94.4 nA. Without the clamp,
-       on a copy, Q stayed at 187 mV at slow_cold. The standby row is judged on
-       the extracted array in the sign-off run of section 6.
+       on a copy, Q stayed at 187 mV at slow_cold. The CI run gave the same
+       13.3 nA on the extracted array.
    * - D2
      - medium
      - Wordlines reached 247 mV at tt and 319 mV at slow_cold during the VDDA
@@ -196,7 +196,8 @@ below with their fixes and the runs that cover them.
        slow_cold and 1.3 mV at fast_hot (``python3 benches/run_deck.py
        benches/decoder.sp --corner CORNER``), against 61 mV without the clamp.
        The harvest prints wl_wake_max_mv, which is now the row wl_wake of the
-       project's own configuration (section 6).
+       project's own configuration. The CI run gave at most 15.9 mV
+       (fast_hot, sample 2) on the extracted array.
    * - D3
      - medium
      - The rewake budget of 1 mV mixed mismatch with remanence.
@@ -296,7 +297,10 @@ reviewed once more. The findings are listed in the table below.
        SLEEP fell) plus more than 100 ns.
      - The extracted slow_cold harvest above took 25 minutes with five other
        simulations on the machine, with its last decision 136 ns before
-       STACK_FULL. The CI run of section 6 records each time.
+       STACK_FULL. In the CI run (``.ci/run`` on a clean clone, 8 cores) each
+       harvest took 26 to 28.5 minutes, the last decision came 156 ns to
+       269 ns before STACK_FULL, and the whole run took 36.2 minutes and 200
+       core-minutes. The README records these times.
    * - C5
      - medium
      - A dummy ring that shares nets with the real array fails LVS.

@@ -77,63 +77,98 @@ interrupted harvest never leaves its bits in the cells.
 
 ## 3. Results
 
-Every figure below names its level and the run that made it. The harvest and
-standby figures come from `signoff run signoff/entropy_array.toml` on the schematic
-(the array is not drawn yet), with the sample seeds that sign-off draws. Entropy
-figures are estimates from fixed-seed mismatch and `.noise`, because ngspice devices
-are silent in transient.
+Every figure below names its level and the run that made it. Entropy figures are
+estimates from fixed-seed mismatch and `.noise`, because ngspice devices are silent
+in transient.
 
-The run behind every figure of the table is `signoff run -j 8 signoff/entropy_array.toml`
-on this tree, at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot
-(ff, 1.32 V, 85 C), mismatch samples 1 and 2. Each figure is the worst of the runs
+The run behind the tables of this section is `.ci/run` on a clean clone of this
+tree, which calls `make test`. It ran `signoff run signoff/entropy_array.toml` and
+`signoff run signoff/array_core.toml` side by side on 8 cores, at the corners tt
+(1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V,
+85 C, bcs passives), mismatch samples 1 and 2. Every harvest, array read and standby
+run simulates the extracted array (Magic, capacitance only) with the periphery as
+schematics. The sign-off's own tables label these netlists "schematic", although
+each run's cells.spice holds the extraction. Each figure is the worst of the runs
 that its row names.
 
 | row | figure | limit | corners | level | result |
 |---|---|---|---|---|---|
-| entropy_ratio | 1.036 (slow_cold, sample 2), best 1.073 | at least 2 | all | schematic cells, estimate | missed, open |
+| entropy_ratio | 1.036 (slow_cold, sample 2), best 1.073 | at least 2 | all | schematic cells, estimate | missed, out of reach, open |
 | entropy_bits (stretch) | 0.0986 bit (slow_cold, sample 1) | at least 0.08 bit | all | schematic cells, estimate | met |
-| harvest_typical | 0 bit errors | 0 | tt | schematic | met |
-| harvest_corners | 0 bit errors | 0 | all | schematic | met |
-| read_errors | 0 | 0 | all | schematic array, schematic periphery | met on the schematic |
-| read_flips | 0 | 0 | all | schematic array, schematic periphery | met on the schematic |
-| wl_to_data | 4.97 ns (fast_hot) | at most 6 ns | all | schematic | met on the schematic |
-| wl_to_data_stretch | 4.97 ns (fast_hot) | 4 ns | all | schematic | missed (stretch) |
-| enable_to_data | 1200.5 ns (slow_cold) | at most 1500 ns | all | schematic | met |
-| energy | 43.8 pJ (sample 2) | at most 140 pJ | tt | transistors | met |
-| standby | 10.3 nA | at most 100 nA | fast_hot | transistors | met |
+| harvest_typical | 0 bit errors | 0 | tt | extracted array | met |
+| harvest_corners | 0 bit errors | 0 | all | extracted array | met |
+| read_errors | 0 | 0 | all | extracted array, schematic periphery | met |
+| read_flips | 0 | 0 | all | extracted array, schematic periphery | met |
+| wl_to_data | 5.783 ns (slow_cold, sample 1) | at most 6 ns | all | extracted array | met |
+| wl_to_data_stretch | 5.783 ns (slow_cold, sample 1) | at most 4 ns | all | extracted array | missed (stretch) |
+| enable_to_data | 851.2 ns (slow_cold, sample 2) | at most 1500 ns | all | extracted array | met |
+| energy | 35.5 pJ (sample 1) | at most 140 pJ | tt | transistors, extracted array | met |
+| standby | 13.3 nA (the 16 always-on receivers of Q draw 94.4 nA beside it) | at most 100 nA | fast_hot | transistors, extracted array | met |
+| array_read | 0 (smallest bitline split at SAE 648 mV, slow_cold) | 0 | all | extracted array | met |
 | model_latency | not printed | at most 15 % | all | model | not built, open |
 | sequencer_bench, sequencer_reset, flow rows | not printed | as locked | tt | logic | not built, open |
 
-The read rows ask for the extracted array. The array is not drawn yet, so these
-rows are met on the schematic only, and the drawn array is on the pending list.
+The drawn array also passes the kit's DRC with zero errors and matches its
+schematic in LVS (`signoff run signoff/array_core.toml`: SIGNOFF PASS, with both planted tie faults caught). The
+project's own rule scripts found no LU.b violation (worst distance to a substrate
+tie 1.72 um) and no wide-metal spacing violation (`make rules`).
 
-The harvest also prints the figures of the design review. Their worst values over
-the same six runs are listed below.
+The project's own rows of the harvest are listed in the following table, with the
+same run and runs.
 
-| figure | worst | corner |
-|---|---|---|
-| VDDA at a wordline rise | 1.062 V (18 mV below 1.08 V) | slow_cold |
-| VDDA dip during the read | 118 mV | fast_hot |
-| VSSC bounce | 44.7 mV | fast_hot |
-| bias lines settled after VDDA reached 95 % | 25.7 ns | fast_hot |
-| first cell separating after HOLD falls | 3.7 ns | fast_hot |
-| first separation after the bias settled | 147 ns | fast_hot |
-| last decision before STACK_FULL | 533 ns | slow_cold |
-| highest wordline during the wake (VDDA ramp) | 319 mV | slow_cold |
+| row | figure | limit | result |
+|---|---|---|---|
+| wl_wake (highest wordline through the wake) | 15.9 mV (fast_hot, sample 2) | at most 50 mV | met |
+| bias_settle (stack lines within 5 mV, from VDDA at 95 %) | 35.0 ns (slow_cold, sample 1) | at most 100 ns | met |
+| decide_before_release (last decision before STACK_FULL) | 156 ns (slow_cold, sample 2) | at least 100 ns | met |
+| decide_after_settle (first cell past 0.1 V after the bias settled) | -30.6 ns (fast_hot, sample 1) | at least 100 ns | missed, open |
 
-The entropy bench judges the plain cell at its decision supply, which a power-up
-transient through the header gives as 0.86 V (slow_cold), 0.77 V (tt) and 0.63 V
-(fast_hot). Against full rails the ratio is 1.03 to 1.24, and with the stacks
-fully on it is 0.88 to 1.05.
+The first cell to pass 0.1 V of imbalance does so while HOLD still clamps its row
+rails. The drawn cell couples q and qb unequally to VDDA and to the row rails (worst
+mismatch 64 aF against a 5 aF budget, `make balance`), so the VDDA ramp and the
+rising rails push every cell the same way. The same asymmetry biases the power-up
+states: between 15.2 % (slow_cold, sample 2) and 37.1 % (fast_hot, sample 1) of the cells powered up to a one. Both are open in
+`signoff/pending` until the cell is redrawn point-symmetric.
 
-One harvest took 17 to 20 minutes of wall time in that run, with six harvests and
-the other benches sharing 8 cores (tt 17 minutes, slow_cold and fast_hot 19 to 20
-minutes). The whole sign-off run took 20 minutes.
+The array's access time is given in the following table. It comes from `make
+access`, which sweeps the select-to-SAE delay of the read column bench
+(benches/read_column.sp, schematic column with estimated loads) at each corner and
+takes the shortest wordline-to-SAE delay that reads a one and a zero in mismatch
+samples 1 and 2 with at least 100 mV of bitline split at SAE.
+
+| corner | wordline to SAE | wordline to Q | split at SAE |
+|---|---|---|---|
+| tt | 84 ps | 0.28 ns | 131 mV |
+| slow_cold | 146 ps | 0.47 ns | 122 mV |
+| fast_hot | 52 ps | 0.20 ns | 122 mV |
+
+The harvest's wl_to_data of 5.0 to 5.8 ns is therefore set by the half clock cycle
+between the wordline and SAE, not by the read path. The 4 ns stretch needs a
+self-timed SAE.
+
+The remanence of the erase comes from `make rewake` at seed 1. The part of each
+cell's imbalance at the next wake that depends on its previous state was 0.040 mV
+at tt and 0.0022 mV at slow_cold, against 1 mV, with no forced repeats.
+
+Each block's shortest bench was also run at the corner crossings (`make crossings`,
+doc/crossings.rst): ss at 1.08 V and 0 C, ff at 1.08 V and 85 C, ss with bcs
+passives and ff at 1.32 V with wcs passives. Every figure met its budget there.
+
+The run times of the CI run are listed in the following table.
+
+| item | time |
+|---|---|
+| one harvest (six in parallel, one thread each) | 26 to 28.5 minutes |
+| six array_read runs (two jobs) | about 3 each minutes |
+| standby run and its planted fault | 7.4 minutes and about 1 minute |
+| whole `.ci/run`, wall | 36.2 minutes |
+| whole `.ci/run`, CPU (user and system) | 200 (11,996 s) core-minutes |
 
 Rows that are not met, and parts that are not built yet, are listed in
-`signoff/pending`, which CI prints. The entropy ratio is the main open row. Three
-recorded attempts (`doc/entropy_attempts.rst`) end between 1.0 and 1.08 against 2,
-because trip offset and kT/C noise scale alike with device area and rail width.
+`signoff/pending`, which CI prints. The entropy ratio is out of reach. Three
+recorded attempts (`doc/entropy_attempts.rst`, rerun by `make entropy-attempts`)
+end between 1.004 and 1.088 against 2, because trip offset and kT/C noise scale
+alike with device area and rail width.
 
 ## 4. Setting up and running
 

@@ -24,7 +24,7 @@ netlists: circuits/array_core.spice circuits/entropy_array.spice benches/harvest
 circuits/array_core.spice circuits/entropy_array.spice: scripts/gen_netlists.py
 	$(PYTHON) scripts/gen_netlists.py
 
-benches/harvest.sp: scripts/gen_harvest.py
+benches/harvest.sp: scripts/gen_harvest.py rtl/harvest_sequencer.sv
 	$(PYTHON) scripts/gen_harvest.py
 
 benches/rewake.sp: scripts/gen_rewake.py
@@ -100,15 +100,18 @@ layout:
 pex: layout
 	signoff extract signoff/array_core.toml array_core
 
-# q against qb coupling of every bit cell in the extracted array
+# offset of every cell of the extracted array and its shift by the row neighbours, at one
+# corner; writes that corner's row of the offsets table that the entropy bench reads
 balance: pex
-	$(PYTHON) scripts/cell_balance.py build/extracted/array_core.spice
+	$(PYTHON) benches/balance.py --corner $(CORNER) --netlist build/extracted/array_core.spice \
+	    --out $(RUNS)/balance/$(CORNER) --table benches/balance_offsets.toml
 
-# both rules run even when the first fails
+# every rule runs even when an earlier one fails
 rules:
 	@test -f build/layout/array_core.gds || { echo "error: make rules: build/layout/array_core.gds is missing (make layout)" >&2; exit 1; }
 	@status=0; \
 	$(PYTHON) scripts/rule_lub.py build/layout/array_core.gds array_core || status=1; \
+	$(PYTHON) scripts/rule_lua.py build/layout/array_core.gds array_core || status=1; \
 	$(PYTHON) scripts/rule_wide_metal.py build/layout/array_core.gds array_core || status=1; \
 	exit $$status
 

@@ -8,7 +8,9 @@ array_read: two opposite rows of the extracted array_core read through schematic
 .include sg13g2_stdcell.spice
 
 .param vdd=1.2
-.option method=gear reltol=1e-4
+* KLU factors the extracted array's matrix faster than Sparse 1.3, with the
+* same figures.
+.option method=gear reltol=1e-4 klu
 
 * ------------------------------------------------------------------------------
 * Supply

@@ -14,6 +14,7 @@ import argparse
 import os
 import statistics
 import sys
+import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -28,6 +29,9 @@ CELL_FILES = ("ns_half", "plain_half", "row_stack", "stack_bias", "sleep_header"
 NOISE_SWEEP = "dec 10 1meg 100g"
 POWER_UP = {"sleep_fall_ns": 2.0, "edge_ps": 100, "stop_ns": 60.0, "step_ps": 20}
 NOTE = "entropy figures are estimates from fixed-seed mismatch and .noise (devices are silent in transient)"
+BALANCE_TABLE = kit.ROOT / "benches" / "balance_offsets.toml"
+DRAWN_NOTE = ("drawn_min_entropy_bits is an estimate: the same average with the offsets moved by the largest "
+              "systematic offset of the drawn array at this corner ({table})")
 
 
 # ------------------------------------------------------------------------------
@@ -239,11 +243,30 @@ def judge(values, prefix, noise_name):
 
 
 # ------------------------------------------------------------------------------
+# Systematic offset of the drawn array
+# ------------------------------------------------------------------------------
+
+def systematic_offset(corner, path=BALANCE_TABLE):
+    """Largest cell offset of the drawn array at a corner, in V, from the table of make balance."""
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise em.EntropyError(f"cannot read the balance table {path.name}: {error}") from None
+    entry = table.get(corner)
+    if not isinstance(entry, dict) or "largest_offset_mv" not in entry:
+        raise em.EntropyError(f"the balance table {path.name} has no largest_offset_mv for corner {corner} "
+                              f"(make balance CORNER={corner} writes it)")
+    return em.figure(entry, "largest_offset_mv") * 1e-3
+
+
+# ------------------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------------------
 
 def main():
     setup = settings()
+    systematic = systematic_offset(setup["corner"])
     decision, _ = plain_decision(setup)
     values = operating_points(setup, decision)
 
@@ -258,6 +281,8 @@ def main():
     figures = {
         "ratio":                wake["bits"] / plain["bits"],
         "min_entropy_bits":     wake["bits"],
+        "drawn_min_entropy_bits": em.drawn_min_entropy(wake["mean"], wake["sigma"], wake["noise"], systematic),
+        "drawn_offset_mv":      systematic * 1e3,
         "plain_bits":           plain["bits"],
         "ns_offset_sigma_mv":   wake["sigma"] * 1e3,
         "ns_offset_mean_mv":    wake["mean"] * 1e3,
@@ -278,6 +303,7 @@ def main():
 
     print(f"entropy bench, corner {setup['corner']}, seed {setup['seed']}, vdd {setup['vdd']} V")
     print(NOTE)
+    print(DRAWN_NOTE.format(table=BALANCE_TABLE.relative_to(kit.ROOT)))
     print("a one is Q high, p = Phi(offset / noise) with offset = V(out_left) - V(out_right)")
     width = max(len(name) for name in figures)
     for name, value in figures.items():

@@ -90,6 +90,12 @@ def mean_min_entropy(mean, sigma_offset, sigma_noise, points=4001, span=10.0):
     return float(np.trapezoid(density * bits, grid))
 
 
+def drawn_min_entropy(mean, sigma_offset, sigma_noise, systematic):
+    """mean_min_entropy with the Gaussian moved by a systematic offset of the drawn cell."""
+    return mean_min_entropy(_finite("offset mean", mean) + _finite("systematic offset", systematic),
+                            sigma_offset, sigma_noise)
+
+
 # ------------------------------------------------------------------------------
 # Decision supply of a powering-up cell
 # ------------------------------------------------------------------------------

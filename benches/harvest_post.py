@@ -45,6 +45,7 @@ class Cell:
     separation: float
     decision: float
     data: float
+    hold: float
 
 
 @dataclass
@@ -99,7 +100,7 @@ def read(text):
             values = _numbers(rest, 1 + COLUMNS, number)
             records.splits[int(values[0])] = values[1:]
         elif kind == "cell":
-            values = _numbers(rest, 8, number)
+            values = _numbers(rest, 9, number)
             records.cells[(int(values[0]), int(values[1]))] = Cell(*values[2:])
         else:
             raise RecordError(f"line {number}: unknown record {line.strip()!r}")
@@ -157,6 +158,7 @@ def figures(records):
         "undecided_cells": undecided,
         "repeated_words": repeated,
         "ones_fraction": sum(reference.values()) / len(reference),
+        "hold_release_split_mv": max(abs(cell.hold) for cell in records.cells.values()) * 1e3,
         "wl_to_data_ns": max(data_delays) * 1e9,
         "enable_to_data_ns": (last_data - events["t_req"]) * 1e9,
         "energy_pj": vdd * records.charge * 1e12,

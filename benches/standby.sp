@@ -6,7 +6,8 @@ standby: gated entropy_array, supply current of the macro, its input buffers and
 .include sg13g2_stdcell.spice
 
 .param vdd=1.2
-.option method=gear reltol=1e-4
+* KLU factors the extracted array's matrix faster than Sparse 1.3.
+.option method=gear reltol=1e-4 klu
 
 * ------------------------------------------------------------------------------
 * Supplies

@@ -80,7 +80,7 @@ Phase                Cycles  State
 ===================  ======  ===============================================================
 synchroniser         3       REQ sampled by two flops, rising edge accepted
 start                3       SLEEP low, PRESET high (level-up stacks off), HOLD high
-wake                 45      weak bias, wordlines off, HOLD high for the first 15 cycles
+wake                 55      weak bias, wordlines off, HOLD high for the first 15 cycles
 release              4       STACK_FULL high, rails at VDDA and VSS
 read                 32      two cycles a row, SAE half a cycle after WL_EN, DOUT with DVALID
 erase preparation    1       stacks off, precharge off

@@ -10,15 +10,21 @@ cd $outdir
 # ------------------------------------------------------------------------------
 # Grid
 # ------------------------------------------------------------------------------
-# Cells are drawn in um about the centre of their nMOS row. The substrate tie
-# line lies on the lower edge of the frame and the n-well tie line on the upper.
+# Every shape of the bit cell is drawn about the cell's centre, and a rotation
+# by 180 degrees about that centre maps each shape of one half onto the other.
+# Rows and columns are placed by translation only.
 set rows        16
 set columns     16
-set cell_width  2.68
-set cell_height 2.59
-set frame_low   -0.83
-set frame_high  1.76
+set cell_width  2.20
+set cell_height 4.40
 set stack_width 16.6
+set stack_gap   1.2
+
+# heights of the row lines above the centre (the lower ones are their images)
+set strap_y     0.42
+set row_y       1.10
+set vssc_y      1.465
+set wl_y        1.83
 
 # ------------------------------------------------------------------------------
 # Drawing helpers
@@ -67,6 +73,17 @@ proc via_stack {x y} {
     square via2 $x $y 0.10
 }
 
+# (x1, y1, x2, y2) turned by 180 degrees about the origin
+proc image {x1 y1 x2 y2} {
+    return [list [expr {-$x2}] [expr {-$y2}] [expr {-$x1}] [expr {-$y1}]]
+}
+
+# a shape and its image, so both halves are drawn from one list
+proc pair {layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    rect $layer {*}[image $x1 $y1 $x2 $y2]
+}
+
 # ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
@@ -78,21 +95,67 @@ set down     [device sg13_lv_nmos 1.0 16]
 set up       [device sg13_lv_pmos 1.0 4]
 
 # ------------------------------------------------------------------------------
-# Cell body shared by the bit cell and the dummy
+# Bit cell
 # ------------------------------------------------------------------------------
-# One nMOS diffusion BL | access | q | pull-down | VSSC | pull-down | qb |
-# access | BLB, and one pMOS diffusion q | pull-up | VDDC | pull-up | qb.
-# The two halves are mirror images on a 0.51 um poly pitch.
-proc cell_body {} {
-    global access pulldown pullup cell_width frame_high
-    place $access   acc_left   -0.795 0
-    place $access   acc_right   0.795 0
-    place $pulldown pd_left    -0.255 0
-    place $pulldown pd_right    0.255 0
-    place $pullup   pu_left    -0.285 1.10
-    place $pullup   pu_right    0.285 1.10
+# Lower nMOS row (q half):  BL | access | q | pull-down | VSSC
+# Middle pMOS row:          qb | pull-up (gate q) | VDDC | pull-up (gate qb) | q
+# Upper nMOS row (qb half): the image of the lower row
+# The n-well band is tied to VDDC at every column boundary, so q and qb see
+# no well moving with VDDA while HOLD clamps the rails. wl_left and wl_right
+# trim the wordline lines, and vddc_left the VDDC rail, for the dummy ring.
+proc cell_body {{wl_left 0} {wl_right 0} {vddc_left 0}} {
+    global access pulldown pullup cell_width strap_y row_y vssc_y wl_y
     set half [expr {$cell_width / 2}]
-    rect nwell -$half 0.55 $half $frame_high
+
+    # devices
+    place $access   acc_q    -0.255 -$row_y
+    place $pulldown pd_q      0.285 -$row_y
+    place $access   acc_qb    0.255  $row_y
+    place $pulldown pd_qb    -0.285  $row_y
+    place $pullup   pu_q      0.285  0
+    place $pullup   pu_qb    -0.285  0
+    rect nwell -$half -0.46 $half 0.46
+
+    # inverter gates, pull-down to pull-up in poly, and their strap contacts
+    pair poly 0.22 -0.77 0.35 -0.255
+    poly_contact  0.12 -$strap_y
+    poly_contact -0.12  $strap_y
+
+    # access gates down to the wordline lines
+    pair poly -0.32 [expr {-$wl_y + 0.15}] -0.19 -1.355
+    poly_contact -0.255 -$wl_y
+    poly_contact  0.255  $wl_y
+
+    # q: lower row, up the right side, across to the gate of the qb half
+    rect m1 -0.05 -1.18 0.11 -0.68
+    rect m1 -0.05 -0.84 0.65 -0.68
+    rect m1  0.49 -0.84 0.65  0.50
+    rect m1 -0.25  0.34 0.65  0.50
+    # qb: the image of q
+    rect m1 {*}[image -0.05 -1.18 0.11 -0.68]
+    rect m1 {*}[image -0.05 -0.84 0.65 -0.68]
+    rect m1 {*}[image  0.49 -0.84 0.65  0.50]
+    rect m1 {*}[image -0.25  0.34 0.65  0.50]
+
+    # VDDC from the shared pull-up source to the Metal3 rail through the centre
+    rect m1 -0.145 -0.16 0.145 0.16
+    via_stack 0 0
+    rect m3 [expr {-$half + $vddc_left}] -0.25 $half 0.25
+
+    # bitlines on Metal2
+    pair m1 -0.80 [expr {-$row_y - 0.105}] -0.36 [expr {-$row_y + 0.105}]
+    square via1 -0.54 -$row_y 0.10
+    square via1  0.54  $row_y 0.10
+    pair m2 -0.64 [expr {-$::cell_height / 2}] -0.44 [expr {$::cell_height / 2}]
+
+    # VSSC lines on both long edges
+    pair m1 0.46 [expr {-$vssc_y - 0.08}] 0.62 -1.02
+    pair m1 -$half [expr {-$vssc_y - 0.08}] $half [expr {-$vssc_y + 0.08}]
+
+    # wordline lines on both long edges, strapped at the row's left end
+    foreach line [list -$wl_y $wl_y] {
+        rect m1 [expr {-$half + $wl_left}] [expr {$line - 0.105}] [expr {$half - $wl_right}] [expr {$line + 0.105}]
+    }
 }
 
 proc finish_cell {raw name} {
@@ -101,98 +164,60 @@ proc finish_cell {raw name} {
     cellname delete $raw
 }
 
-# ------------------------------------------------------------------------------
-# Bit cell
-# ------------------------------------------------------------------------------
 proc bit_cell {} {
-    global cell_width frame_low frame_high
     load ns_bitcell_raw -silent
     cell_body
-    set half [expr {$cell_width / 2}]
-
-    # inverter gates, pull-down to pull-up in poly
-    rect poly -0.35 0.25 -0.19 0.87
-    rect poly  0.19 0.25  0.35 0.87
-
-    # cross-coupling, q to the right gate and qb to the left one
-    poly_contact  0.255 0.38
-    poly_contact -0.255 0.72
-    rect m1 -0.73 0.30  0.385 0.46
-    rect m1 -0.385 0.64 0.73  0.80
-    rect m1 -0.73 -0.105 -0.57 1.205
-    rect m1  0.57 -0.105  0.73 1.205
-
-    # wordline
-    foreach side {-1 1} {
-        set x [expr {$side * 0.795}]
-        rect poly [expr {$x - 0.065}] -0.32 [expr {$x + 0.065}] -0.25
-        poly_contact $x -0.46
-    }
-    rect m1 -$half -0.54 $half -0.38
-
-    # bitlines on Metal2
-    foreach side {-1 1} {
-        set x [expr {$side * 1.08}]
-        rect m1 [expr {$x - 0.15}] -0.105 [expr {$x + 0.15}] 0.20
-        square via1 $x 0 0.10
-        rect m2 [expr {$x - 0.10}] $frame_low [expr {$x + 0.10}] $frame_high
-    }
-
-    # row rails on Metal3
-    rect m1 -0.15 -0.20 0.15 0.105
-    via_stack 0 0
-    rect m3 -$half -0.25 $half 0.25
-    rect m1 -0.15 0.995 0.15 1.30
-    via_stack 0 1.10
-    rect m3 -$half 0.85 $half 1.35
-
-    tag q  m1 -0.65 0.10
-    tag qb m1  0.65 0.10
+    tag q  m1  0.57 -0.30
+    tag qb m1 -0.57  0.30
     finish_cell ns_bitcell_raw ns_bitcell
 }
 
 # ------------------------------------------------------------------------------
-# Dummy cell
+# Dummy cells
 # ------------------------------------------------------------------------------
-# Same devices, every nMOS terminal on VSS and every pMOS terminal on VDDA,
-# so the extraction sees shorted dummies. The pull-down and pull-up gates are
-# split for that.
-proc dummy_cell {} {
-    global frame_low frame_high
-    load ns_dummy_raw -silent
+# The dummy columns share the real row rails in a tied stored state: q on
+# VDDC, qb on VSSC and the access gates on VSS, so every device is off or
+# shorted and no dummy draws current from a starved rail. Their wordline
+# lines are cut from the real ones by 0.18 um and tied to VSS at the array
+# level. side is left or right.
+proc dummy_column_cell {side} {
+    global wl_y
+    load ns_dummy_${side}_raw -silent
+    if {$side eq "left"} {
+        cell_body 0 0.325 0.55
+    } else {
+        cell_body 0.18 0
+    }
+    rect m1 0.145 -0.08 0.49 0.08
+    rect m1 -0.67 1.02 0.05 1.18
+    finish_cell ns_dummy_${side}_raw ns_dummy_$side
+}
+
+# The dummy rows are the bit cell on rails of their own, tied to VSS.
+proc dummy_row_cell {} {
+    load ns_dummy_row_raw -silent
     cell_body
-
-    # nMOS to the substrate tie line, gates joined under the row
-    # The left half of the wordline track stays free, for the wordline pins
-    # that cross the dummy column at the array's left edge.
-    rect poly -0.945 -0.61 0.945 -0.24
-    poly_contact 0.795 -0.46
-    rect m1 -1.23 -0.105 1.23 0.105
-    rect m1  0.715 $frame_low  0.875 0
-
-    # pMOS to the n-well tie line
-    poly_contact -0.285 0.72
-    poly_contact  0.285 0.72
-    rect m1 -0.72 0.64 0.72 1.205
-    rect m1 -0.15 1.205 0.15 1.30
-    rect m1 -0.08 1.30 0.08 $frame_high
-    finish_cell ns_dummy_raw ns_dummy
+    finish_cell ns_dummy_row_raw ns_dummy_row
 }
 
 # ------------------------------------------------------------------------------
 # Row stack
 # ------------------------------------------------------------------------------
 # Hold clamp, level-down nMOS (16 fingers of 1 um) and level-up pMOS (4 of
-# 1 um) in one row pitch, gates on buses to the spines at the right.
+# 1 um), gates on buses to the spines at the right. Drawn about its own origin,
+# which is placed 1.10 um below the row's centre: VSSC then lies on a Metal3
+# line at the origin and VDDC on the row's centre rail.
 set stack_spines {HOLD 0.45 STACK_N 10.95 STACK_P 14.35 VSS 15.15 VDDA 16.05}
 
 proc row_stack {} {
-    global hold down up frame_low frame_high stack_width
+    global hold down up stack_width
     load row_stack_raw -silent
+    set low  -0.83
+    set high  1.76
 
     # hold clamp, VDDC up through Metal2
     place $hold hold 1.30 0.20
-    rect m1 0.915 $frame_low 1.175 -0.23
+    rect m1 0.915 -1.13 1.175 -0.23
     square via1 1.555 0.30 0.10
     rect m2 1.455 0.15 1.655 1.20
     square via2 1.555 1.05 0.10
@@ -201,16 +226,17 @@ proc row_stack {} {
     rect m1 0.30 0.815 0.60 1.025
     square via1 0.45 0.92 0.10
 
-    # level-down, even columns on VSS and odd ones on VSSC
+    # level-down, even fingers on VSS and odd ones on VSSC
     place $down down 6.23 0.20
     for {set k 0} {$k <= 16} {incr k} {
         set x [expr {2.15 + 0.51 * $k}]
         if {$k % 2 == 0} {
-            rect m1 [expr {$x - 0.13}] $frame_low [expr {$x + 0.13}] -0.23
+            rect m1 [expr {$x - 0.13}] -1.13 [expr {$x + 0.13}] -0.23
         } else {
             via_stack $x 0
         }
     }
+    rect m1 0 -1.13 $stack_width -0.83
     rect poly 2.255 0.77 10.205 1.07
     for {set k 0} {$k < 16} {incr k} {
         square pc [expr {2.405 + 0.51 * $k}] 0.92 0.08
@@ -219,12 +245,12 @@ proc row_stack {} {
     rect m1 10.80 0.815 11.10 1.025
     square via1 10.95 0.92 0.10
 
-    # level-up, even columns on VDDA and odd ones on VDDC
+    # level-up, even fingers on VDDA and odd ones on VDDC
     place $up up 12.67 0.60
     for {set k 0} {$k <= 4} {incr k} {
         set x [expr {11.65 + 0.51 * $k}]
         if {$k % 2 == 0} {
-            rect m1 [expr {$x - 0.13}] 1.0 [expr {$x + 0.13}] $frame_high
+            rect m1 [expr {$x - 0.13}] 1.0 [expr {$x + 0.13}] $high
         } else {
             rect m1 [expr {$x - 0.13}] 0.90 [expr {$x + 0.13}] 1.20
             via_stack $x 1.05
@@ -237,96 +263,94 @@ proc row_stack {} {
     rect m1 11.775 -0.26 14.50 -0.10
     rect m1 14.20 -0.285 14.50 -0.075
     square via1 14.35 -0.18 0.10
-    rect nwell 11.19 -0.30 14.15 $frame_high
-    rect nwell 0 1.05 $stack_width $frame_high
+
+    # VDDA bus with the well's ties, to the VDDA spine
+    rect nwell 11.19 -0.30 14.15 2.20
+    rect m1 11.30 [expr {$high - 0.08}] 16.20 [expr {$high + 0.08}]
+    rect m1 15.90 [expr {$high - 0.105}] 16.20 [expr {$high + 0.105}]
+    square via1 16.05 $high 0.10
+    foreach x {12.00 13.35} {
+        rect nsd [expr {$x - 0.50}] [expr {$high - 0.15}] [expr {$x + 0.50}] [expr {$high + 0.15}]
+        foreach offset {-0.34 0 0.34} {
+            square nsc [expr {$x + $offset}] $high 0.08
+        }
+    }
 
     finish_cell row_stack_raw row_stack
 }
 
 bit_cell
-dummy_cell
+dummy_column_cell left
+dummy_column_cell right
+dummy_row_cell
 row_stack
 
 # ------------------------------------------------------------------------------
 # Array placement
 # ------------------------------------------------------------------------------
-# Physical rows 0 and 17 and columns -1 and 16 are the dummy ring. Odd rows
-# stand upright, even rows are flipped, so each substrate tie line and each
-# n-well is shared by two rows. Odd columns are mirrored.
+# Physical rows 0 and 17 and columns -1 and 16 are the dummy ring.
 proc column_x {column} {
     global cell_width
     return [expr {($column + 1.5) * $cell_width}]
 }
 
-proc row_origin {physical} {
-    global cell_height frame_low frame_high
-    if {$physical % 2} {
-        return [expr {$physical * $cell_height - $frame_low}]
-    }
-    return [expr {$physical * $cell_height + $frame_high}]
-}
-
-proc row_orient {physical} {
-    return [expr {$physical % 2 ? "0" : "v"}]
-}
-
-proc cell_orient {physical column} {
-    set flip [expr {$physical % 2 == 0}]
-    set mirror [expr {$column % 2 != 0}]
-    if {$flip && $mirror} {return 180}
-    if {$flip} {return v}
-    if {$mirror} {return h}
-    return 0
+proc row_centre {physical} {
+    global cell_height
+    return [expr {($physical + 0.5) * $cell_height}]
 }
 
 load array_core -silent
-set stack_x [expr {($columns + 2) * $cell_width}]
-set right_x [expr {$stack_x + $stack_width}]
-set top_y   [expr {($rows + 2) * $cell_height}]
+set array_right [expr {($columns + 2) * $cell_width}]
+set strap_x     [expr {$array_right + 0.5}]
+set stack_x     [expr {$array_right + $stack_gap}]
+set right_x     [expr {$stack_x + $stack_width}]
+set top_y       [expr {($rows + 2) * $cell_height}]
 
 for {set physical 0} {$physical < $rows + 2} {incr physical} {
-    set y [row_origin $physical]
+    set y [row_centre $physical]
     set row [expr {$physical - 1}]
     for {set column -1} {$column <= $columns} {incr column} {
         set x [column_x $column]
-        set orient [cell_orient $physical $column]
-        if {$row < 0 || $row >= $rows || $column < 0 || $column >= $columns} {
-            place ns_dummy dummy_p${physical}_c[expr {$column + 1}] $x $y $orient
+        set name dummy_p${physical}_c[expr {$column + 1}]
+        if {$row < 0 || $row >= $rows} {
+            place ns_dummy_row $name $x $y
+        } elseif {$column < 0} {
+            place ns_dummy_left $name $x $y
+        } elseif {$column >= $columns} {
+            place ns_dummy_right $name $x $y
         } else {
-            place ns_bitcell xr${row}c${column} $x $y $orient
+            place ns_bitcell xr${row}c${column} $x $y
         }
     }
     if {$row >= 0 && $row < $rows} {
-        place row_stack xstack$row $stack_x $y [row_orient $physical]
+        place row_stack xstack$row $stack_x [expr {$y - $row_y}]
     }
 }
 
 # ------------------------------------------------------------------------------
-# Tie lines and spines
+# Ties and spines
 # ------------------------------------------------------------------------------
-# Boundary p lies at p * cell_height: substrate ties (VSS) on odd p, n-well
-# ties (VDDA) on even p.
+# Every row boundary is a VSS line with a substrate tie at each column
+# boundary, so every N+ area lies within one cell of a tie (LU.b) and every
+# cell sees the same ties at its four corners.
 proc boundary_lines {} {
     global rows cell_height right_x stack_x stack_spines
-    set vss_x  [expr {$stack_x + [dict get $stack_spines VSS]}]
-    set vdda_x [expr {$stack_x + [dict get $stack_spines VDDA]}]
+    set vss_x [expr {$stack_x + [dict get $stack_spines VSS]}]
     for {set p 0} {$p <= $rows + 2} {incr p} {
         set y [expr {$p * $cell_height}]
-        rect m1 0 [expr {$y - 0.08}] $right_x [expr {$y + 0.08}]
-        set x [expr {$p % 2 ? $vss_x : $vdda_x}]
-        rect m1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
-        square via1 $x $y 0.10
+        rect m1 -0.40 [expr {$y - 0.08}] $right_x [expr {$y + 0.08}]
+        rect m1 [expr {$vss_x - 0.15}] [expr {$y - 0.105}] [expr {$vss_x + 0.15}] [expr {$y + 0.105}]
+        square via1 $vss_x $y 0.10
     }
 }
 
-# Every N+ area outside the n-well must lie within 20 um of a substrate tie
-# (LU.b). One tie of two contacts is placed every tie_step along each VSS line.
 proc substrate_ties {} {
-    global rows cell_height right_x
-    set tie_step 2.68
-    for {set p 1} {$p <= $rows + 2} {incr p 2} {
+    global rows columns cell_height cell_width
+    set tie_step $cell_width
+    set last [expr {($columns + 2) * $cell_width + 0.01}]
+    for {set p 0} {$p <= $rows + 2} {incr p} {
         set y [expr {$p * $cell_height}]
-        for {set x [expr {$tie_step / 2}]} {$x < $right_x - 0.5} {set x [expr {$x + $tie_step}]} {
+        for {set x 0} {$x < $last} {set x [expr {$x + $tie_step}]} {
             rect psd [expr {$x - 0.32}] [expr {$y - 0.15}] [expr {$x + 0.32}] [expr {$y + 0.15}]
             square psc [expr {$x - 0.17}] $y 0.08
             square psc [expr {$x + 0.17}] $y 0.08
@@ -334,20 +358,24 @@ proc substrate_ties {} {
     }
 }
 
-# One n-well tie every well_step along each VDDA line. The well is carried
-# past the upper and lower edges of the array, around the outer tie lines.
+# An n-well tie at every inner column boundary of every row, on the row's
+# VDDC rail through a via stack, with a Metal1 and a poly shield on VDDC
+# between the neighbouring cells' nodes. The outer boundaries carry none, so the wordline
+# straps can pass at the left.
 proc well_ties {} {
-    global rows cell_height right_x
-    set well_step 2.68
-    set top [expr {($rows + 2) * $cell_height}]
-    rect nwell 0 -0.45 $right_x 0.45
-    rect nwell 0 [expr {$top - 0.45}] $right_x [expr {$top + 0.45}]
-    for {set p 0} {$p <= $rows + 2} {incr p 2} {
-        set y [expr {$p * $cell_height}]
-        for {set x [expr {$well_step / 2}]} {$x < $right_x - 0.8} {set x [expr {$x + $well_step}]} {
-            rect nsd [expr {$x - 0.50}] [expr {$y - 0.15}] [expr {$x + 0.50}] [expr {$y + 0.15}]
-            foreach offset {-0.34 0 0.34} {
-                square nsc [expr {$x + $offset}] $y 0.08
+    global rows columns cell_height cell_width
+    for {set physical 0} {$physical < $rows + 2} {incr physical} {
+        set y [row_centre $physical]
+        for {set k 1} {$k <= $columns + 1} {incr k} {
+            set x [expr {$k * $cell_width}]
+            rect nsd [expr {$x - 0.15}] [expr {$y - 0.21}] [expr {$x + 0.15}] [expr {$y + 0.21}]
+            square nsc $x $y 0.08
+            rect m1 [expr {$x - 0.145}] [expr {$y - 0.16}] [expr {$x + 0.145}] [expr {$y + 0.16}]
+            via_stack $x $y
+            rect m1 [expr {$x - 0.08}] [expr {$y - 1.205}] [expr {$x + 0.08}] [expr {$y + 1.205}]
+            foreach side {-1 1} {
+                rect poly [expr {$x - 0.065}] [expr {$y + $side * 0.28}] [expr {$x + 0.065}] [expr {$y + $side * 1.40}]
+                poly_contact $x [expr {$y + $side * 0.75}]
             }
         }
     }
@@ -369,48 +397,98 @@ well_ties
 spines
 
 # ------------------------------------------------------------------------------
-# Rails, bitlines and port labels
+# Row ends
 # ------------------------------------------------------------------------------
-proc row_wiring {} {
-    global rows cell_width stack_x
+# Real rows: both VSSC lines strapped on Metal2 beside the array and carried
+# to the stack on Metal3; VDDC runs on to the stack on its centre rail; both
+# wordline lines join on Metal3 across the left dummy column.
+proc real_row_ends {} {
+    global rows cell_width cell_height strap_x stack_x right_x row_y vssc_y wl_y array_right
     set rail_end [expr {$stack_x + 14.0}]
-    set left [expr {[column_x 0] - $cell_width / 2}]
     for {set row 0} {$row < $rows} {incr row} {
-        set physical [expr {$row + 1}]
-        set y [row_origin $physical]
-        set sign [expr {$physical % 2 ? 1 : -1}]
-        set vddc_y [expr {$y + $sign * 1.10}]
-        set wl_y   [expr {$y - $sign * 0.46}]
-        rect m3 $left [expr {$y - 0.25}] $rail_end [expr {$y + 0.25}]
-        rect m3 $left [expr {$vddc_y - 0.25}] $rail_end [expr {$vddc_y + 0.25}]
-        tag vssc$row m3 [expr {$left + 0.5}] $y
-        tag vddc$row m3 [expr {$left + 0.5}] $vddc_y
+        set y [row_centre [expr {$row + 1}]]
+        set vssc_y_low [expr {$y - $row_y}]
 
-        # wordline pin across the left dummy column on Metal2
-        set via_x [expr {$left - 0.99}]
-        rect m1 [expr {$via_x - 0.15}] [expr {$wl_y - 0.08}] $left [expr {$wl_y + 0.08}]
-        rect m1 [expr {$via_x - 0.15}] [expr {$wl_y - 0.105}] [expr {$via_x + 0.15}] [expr {$wl_y + 0.105}]
-        square via1 $via_x $wl_y 0.10
-        rect m2 0 [expr {$wl_y - 0.15}] [expr {$via_x + 0.105}] [expr {$wl_y + 0.15}]
-        tag WL$row m2 0.15 $wl_y
+        foreach side {-1 1} {
+            set line [expr {$y + $side * $vssc_y}]
+            rect m1 $array_right [expr {$line - 0.08}] [expr {$strap_x + 0.145}] [expr {$line + 0.08}]
+            rect m1 [expr {$strap_x - 0.145}] [expr {$line - 0.105}] [expr {$strap_x + 0.145}] [expr {$line + 0.105}]
+            square via1 $strap_x $line 0.10
+        }
+        rect m2 [expr {$strap_x - 0.10}] [expr {$y - $vssc_y - 0.15}] [expr {$strap_x + 0.10}] [expr {$y + $vssc_y + 0.15}]
+        square via2 $strap_x $vssc_y_low 0.10
+        rect m3 [expr {$strap_x - 0.145}] [expr {$vssc_y_low - 0.25}] $rail_end [expr {$vssc_y_low + 0.25}]
+        rect m3 $array_right [expr {$y - 0.25}] $rail_end [expr {$y + 0.25}]
+        tag vssc$row m3 [expr {$rail_end - 0.5}] $vssc_y_low
+        tag vddc$row m3 [expr {$rail_end - 0.5}] $y
+
+        # wordline: both lines up to Metal3 at column 0's left edge
+        set edge $cell_width
+        foreach side {-1 1} {
+            set line [expr {$y + $side * $wl_y}]
+            rect m1 [expr {$edge - 0.145}] [expr {$line - 0.105}] $edge [expr {$line + 0.105}]
+            via_stack $edge $line
+            rect m3 0.05 [expr {$line - 0.10}] [expr {$edge + 0.145}] [expr {$line + 0.10}]
+        }
+        rect m3 0.05 [expr {$y - $wl_y - 0.10}] 0.30 [expr {$y + $wl_y + 0.10}]
+        tag WL$row m3 0.175 $y
+
+        # dummy columns' wordline stubs to the boundary VSS lines
+        foreach x [list 0.40 [expr {$array_right - 0.60}]] {
+            rect m1 $x [expr {$y - $cell_height / 2}] [expr {$x + 0.16}] [expr {$y - $wl_y}]
+            rect m1 $x [expr {$y + $wl_y}] [expr {$x + 0.16}] [expr {$y + $cell_height / 2}]
+        }
     }
 }
 
-proc column_wiring {} {
-    global columns top_y
+# Dummy rows: every rail line tied to VSS by one Metal1 bar beside the array
+proc dummy_row_ends {} {
+    global rows cell_height strap_x array_right vssc_y wl_y
+    foreach physical [list 0 [expr {$rows + 1}]] {
+        set y [row_centre $physical]
+        foreach side {-1 1} {
+            foreach {offset half} [list $vssc_y 0.08 $wl_y 0.105] {
+                set line [expr {$y + $side * $offset}]
+                rect m1 $array_right [expr {$line - $half}] $strap_x [expr {$line + $half}]
+            }
+        }
+        rect m3 $array_right [expr {$y - 0.25}] [expr {$strap_x + 0.145}] [expr {$y + 0.25}]
+        via_stack $strap_x $y
+        rect m1 [expr {$strap_x - 0.145}] [expr {$y - $cell_height / 2}] [expr {$strap_x + 0.145}] [expr {$y + $cell_height / 2}]
+    }
+}
+
+# The dummy columns' bitlines end on the lowest VSS line, below the array.
+proc dummy_bitlines {} {
+    global columns cell_width
+    foreach column [list -1 $columns] {
+        set x [column_x $column]
+        foreach offset {-0.54 0.54} {
+            set bx [expr {$x + $offset}]
+            rect m2 [expr {$bx - 0.10}] -0.55 [expr {$bx + 0.10}] 0
+            square via1 $bx -0.40 0.10
+            rect m1 [expr {$bx - 0.145}] -0.505 [expr {$bx + 0.145}] -0.295
+            rect m1 [expr {$bx - 0.08}] -0.40 [expr {$bx + 0.08}] 0
+        }
+    }
+}
+
+proc bitline_labels {} {
+    global columns
     for {set column 0} {$column < $columns} {incr column} {
         set x [column_x $column]
-        set sign [expr {$column % 2 ? -1 : 1}]
-        foreach name [list BL$column BLB$column] offset {-1.08 1.08} {
-            set bx [expr {$x + $sign * $offset}]
-            rect m2 [expr {$bx - 0.10}] 0 [expr {$bx + 0.10}] $top_y
+        foreach name [list BL$column BLB$column] offset {-0.54 0.54} {
+            set bx [expr {$x + $offset}]
+            rect m2 [expr {$bx - 0.10}] 0.2 [expr {$bx + 0.10}] 0.4
             tag $name m2 $bx 0.3
         }
     }
 }
 
-row_wiring
-column_wiring
+real_row_ends
+dummy_row_ends
+dummy_bitlines
+bitline_labels
 
 # ------------------------------------------------------------------------------
 # Output

@@ -13,9 +13,10 @@
 module harvest_sequencer #(
     parameter int START_CYCLES     = 3,
     parameter int HOLD_CYCLES      = 15,
-    // The latest cell decision at slow_cold came 297 ns after SLEEP fell; 45
-    // cycles release the stacks about 180 ns after it.
-    parameter int WAKE_CYCLES      = 45,
+    // The latest cell decision at slow_cold came 417 ns after SLEEP fell, with
+    // the n-well junction of VDDC on the drawn rows; 55 cycles release the
+    // stacks about 160 ns after it.
+    parameter int WAKE_CYCLES      = 55,
     parameter int RELEASE_CYCLES   = 4,
     parameter int ROWS             = 16,  // at most 16: addr is 4 bits
     parameter int ERASE_CYCLES     = 4,

@@ -5,15 +5,24 @@
 """Write the harvest testbench: the macro on transistors, the sequencer in d_cosim."""
 
 import argparse
+import re
+import sys
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SEQUENCER = ROOT / "rtl" / "harvest_sequencer.sv"
 
 ROWS = 16
 COLUMNS = 16
 # The reset erase ends at 255 ns. REQ rises 5 ns before a clock edge, and the
 # run stops 15 ns after DONE falls.
 REQ_NS = 270
-STOP_NS = 1370
-MAX_STEP_PS = 100
+CLOCK_NS = 10
+SYNC_CYCLES = 3
+AFTER_DONE_NS = 15
+MAX_STEP_PS = 200
+WELL_WIDTH_UM = 0.92
+WELL_LENGTH_UM = 39.6
 
 CONTROLS = ["sleep", "hold", "preset", "stack_full", "erase", "pre_n", "a0", "a1", "a2", "a3", "wl_en", "sae"]
 # lines that load all 16 columns get the larger buffer
@@ -24,6 +33,23 @@ PLOT_ROW = 3
 SEQUENCER_OUT = ([f"d{bit}" for bit in reversed(range(COLUMNS))]
                  + ["dvalid", "done", "busy", "sleep", "hold", "preset", "stack_full", "erase", "pre_n",
                     "a3", "a2", "a1", "a0", "wl_en", "sae"])
+
+
+def stop_ns(sequencer=SEQUENCER):
+    """End of the run, from the phase counts of the sequencer RTL.
+
+    A harvest is the synchroniser, start, wake, release, two cycles a row, one
+    erase preparation cycle, erase and discharge. DONE falls at the end of it.
+    """
+    counts = {name: int(value) for name, value in
+              re.findall(r"parameter\s+int\s+(\w+)\s*=\s*(\d+)", sequencer.read_text())}
+    needed = ["START_CYCLES", "WAKE_CYCLES", "RELEASE_CYCLES", "ROWS", "ERASE_CYCLES", "DISCHARGE_CYCLES"]
+    missing = [name for name in needed if name not in counts]
+    if missing:
+        sys.exit(f"error: {sequencer} sets no {', '.join(missing)}")
+    cycles = (SYNC_CYCLES + counts["START_CYCLES"] + counts["WAKE_CYCLES"] + counts["RELEASE_CYCLES"]
+              + 2 * counts["ROWS"] + 1 + counts["ERASE_CYCLES"] + counts["DISCHARGE_CYCLES"])
+    return REQ_NS + CLOCK_NS // 2 + CLOCK_NS * cycles + AFTER_DONE_NS
 
 
 def cell_node(row, column, side):
@@ -50,9 +76,16 @@ def netlist(skip_erase=False):
         ".include ../circuits/entropy_array.spice",
         ".include sg13g2_stdcell.spice",
         ".param vdd=1.2",
-        "* The 100 ps maximum step is needed when 256 mismatched cells decide together.",
-        "* At 250 ps some samples stopped there with 'timestep too small'.",
+        "* The maximum step holds the solver while 256 mismatched cells decide together.",
+        "* At 250 ps some samples stopped there with 'timestep too small', and at 500 ps",
+        "* slow_cold stopped even with trtol=1 or gear over the decision window. ngspice",
+        "* keeps one maximum step for a whole run, a resume included, so it also sets",
+        "* the quiet phases.",
         ".option method=trap reltol=1e-4",
+        "* KLU factors this matrix of about 10,000 equations six times faster than the",
+        "* default Sparse 1.3 and gives the same figures. It breaks .noise, which this",
+        "* deck does not run.",
+        ".option klu",
         "",
         "* " + "-" * 78,
         "* Supply and stimulus",
@@ -106,11 +139,17 @@ def netlist(skip_erase=False):
         f"+ {' '.join(f'q{column}' for column in range(COLUMNS))}",
         "+ vdd_macro 0 entropy_array",
         "",
+        "* Each row's n-well band (18 cells of 2.20 um by 0.92 um) is tied to its VDDC,",
+        "* and Magic extracts no well junction. The kit's n-well to substrate diode",
+        "* stands in for it on the row rail, about 40 fF at the wake's VDDC.",
+        *[f"xwell{row} xdut.xarray.vddc{row} 0 ddnwpsub w={WELL_WIDTH_UM}u l={WELL_LENGTH_UM}u"
+          for row in range(ROWS)],
+        "",
         "* The operating point with the co-simulation takes minutes of gmin and source",
         "* stepping. The run starts from the gated state instead, with every node at 0",
         "* but the supply and the always-on lines that hold the macro asleep.",
         ".ic v(vdd)={vdd} v(sleep_m)={vdd} v(hold_m)={vdd} v(xdut.xheader.gate)={vdd}",
-        f".tran 0.5n {STOP_NS}n 0 {MAX_STEP_PS}p uic",
+        f".tran 0.5n {stop_ns()}n 0 {MAX_STEP_PS}p uic",
         "",
         ".control",
         "save " + " ".join(_saved()),
@@ -158,6 +197,7 @@ def _measures():
         "meas tran t_read when v(wl_en_m)=$&half rise=1 td=$&t_full",
         "meas tran t_erase when v(pre_n_m)=$&half rise=17 td=$&t_full",
         "meas tran t_done when v(done_d)=$&half fall=1 td=$&t_req",
+        "let i_hold = floor(mean(time lt t_hold) * length(time))",
         "let i_read = floor(mean(time lt t_read) * length(time))",
         "let i_erase = floor(mean(time lt t_erase) * length(time))",
         "echo \"event t_req $&t_req\" >> harvest_data.txt",
@@ -211,6 +251,7 @@ def _measures():
             sense = f"xdut.xsense{column}"
             out += [
                 f"let d = v({cell_node(row, column, 'q')}) - v({cell_node(row, column, 'qb')})",
+                "let at_hold = d[i_hold]",
                 "let first = d[i_read]",
                 "let last = d[i_erase]",
                 f"let split = abs(d)",
@@ -223,7 +264,7 @@ def _measures():
                 f"let strongarm = rail - (v({sense}.out_bl) + v({sense}.out_blb) - abs(v({sense}.out_bl) - v({sense}.out_blb))) / 2",
                 f"let event = toggled * abs(v(q{column}) - q_before) + (1 - toggled) * strongarm",
                 f"meas tran t_data when event=$&half rise=1 td=$&t_wl{row}",
-                f"echo \"cell {row} {column} $&first $&last $&q_latched $&t_sep $&t_dec $&t_data\" >> harvest_data.txt",
+                f"echo \"cell {row} {column} $&first $&last $&q_latched $&t_sep $&t_dec $&t_data $&at_hold\" >> harvest_data.txt",
             ]
     return out
 

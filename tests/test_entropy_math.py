@@ -11,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
+import entropy  # noqa: E402
 import entropy_math as em  # noqa: E402
 import kit  # noqa: E402
 
@@ -65,6 +66,18 @@ def test_mean_sign_does_not_matter():
     minus = em.mean_min_entropy(-3e-3, 5e-3, 2e-3)
     assert plus == pytest.approx(minus, rel=1e-9)
     assert plus < em.mean_min_entropy(0.0, 5e-3, 2e-3)
+
+
+def test_drawn_estimate_moves_the_gaussian():
+    schematic = em.mean_min_entropy(0.0, 17e-3, 3.3e-3)
+    assert em.drawn_min_entropy(0.0, 17e-3, 3.3e-3, 0.0) == schematic
+    lowered = em.drawn_min_entropy(0.0, 17e-3, 3.3e-3, 19e-3)
+    assert lowered < 0.7 * schematic
+    assert em.drawn_min_entropy(0.0, 17e-3, 3.3e-3, -19e-3) == pytest.approx(lowered, rel=1e-9)
+    assert em.drawn_min_entropy(1e-3, 17e-3, 3.3e-3, 2e-3) == pytest.approx(
+        em.mean_min_entropy(3e-3, 17e-3, 3.3e-3), rel=1e-12)
+    with pytest.raises(em.EntropyError, match="systematic"):
+        em.drawn_min_entropy(0.0, 17e-3, 3.3e-3, float("nan"))
 
 
 def test_noise_far_below_offsets_is_resolved():
@@ -209,3 +222,27 @@ def test_garbled_table_raises(text, words):
     path = write_case("garbled.txt", text)
     with pytest.raises(em.EntropyError, match=words):
         em.read_table(path)
+
+
+# ------------------------------------------------------------------------------
+# Offsets table of the drawn array
+# ------------------------------------------------------------------------------
+
+def test_systematic_offset_from_the_table(tmp_path):
+    path = tmp_path / "balance_offsets.toml"
+    path.write_text('[tt]\nlargest_offset_mv = -14.2\ncell = "xr3c7"\n\n[fast_hot]\nlargest_offset_mv = 0.4\n')
+    assert entropy.systematic_offset("tt", path) == pytest.approx(-14.2e-3)
+    assert entropy.systematic_offset("fast_hot", path) == pytest.approx(0.4e-3)
+    with pytest.raises(em.EntropyError, match="no largest_offset_mv for corner slow_cold"):
+        entropy.systematic_offset("slow_cold", path)
+
+
+@pytest.mark.parametrize("text, words", [("[tt\nlargest_offset_mv = 1\n", "cannot read"),
+                                         ('[tt]\nlargest_offset_mv = "nan"\n', "not a number|not finite")])
+def test_garbled_offsets_table_fails(tmp_path, text, words):
+    path = tmp_path / "balance_offsets.toml"
+    path.write_text(text)
+    with pytest.raises(em.EntropyError, match=words):
+        entropy.systematic_offset("tt", path)
+    with pytest.raises(em.EntropyError, match="cannot read"):
+        entropy.systematic_offset("tt", tmp_path / "absent.toml")

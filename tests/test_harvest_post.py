@@ -19,12 +19,14 @@ T_REQ = 300e-9
 T_HOLD = 490e-9
 T_FULL = 1140e-9
 T_READ = 1180e-9
+CELL_FIELDS = ("first", "last", "latched", "separation", "decision", "data", "hold")
 
 
-def records(data_delay=None, changes=None, drop=(), splits=None):
+def records(data_delay=None, changes=None, drop=(), splits=None, states=None):
     """A clean harvest record; data_delay maps (row, column) to a wordline-to-data delay."""
-    generator = random.Random(7)
-    states = {(row, column): generator.choice((-1.0, 1.0)) for row in range(16) for column in range(16)}
+    if states is None:
+        generator = random.Random(7)
+        states = {(row, column): generator.choice((-1.0, 1.0)) for row in range(16) for column in range(16)}
     changes = changes or {}
     lines = [f"vdd {VDD}"]
     events = {"t_req": T_REQ, "t_sleep": 335e-9, "t_vdda": 350e-9, "t_hold": T_HOLD, "t_full": T_FULL,
@@ -48,10 +50,10 @@ def records(data_delay=None, changes=None, drop=(), splits=None):
             first = states[(row, column)] * 1.19
             cell = {"first": first, "last": first, "latched": VDD if first > 0 else 0.0,
                     "separation": T_HOLD + 20e-9, "decision": T_HOLD + 60e-9,
-                    "data": wordline + (data_delay or {}).get((row, column), 5.2e-9)}
+                    "data": wordline + (data_delay or {}).get((row, column), 5.2e-9),
+                    "hold": states[(row, column)] * 0.004}
             cell.update(changes.get((row, column), {}))
-            lines.append(f"cell {row} {column} " + " ".join(str(cell[key]) for key in
-                                                            ("first", "last", "latched", "separation", "decision", "data")))
+            lines.append(f"cell {row} {column} " + " ".join(str(cell[key]) for key in CELL_FIELDS))
     return "\n".join(lines) + "\n", states
 
 
@@ -139,6 +141,92 @@ def test_repeated_words_counted():
     assert values["bit_errors"] == 0
 
 
+# ------------------------------------------------------------------------------
+# Power-up ones and the split at HOLD release
+# ------------------------------------------------------------------------------
+def counted_states(ones):
+    """States with exactly this many ones, spread over the array."""
+    keys = [(row, column) for row in range(16) for column in range(16)]
+    chosen = set(random.Random(3).sample(keys, ones))
+    return {key: (1.0 if key in chosen else -1.0) for key in keys}
+
+
+@pytest.mark.parametrize("ones", [0, 1, 96, 128, 255, 256])
+def test_ones_fraction_counts_power_up_ones(ones):
+    text, _ = records(states=counted_states(ones))
+    assert figures(text)["ones_fraction"] == pytest.approx(ones / 256)
+
+
+def test_ones_fraction_follows_q_not_qb():
+    # q - qb below zero is a zero; swapping q and qb turns 96 ones into 160
+    states = counted_states(96)
+    swapped = {key: -value for key, value in states.items()}
+    text, _ = records(states=swapped)
+    assert figures(text)["ones_fraction"] == pytest.approx(160 / 256)
+
+
+def test_ones_fraction_takes_the_state_at_the_end_of_release():
+    # A cell that the read flips keeps the state that it powered up to.
+    states = counted_states(100)
+    key = next(key for key, value in states.items() if value < 0)
+    text, _ = records(states=states, changes={key: {"last": 1.19}})
+    values = figures(text)
+    assert values["ones_fraction"] == pytest.approx(100 / 256)
+    assert values["read_flips"] == 1
+
+
+@pytest.mark.parametrize("split, ones", [(0.02, 129), (-0.02, 127)])
+def test_ones_fraction_counts_an_undecided_cell_by_its_sign(split, ones):
+    states = counted_states(128)
+    side = 1.0 if split < 0 else -1.0
+    key = next(key for key, value in states.items() if value == side)
+    text, _ = records(states=states, changes={key: {"first": split}})
+    values = figures(text)
+    assert values["ones_fraction"] == pytest.approx(ones / 256)
+    assert values["undecided_cells"] == 1
+
+
+def test_hold_release_split_known_answer():
+    text, _ = records()
+    assert figures(text)["hold_release_split_mv"] == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("places", [((0, 0), (15, 15)), ((15, 15), (0, 0)), ((7, 9), (8, 2))])
+def test_hold_release_split_picks_the_largest_magnitude(sign, places):
+    widest, narrower = places
+    changes = {widest: {"hold": sign * -0.063}, narrower: {"hold": sign * 0.041}}
+    text, _ = records(changes=changes)
+    assert figures(text)["hold_release_split_mv"] == pytest.approx(63.0)
+
+
+def test_hold_release_split_is_not_a_decision():
+    # A cell may separate before HOLD falls; the figure still reads q - qb at HOLD.
+    text, _ = records(changes={(5, 5): {"separation": T_HOLD - 150e-9, "hold": 0.35}})
+    values = figures(text)
+    assert values["hold_release_split_mv"] == pytest.approx(350.0)
+    assert values["first_separation_ns"] == pytest.approx(-150.0)
+
+
+@pytest.mark.parametrize("damage", ["short", "text", "nan", "long"])
+def test_cell_record_without_its_hold_split_fails(damage):
+    text, _ = records()
+    lines = text.splitlines()
+    index = next(number for number, line in enumerate(lines) if line.startswith("cell 6 6 "))
+    words = lines[index].split()
+    if damage == "short":
+        words = words[:-1]
+    elif damage == "text":
+        words[-1] = "failed"
+    elif damage == "nan":
+        words[-1] = "nan"
+    else:
+        words.append("0.1")
+    lines[index] = " ".join(words)
+    with pytest.raises(harvest_post.RecordError):
+        figures("\n".join(lines) + "\n")
+
+
 @pytest.mark.parametrize("damage", ["garbled", "missing_event", "missing_cell", "missing_split", "unknown"])
 def test_damaged_records_fail(damage):
     text, _ = records()
@@ -179,6 +267,8 @@ def test_command_prints_figures_then_needs_its_deck():
     done = run_post(CASES)
     assert "bit_errors = 0" in done.stdout
     assert "energy_pj = 60" in done.stdout
+    assert "hold_release_split_mv = 4\n" in done.stdout
+    assert "ones_fraction = 0." in done.stdout
     assert done.stdout.count("bits row") == 16
     assert done.returncode != 0
     assert "no deck at" in done.stderr and "run.sp" in done.stderr

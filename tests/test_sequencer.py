@@ -29,7 +29,7 @@ TB = CASES / "tb_sequencer.sv"
 PATTERN = CASES / "pattern.hex"
 
 PERIOD = 10_000  # ps, 100 MHz
-DEFAULTS = dict(START_CYCLES=3, HOLD_CYCLES=15, WAKE_CYCLES=45, RELEASE_CYCLES=4,
+DEFAULTS = dict(START_CYCLES=3, HOLD_CYCLES=15, WAKE_CYCLES=55, RELEASE_CYCLES=4,
                 ROWS=16, ERASE_CYCLES=4, DISCHARGE_CYCLES=16)
 # odd sizes: non-power-of-two rows, a counter exactly at a power of two (128)
 ODD = dict(START_CYCLES=2, HOLD_CYCLES=5, WAKE_CYCLES=128, RELEASE_CYCLES=1,
@@ -49,7 +49,7 @@ TB_TEXT = """\
 module tb_sequencer;
     parameter int START_CYCLES     = 3;
     parameter int HOLD_CYCLES      = 15;
-    parameter int WAKE_CYCLES      = 45;
+    parameter int WAKE_CYCLES      = 55;
     parameter int RELEASE_CYCLES   = 4;
     parameter int ROWS             = 16;
     parameter int ERASE_CYCLES     = 4;

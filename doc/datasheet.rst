@@ -220,19 +220,21 @@ its own supply ramp.
 ---------
 
 Only the cell array is drawn, by layout/array_core.tcl in Magic from the kit's
-device generators. The bit cell measures 2.68 um by 2.59 um (6.94 um2), and the
-array with its row stacks, dummy ring and ties measures 64.84 um by 47.52 um
-(3081 um2). The kit's DRC finds no error and LVS matches the schematic. The
-project's own scripts find every N+ area within 1.72 um of a substrate tie
-(LU.b) and no wide-metal spacing error.
+device generators. The bit cell measures 2.20 um by 4.40 um (9.68 um2) and is
+point-symmetric: a rotation by 180 degrees about its centre maps every shape of
+one half onto the other, so q and qb couple equally to every net that moves
+during the wake. Its nMOS pairs sit on both long edges with a VSSC line and a
+wordline line each, and its pull-ups share an n-well band through the middle,
+tied to VDDC at every column boundary, with VDDC on Metal3. A Metal1 and a poly
+shield on VDDC run between the columns. Cells are placed by translation, inside
+a ring of dummy cells drawn from the same shapes: the edge columns hold q on
+VDDC and qb on VSSC with their access gates on VSS, and the edge rows sit on
+rails tied to VSS. With its row stacks the array measures 57.8 um by 80.05 um
+(4627 um2). The kit's DRC finds no error and LVS matches the schematic, and the
+project's own scripts check LU.b, LU.a and the wide-metal spacing rules. The
+figures are in section 11.
 
 .. image:: array_core_layout.png
-
-The drawn cell is not electrically symmetric. The extraction couples q and qb
-unequally to VDDA and the row rails (worst 64 aF against a 5 aF budget, ``make
-balance``), which biases the power-up states on the extracted array (15 % to
-37.5 % ones in the CI run, against 46 % on the schematic).
-A point-symmetric cell is the next attempt.
 
 The sequencer goes through the kit's stock OpenROAD flow (flow/run_flow.py, one
 thread, 100 MHz, 5 % derate). The routed block is shown below.

@@ -130,12 +130,13 @@ the order it was met. A failure that is still open is also in signoff/pending.
      - The storage nodes did not see the same surroundings: q coupled 113 aF
        to VSSC and qb 107 aF to VDDC, against 49 aF and 44 aF the other way,
        so the rising row rails pushed qb up more than any mismatch.
-     - Open. Two twisted cross-couplings were drawn and extracted on copies
-       and left a worst mismatch of 61 aF and 104 aF, against 64 aF for the
-       present cell and a 5 aF budget (``make balance``), because the q and qb
-       wires must cross the cell's centre line on different layers. A
-       point-symmetric cell (n-well in the middle, nMOS pairs on both sides,
-       VSSC rails at the edges) is the next attempt. Listed in signoff/pending.
+     - Two twisted cross-couplings were drawn and extracted on copies and left
+       a worst mismatch of 61 aF and 104 aF, because the q and qb wires must
+       cross the cell's centre line on different layers. The cell was then
+       redrawn point-symmetric (2.20 um by 4.40 um, nMOS pairs on both long
+       edges, pull-ups in an n-well band through the middle) and placed by
+       translation, which brings q against qb to 0.00 aF on every row rail in
+       the centre cells. See the balance bench figures in the README.
    * - In the first CI run on the extracted array the standby bench did not
        finish within its 10 minutes, so the standby row and the header-gate
        fault could not be judged.
@@ -149,7 +150,8 @@ the order it was met. A failure that is still open is also in signoff/pending.
      - The first cell to pass 0.1 V of imbalance does so while HOLD clamps its
        rails, pushed by the drawn cell's unequal coupling (the failure above),
        so the figure shows no decision.
-     - Open with the cell balance. Listed in signoff/pending.
+     - Fixed with the point-symmetric cell and the n-well tied to VDDC (the
+       two entries below).
    * - The model's energy was 44.2 pJ against 35.5 pJ on the transistors at
        tt, sample 1 (first harvest with the model comparison).
      - The read charge of one column was multiplied by 16, and it held the
@@ -185,7 +187,7 @@ the order it was met. A failure that is still open is also in signoff/pending.
        then fail their own repetition-count test, which the datasheet
        reports.
    * - The CI run of the model and logic (commit 1ebce50) took 239.8
-       core-minutes against a budget of about 200.
+       core-minutes against a budget of about 200 (150 since).
      - The six harvests on the extracted array took 30.2 to 33.5 minutes each,
        15 % more than in the earlier CI run with a deck 30 ns longer, and the
        model, logic and flow benches added about 10 core-minutes.
@@ -193,5 +195,53 @@ the order it was met. A failure that is still open is also in signoff/pending.
        (1220 ns instead of 1370 ns) was run at tt with both samples and gave
        the same figures, but took 27.5 minutes against 28 minutes, because
        the quiet gated phases take few iterations a step. It was not kept, so
-       the harvest still shows the discharge and DONE on transistors. Listed
-       in signoff/pending as ci_cpu_budget.
+       the harvest still shows the discharge and DONE on transistors. A
+       profile then found 39 % of a slow_cold harvest in factoring the matrix
+       and 70 % of its timepoints on the 100 ps step limit. KLU and a 200 ps
+       limit took that harvest from 34.8 to 14.9 minutes with the same bits,
+       errors, flips and latency, and energy within 0.02 % (by hand, on the
+       first drawn array). See the README for the CI run's times.
+   * - In the point-symmetric cell, q and qb still floated while HOLD
+       clamped VDDC, and a well on VDDA lifted both through the pull-up drain
+       junctions during the VDDA ramp.
+     - The lift is equal only for equal devices, and the unpowered pair
+       amplifies any difference before HOLD falls.
+     - The n-well of each row is tied to VDDC at every column boundary, so
+       HOLD clamps the well with the rail. The first harvests on the new array
+       (slow_cold and tt, seed 1, by hand) showed the first cell separating
+       49 ns and 17 ns after HOLD fell.
+   * - The extraction has no junction for the n-well, which now loads VDDC.
+       With the kit's n-well to substrate diode on each row (about 40 fF), the
+       last decision at slow_cold, seed 1, came 63 ns before STACK_FULL
+       against at least 100 ns (harvest by hand, wake of 45 cycles).
+     - The VDDC rise after HOLD release slows by the well's charge.
+     - The harvest deck carries the diode on every row's VDDC through the
+       flat node names, and the wake is 55 cycles. The same run then gave
+       158 ns at slow_cold, seed 2.
+   * - The first drawing of the point-symmetric array failed the kit's DRC at
+       NW.e (stack ties 0.21 um inside the well), M1.c1 and M1.d (the outer
+       substrate tie contacts), M1.b and M2.c1 (vias of the dummy columns'
+       bitlines), and the port labels of the bitlines fell on no metal.
+     - The stack's tie positions came from the old row, the boundary lines
+       started at x = 0 past a tie contact, and the dummy bitline vias sat on
+       a 0.16 um line 0.185 um from the next row's wordline line.
+     - Ties moved inside the well, the boundary lines start 0.4 um left of the
+       array, the dummy bitlines end on the lowest VSS line below the array,
+       and the labels sit on their own Metal2 in the top cell. The wordline
+       lines became 0.21 um wide so that a via lands on them (cell height 4.30
+       to 4.40 um).
+   * - The first cut of the balance bench took about 30 core-minutes over the
+       three corners against 15.
+     - Each of its eight or nine power-ups simulated the VDDA ramp and the
+       whole HOLD phase, and the neighbour search ran four power-ups.
+     - Each power-up starts from the operating point of the woken array with
+       HOLD high, and the neighbour search forces the even columns and reads
+       the odd ones in two power-ups. At tt the figures moved by 0.12 mV and
+       0.04 mV.
+   * - With only a Metal1 shield on VDDC between the columns, the neighbour
+       shift read 0.99 mV at fast_hot against 0.3 mV.
+     - The pull-up gates and their poly straps of neighbouring cells still
+       faced each other across the column boundary.
+     - A poly shield on VDDC beside the Metal1 one, which brought it to
+       0.44 mV. The rest passes through the gap that the n-well tie leaves in
+       the poly shield, and the row stays listed in signoff/pending.

@@ -272,8 +272,8 @@ run outside CI.
 | make mc, make entropy | entropy estimate over four seeds, or at one corner and seed |
 | make layout | writes build/layout/array_core.gds and doc/array_core_layout.png |
 | make pex | capacitance-only extraction of the array (build/extracted/array_core.spice) |
-| make rules | own LU.b and wide-metal spacing scripts on the drawn array |
-| make balance | coupling of each cell's Q and QB to its neighbours in the extraction |
+| make rules | own LU.b, LU.a and wide-metal spacing scripts on the drawn array |
+| make balance CORNER=c | balance bench: each cell's systematic offset and neighbour shift in mV on the extraction, and the offsets table of the entropy bench |
 | make access | shortest wordline-to-SAE delay that reads, at every corner |
 | make rewake CORNER=c SEED=n | remanence of the erase between two harvests |
 | make crossings | each block's shortest bench at the corner crossings, writes doc/crossings.rst |

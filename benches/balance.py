@@ -57,7 +57,7 @@ SMALLEST_STEP_V = 0.2e-3
 LARGEST_STEP_V  = 0.02
 DISTINCT_V      = 1e-8
 TOLERANCE_V     = 0.1e-3
-BASE_RUNS       = 8
+BASE_RUNS       = 10
 
 # forced neighbours and the split they must hold at the end of the window
 FORCE_V         = 0.2
@@ -336,6 +336,7 @@ def base_search(setup, ports):
     offsets = offsets + np.where(np.abs(step) < SMALLEST_STEP_V, np.where(start > 0, -1.0, 1.0) * SMALLEST_STEP_V,
                                  step)
     every = np.arange(ROWS * COLUMNS)
+    push = np.full(ROWS * COLUMNS, SMALLEST_STEP_V)
     while True:
         number = len(offsets_so_far)
         offsets_so_far.append(offsets)
@@ -346,6 +347,16 @@ def base_search(setup, ports):
         pair = (injected[second, every], split[second, every, -1], injected[best, every], split[best, every, -1])
         saturation = bm.saturation_of(np.concatenate([longest.ravel(), split[:, :, -1].ravel()]), SATURATION_V)
         roots, slopes = bm.secant(*pair, saturation, LARGEST_STEP_V)
+
+        # A cell whose every run lies on one side, and whose next offset would
+        # repeat its last, is held by its neighbours' decisions in earlier
+        # runs. It steps away from its last offset, doubling each time, until a
+        # run falls on the other side.
+        latest = split[-1, :, -1]
+        one_side = np.all(np.sign(split[:, :, -1]) == np.sign(latest), axis=0)
+        stuck = one_side & (np.abs(latest) > LINEAR_V) & (np.abs(roots - injected[-1]) < SMALLEST_STEP_V)
+        roots = np.where(stuck, injected[-1] - np.sign(latest) * push, roots)
+        push = np.where(stuck, np.minimum(2 * push, LARGEST_STEP_V), push)
         linear = np.abs(pair[3]) <= LINEAR_V
         if np.all(linear) and np.all(np.isfinite(slopes)) and np.abs(roots - pair[2]).max() <= TOLERANCE_V:
             return roots, slopes, saturation, len(offsets_so_far), read_ns

@@ -98,11 +98,12 @@ The harvest of the tt run, sample 1, is shown below (VDDA, the stack lines, the
 rails of row 3, one cell of row 3, its wordline and Q0). Time counts from REQ;
 the pulse before it is the reset erase. The cells of row 3 separate once HOLD
 falls, the rails go to VDDA and VSS at STACK_FULL, and the read of row 3 moves
-Q0. Two effects of the drawn cell are visible. While HOLD still clamps the rails,
-the VDDA ramp lifts both cell nodes to about 0.3 V through their coupling, and
-q and qb sit about 0.1 V apart before any decision. While the
-macro is gated, VSSC floats at about -0.1 V after the collapse of VDDA, which is
-below the forward conduction of the n+ junctions.
+Q0. While HOLD clamps the rails, the n-well of the row is clamped with them, so
+q and qb stay together through the VDDA ramp; they start apart only by the
+mismatched leakage of the access devices from the precharged bitlines (at most
+29 mV at HOLD release in the CI run). While the macro is gated, VSSC floats at
+about -0.1 V after the collapse of VDDA, which is below the forward conduction
+of the n+ junctions.
 
 .. image:: harvest_waveform.png
 
@@ -111,27 +112,32 @@ below the forward conduction of the n+ junctions.
 
 The figures in the following table hold over tt (1.2 V, 27 C), slow_cold (ss,
 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives), with
-mismatch samples 1 and 2. They come from the CI run recorded in the README (commit 1ebce50)
+mismatch samples 1 and 2. They come from the CI run recorded in the README (commit 2c14fc8)
 (``.ci/run`` on a clean clone, ``signoff run signoff/entropy_array.toml`` and
 ``signoff run signoff/array_core.toml``). Harvests simulate the extracted array
-(Magic, capacitance only) with schematic periphery. The minimum, typical (tt,
-sample 1) and maximum are taken over the six harvest runs unless the row says
-otherwise.
+(Magic, capacitance only) with schematic periphery and the kit's n-well diode on
+each row's VDDC. The minimum, typical (tt, sample 1) and maximum are taken over
+the six harvest runs unless the row says otherwise.
 
 =====================================  =======  =======  =======  ====  ==========================  ==================
 Parameter                              Min      Typ      Max      Unit  Level                       Limit
 =====================================  =======  =======  =======  ====  ==========================  ==================
-enable to 256 latched bits             850.24   850.46   851.19   ns    extracted array             at most 1500
-wordline to latched data, worst row    5.00     5.12     5.78     ns    extracted array             at most 6
-energy per harvest (tt only)           34.9     35.5     35.5     pJ    transistors                 at most 140
+enable to 256 latched bits             950.23   950.31   950.53   ns    extracted array             at most 1500
+wordline to latched data, worst row    4.96     4.97     5.05     ns    extracted array             at most 6
+energy per harvest (tt only)           40.8     41.2     41.2     pJ    transistors                 at most 140
 gated standby (fast_hot only)          .        13.3     .        nA    transistors                 at most 100
 bit, read errors and read flips        0        0        0              extracted array             0
-wake row current                       0.344    0.762    1.69     uA    schematic (model deck)      0.3 to 2
-stack bias settling from VDDA at 95 %  26.1     26.2     35.0     ns    extracted array             at most 100
+ones among the 256 power-up bits       0.480    0.496    0.523          extracted array             0.35 to 0.65
+largest systematic cell offset         0.19     0.26     0.33     mV    extracted array, nominal    at most 1
+wake row current                       0.357    0.795    1.73     uA    schematic (model deck)      0.3 to 2
+stack bias settling from VDDA at 95 %  25.9     26.0     34.5     ns    extracted array             at most 100
 stack bias current, full mode          0.019    0.020    0.112    uA    schematic (model deck)      under 1
-VDDA charge time constant              3.02     4.90     10.53    ns    schematic (model deck)
-harvest latency, model                 850.09   850.13   850.24   ns    model
+VDDA charge time constant              3.02     4.90     10.52    ns    schematic (model deck)
+harvest latency, model                 950.09   950.13   950.24   ns    model
 =====================================  =======  =======  =======  ====  ==========================  ==================
+
+The largest systematic cell offset is taken over tt, slow_cold and fast_hot with
+nominal devices (balance bench, one run a corner); its typical value is tt.
 
 The read path is faster than the clock that times it. ``make access`` sweeps the
 select-to-SAE delay of the one-column read bench and finds the shortest
@@ -155,9 +161,14 @@ the tt run, sample 1, are shown against the noise below.
 
 .. image:: offsets_noise.png
 
-The estimate from the CI run is 0.0986 bit per cell at the worst corner
-(slow_cold, sample 1), 0.107 bit at tt and 0.117 bit at fast_hot (sample 1),
-against the stretch figure of at least 0.08 bit. The trip offsets spread with
+The estimate from the CI run (commit 2c14fc8) is 0.0984 bit per cell at the
+worst corner (slow_cold, sample 1), 0.106 bit at tt and 0.117 bit at fast_hot
+(sample 1), against the stretch figure of at least 0.08 bit. Beside it the bench
+prints the drawn-cell estimate, the same average with the fitted Gaussian moved by
+the largest systematic offset that the balance bench found on the extracted array
+at that corner (0.26, 0.33 and 0.19 mV at tt, slow_cold and fast_hot): 0.0986,
+0.107 and 0.117 bit, also estimates. The systematic offset is small against the
+mismatch, so the two agree within 0.2 %. The trip offsets spread with
 about 17 mV rms against 3.1 to 3.7 mV of rms noise, so most cells lean strongly
 to one state. The estimate has no term for the time that a cell
 spends near its trip point on starved rails, which is the mechanism of the
@@ -170,7 +181,8 @@ anew for every harvest, and estimates the most-common-value min-entropy of NIST
 SP 800-90B (section 6.3.1) of each cell's sequence and of the serial stream
 (model/records_entropy.py). The cutoffs of the repetition-count and
 adaptive-proportion tests (section 4.4) follow from the claimed min-entropy. The
-records of the following table both come from the model, not from transistors.
+records of the following table both come from the model, not from transistors,
+and were made before the redraw, with the first drawn cell's parameters.
 
 ==========  ====  ========  ====================  ================  ==================  ==========  ==========
 Corner      Seed  Bits      Stream MCV (bit)      Cell MCV, mean    Cell MCV, minimum   RCT cutoff  APT cutoff
@@ -258,13 +270,13 @@ the model against the transistors at every corner and sample is shown below.
 
 .. image:: model_latency.png
 
-The model agrees with the transistors within 0.02 % to 0.11 % (limit 15 %),
-because the latency is set by the sequencer's counts and the model carries the
-sequencer RTL itself. Its energy is 33.4 pJ against 35.5 pJ on the transistors at
-tt, sample 1 (24.5 against 25.1 pJ at slow_cold and 49.2 against 52.8 pJ at
-fast_hot). The block decks see one row of cells and one column, and the model
-charges each row's wake current until STACK_FULL rather than until its cells
-decide, so the two errors partly cancel.
+The model agrees with the transistors within 0.014 % to 0.031 % (limit 15 %) in
+the CI run of commit 2c14fc8, because the latency is set by the sequencer's counts
+and the model carries the sequencer RTL itself, so this agreement holds by
+construction. Its energy is 36.0 pJ against 41.2 pJ on the transistors at tt,
+sample 1 (25.7 against 29.8 pJ at slow_cold and 54.9 against 60.6 pJ at
+fast_hot, sample 1). The model's block decks carry no n-well diode on VDDC and
+no dummy ring.
 
 11. Verification
 ----------------
@@ -284,15 +296,22 @@ model_latency               harvest post: block decks and the model            m
 model parameter rows        model command bench                                schematic blocks
 sequencer bench and reset   self-checking bench and reset test in Icarus       logic
 flow rows                   stock OpenROAD flow, slow and fast Liberty         logic
-own rule scripts            LU.b and wide-metal spacing on the GDS             layout
+balance rows                balance bench: offsets and neighbour shifts        extracted array, nominal
+own rule scripts            LU.b, LU.a and wide-metal spacing on the GDS       layout
 ==========================  =================================================  ==========================
 
-Four faults are planted as patches applied to a copy: a header gate driver on
+Six faults are planted as patches applied to a copy: a header gate driver on
 VDDA (fails standby), a tie loop that steps by the array width (fails the kit's
-DRC and the own LU.b script), STACK_FULL's polarity swapped at stack_bias (fails
-the model bench's row current) and a wake counter one bit too narrow (fails the
-sequencer bench).
+DRC and, as a second fault, the own LU.b script), STACK_FULL's polarity swapped
+at stack_bias (fails the model bench's row current), a wake counter one bit too
+narrow (fails the sequencer bench) and a cross-coupling strap of the bit cell
+started 0.2 um off its image (fails the balance bench's cell offset).
+
+The balance bench's neighbour shift reads 0.44 mV at fast_hot against the
+project's own limit of 0.3 mV and is listed as open. It is 0.07 mV at tt and
+0.03 mV at slow_cold.
 
 The curves of this datasheet are regenerated by ``make datasheet`` from the
-sign-off runs of the tree (scripts/datasheet_plots.py), and the layout plots by
+sign-off runs of the tree (scripts/datasheet_plots.py); the present ones come
+from the CI run of commit 2c14fc8, copied to build/ci_run, and the layout plots by
 ``make layout`` and the flow.

@@ -312,3 +312,151 @@ reviewed once more. The findings are listed in the table below.
      - Every dummy device has drain, gate and source on one net, VSS for
        nMOS and VDDA for pMOS, so LVS drops it.
      - LVS of array_core matched (``signoff run signoff/array_core.toml``).
+
+6. Review of the drawn array and the model
+==========================================
+
+The landing of the drawn array, the model, the logic and the datasheet was read
+as at a design review, with one whole CI run, about 40 one-row power-ups cut from
+the extraction, the model run with scaled parameters and mutations of the
+sequencer. The findings are listed in the table below with their fixes and the
+runs that cover them. E4, E5, E7 and E8 (but for the cell balance script) stay
+open for the work on the model and the documents.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run, and what it gave
+   * - E1
+     - high
+     - The two cross-coupling straps of the first drawn cell sat at different
+       heights, which acted as a 19 mV offset toward q = 0 against 17 mV rms
+       of mismatch. The CI harvests powered up 15.2 to 37.5 % ones.
+     - A point-symmetric bit cell of 2.20 um by 4.40 um: a rotation by 180
+       degrees about its centre maps every shape of one half onto the other,
+       with VSSC and a wordline line on both long edges and VDDC on Metal3
+       through the middle, strapped at the row's end.
+     - Balance bench (benches/balance.py), nominal devices: largest cell
+       offset 0.26 mV at tt, 0.33 mV at slow_cold and 0.19 mV at fast_hot against 1 mV, at edge cells (CI run of commit 2c14fc8, as for every figure of this section unless named). Harvest ones fraction between 0.480 and 0.523 at every corner and sample, against 15.2 % to 37.5 % with the first drawn cell.
+   * - E2
+     - high
+     - While HOLD clamped VDDC, q and qb floated and the VDDA ramp lifted them
+       through the pull-up drain junctions in a well on VDDA, so cells
+       separated before HOLD fell.
+     - The n-well of each row is tied to VDDC, so HOLD clamps the well with
+       the rails and no well moves under q and qb during the ramp. No hold
+       path was added and the sequence keeps its order.
+     - Harvest: largest \|q - qb\| at HOLD release 20.9 to 29.3 mV (mismatch,
+       through the access devices' leakage from the precharged bitlines), and
+       decide_after_settle 153 ns to 211 ns against at least 100 ns. With
+       nominal devices the balance bench's first power-up showed at most
+       0.23 mV at HOLD release, from the woken array's operating point.
+   * - E3
+     - high
+     - Odd columns were mirrored and the dummies were no copies of the bit
+       cell, so neighbours' states moved a cell's threshold by 1.4 mV and edge
+       cells saw other surroundings.
+     - Every cell is placed by translation. The ring is drawn from the bit
+       cell: the edge columns share the real rails in a tied stored state, the
+       edge rows sit on rails of their own tied to VSS, and array_core's
+       schematic holds them as instances. A Metal1 and a poly shield on VDDC
+       run between the columns.
+     - Balance bench neighbour shift 0.067 mV at tt, 0.031 mV at slow_cold and 0.44 mV at fast_hot against 0.3 mV; LVS of array_core matched.
+       The fast_hot figure misses 0.3 mV and is listed in signoff/pending.
+   * - E4
+     - high
+     - model_latency agrees by construction, since both harvests count clock
+       cycles.
+     - Open for the work on the model.
+     - Not run here.
+   * - E5
+     - medium
+     - make harvest hides a failing post script, and the hand-run deck has no
+       cells line.
+     - Open for the work on the make recipes.
+     - Not run here.
+   * - E6
+     - medium
+     - Each harvest on the extracted array took 30.2 to 33.5 minutes against
+       the 40-minute time-out of its bench.
+     - KLU for the matrix and a maximum step of 200 ps. A profile of a
+       slow_cold harvest put 819 s of 2097 s in factoring the matrix with the
+       default solver and 131 s with KLU, and 70 % of the timepoints on the
+       100 ps limit.
+     - Each harvest of the CI run took 12.9 to 13.8 minutes on one thread with a wake 100 ns longer than before; the README gives the whole run.
+   * - E7
+     - medium
+     - The documents disagreed with the run.
+     - The README and this page name the run behind each figure. The
+       datasheet, the crossings table and the attempts page are open.
+     - Reading each document against the run it names.
+   * - E8
+     - low
+     - cell_balance ranked raw aF and ignored neighbours; params.py, the APT
+       cutoff and the sequencer bench had gaps.
+     - scripts/cell_balance.py is retired in favour of the balance bench,
+       which reports in mV at the cell. The rest is open.
+     - tests/test_balance.py: known answers, a swapped sign, worst values in
+       both orders and damaged runs.
+
+7. Review of the changed plan after the drawn array
+===================================================
+
+The changes to the plan for the balanced cell were reviewed by one reviewer by
+reading alone. The findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run, and what it gave
+   * - F1
+     - high
+     - A hold of q and qb through the erase path would raise the wordlines
+       through the start of the wake and fight the precharge.
+     - No hold path. The VDDC-tied well and the symmetry keep q and qb
+       together while HOLD is high.
+     - Harvest wl_wake and energy rows, at most 14.8 mV against 50 mV, and 41.2 pJ at tt.
+   * - F2
+     - high
+     - Dummies on the real row rails with their nodes on VSS or VDDA would
+       put always-on devices across the starved stack.
+     - The edge columns hold q on VDDC, qb on VSSC and the access gates on
+       VSS, so each device is off or shorted, and the edge rows have rails of
+       their own tied to VSS.
+     - Model row current and the harvest's decisions at every corner; LVS of
+       array_core matched.
+   * - F3
+     - medium
+     - With the well band through the middle of each row, ties at the row
+       ends would leave the middle columns more than 20 um from an n-well tie
+       (LU.a).
+     - An n-well tie at every inner column boundary, on VDDC through a via
+       stack, so every cell sees the same ties on both sides.
+     - The project's own LU.a script (scripts/rule_lua.py) found no violation,
+       worst distance 1.67 um against 20 um.
+   * - F4
+     - high
+     - The new model rows compare the block decks with the harvest, and the
+       model has no VDDC rise.
+     - Open for the work on the model.
+     - Not run here.
+   * - F5
+     - medium
+     - A bisection on the whole extracted array would take about 4
+       core-hours.
+     - Every cell's q and qb gate nets become ports of a copy of the
+       extraction, and a differential gate source on each is found by secant
+       steps for all 256 cells at once. Each power-up starts from the woken
+       array's operating point with HOLD high, and the neighbour runs force
+       the even columns and read the odd ones.
+     - The bench took 3.0, 6.2 and 2.4 minutes at tt, slow_cold and fast_hot, six or seven power-ups each.

@@ -66,6 +66,9 @@ schematics.
 
 ![array_core layout](doc/array_core_layout.png)
 
+The picture is written from the GDS by `make layout` (scripts/plot_layout.py), here
+at commit 2c14fc8.
+
 ## 2. Harvest sequence
 
 A harvest at 100 MHz runs as listed below. The counts are parameters of
@@ -91,140 +94,155 @@ estimates from fixed-seed mismatch and `.noise`, because ngspice devices are sil
 in transient.
 
 The run behind the tables of this section is `.ci/run` on a clean clone of this
-tree (commit 1ebce50, with the project's shared documents beside it, an empty HOME
-and CI=true), which calls `make test`. It ended with exit 0. It ran `signoff run signoff/entropy_array.toml` and
-`signoff run signoff/array_core.toml` side by side on 8 cores, at the corners tt
-(1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V,
-85 C, bcs passives), mismatch samples 1 and 2. Every harvest, array read and standby
-run simulates the extracted array (Magic, capacitance only) with the periphery as
-schematics. The sign-off's own tables label these netlists "schematic", although
-each run's cells.spice holds the extraction. Each figure is the worst of the runs
-that its row names.
+tree (commit 2c14fc8, with the project's shared documents beside it, an empty HOME
+and CI=true), which calls `make test`. It ended with exit 0. It ran `signoff run
+signoff/entropy_array.toml` and `signoff run signoff/array_core.toml` side by side on
+8 cores, at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives)
+and fast_hot (ff, 1.32 V, 85 C, bcs passives), mismatch samples 1 and 2. Every
+harvest, array read, balance and standby run simulates the extracted array (Magic,
+capacitance only) with the periphery as schematics, and every harvest adds the kit's
+n-well diode on each row's VDDC, which the extraction leaves out. The sign-off's own
+tables label these netlists "schematic", although each run's cells.spice holds the
+extraction. Each figure is the worst of the runs that its row names. The macro's
+configuration ended with SIGNOFF OPEN, its only open row being entropy_ratio,
+recorded as out of reach. The array's configuration ended with SIGNOFF OPEN, its
+only open row being neighbour_shift at fast_hot. Only SIGNOFF PASS is signed off.
 
 | row | figure | limit | corners | level | result |
 |---|---|---|---|---|---|
-| entropy_ratio | 1.036 (slow_cold, sample 2), best 1.073 (fast_hot, sample 1) | at least 2 | all | schematic cells, estimate | missed, out of reach, open |
-| entropy_bits (stretch) | 0.0986 bit (slow_cold, sample 1) | at least 0.08 bit | all | schematic cells, estimate | met |
+| entropy_ratio | 1.030 (slow_cold, sample 2), best 1.074 (fast_hot, sample 1) | at least 2 | all | schematic cells, estimate | missed, out of reach |
+| entropy_bits (stretch) | 0.0984 bit (slow_cold, sample 1) | at least 0.08 bit | all | schematic cells, estimate | met |
 | harvest_typical | 0 bit errors | 0 | tt | extracted array | met |
 | harvest_corners | 0 bit errors | 0 | all | extracted array | met |
 | read_errors | 0 | 0 | all | extracted array, schematic periphery | met |
 | read_flips | 0 | 0 | all | extracted array, schematic periphery | met |
-| wl_to_data | 5.783 ns (slow_cold, sample 1) | at most 6 ns | all | extracted array | met |
-| wl_to_data_stretch | 5.783 ns (slow_cold, sample 1) | at most 4 ns | all | extracted array | missed (stretch) |
-| enable_to_data | 851.2 ns (slow_cold, sample 2) | at most 1500 ns | all | extracted array | met |
-| energy | 35.5 pJ (sample 1) | at most 140 pJ | tt | transistors, extracted array | met |
+| wl_to_data | 5.05 ns (slow_cold, sample 2) | at most 6 ns | all | extracted array | met |
+| wl_to_data_stretch | 5.05 ns (slow_cold, sample 2) | at most 4 ns | all | extracted array | missed (stretch) |
+| enable_to_data | 950.5 ns (slow_cold, sample 2) | at most 1500 ns | all | extracted array | met |
+| energy | 41.2 pJ (sample 1) | at most 140 pJ | tt | transistors, extracted array | met |
 | standby | 13.3 nA (the 16 always-on receivers of Q draw 94.4 nA beside it) | at most 100 nA | fast_hot | transistors, extracted array | met |
-| array_read | 0 (smallest bitline split at SAE 648 mV, slow_cold) | 0 | all | extracted array | met |
-| model_latency | 0.112 % (slow_cold, sample 2), model 850.24 ns against 851.19 ns | at most 15 % | all | model against transistors | met |
+| model_latency | 0.031 % (slow_cold, sample 2) | at most 15 % | all | model against transistors | met |
 | sequencer_bench | 0 failures | 0 | no corner | logic, Icarus | met |
 | sequencer_reset | 0 unknown outputs | 0 | no corner | logic, Icarus | met |
-| flow_slack_slow | 0.356 ns | at least 0 | slow Liberty, 5 % derate | routed block | met |
-| flow_slack_fast | 0.130 ns | at least 0 | fast Liberty, 5 % derate | routed block | met |
+| flow_slack_slow | 0.335 ns | at least 0 | slow Liberty, 5 % derate | routed block | met |
+| flow_slack_fast | 0.110 ns | at least 0 | fast Liberty, 5 % derate | routed block | met |
 | flow_violations | 0 | 0 | no corner | routed block | met |
 
-The drawn array also passes the kit's DRC with zero errors and matches its
-schematic in LVS (`signoff run signoff/array_core.toml`: SIGNOFF PASS, with both planted tie faults caught). The
-project's own rule scripts found no LU.b violation (worst distance to a substrate
-tie 1.72 um) and no wide-metal spacing violation (`make rules`). On the same clone,
-`signoff run --release signoff/array_core.toml` also ended with SIGNOFF PASS. The
-release run of `signoff/entropy_array.toml` was not made, because its open rows
-(entropy_ratio, decide_after_settle) bar a release.
-
-The project's own rows of the harvest and of the model's block decks are listed in
-the following table, with the same run and runs. The model rows simulate the
-schematic blocks.
+The drawn array's own configuration (signoff/array_core.toml) judges the array
+alone in the same run. The kit's DRC found no error and LVS matched. The balance
+bench (benches/balance.py) gives each cell's systematic power-up offset with
+nominal devices, as the differential gate offset that balances it, in mV at the
+cell, for all 256 cells at once. Its rows are the project's own.
 
 | row | figure | limit | result |
 |---|---|---|---|
-| wl_wake (highest wordline through the wake) | 16.4 mV (fast_hot, sample 2) | at most 50 mV | met |
-| bias_settle (stack lines within 5 mV, from VDDA at 95 %) | 35.0 ns (slow_cold, sample 1) | at most 100 ns | met |
-| decide_before_release (last decision before STACK_FULL) | 156 ns (slow_cold, sample 2) | at least 100 ns | met |
-| decide_after_settle (first cell past 0.1 V after the bias settled) | -30.6 ns (fast_hot, sample 1) | at least 100 ns | missed, open |
-| model_bias_settle (model block deck) | 35.9 ns (slow_cold, sample 1) | at most 100 ns | met |
-| model_full_current (model block deck) | 0.112 uA (fast_hot, sample 1) | at most 1 uA | met |
-| model_row_current (model block deck) | 0.344 uA (slow_cold, sample 2) to 1.69 uA (fast_hot, sample 1) | 0.3 to 2 uA | met |
+| array_read | 0 errors | 0 | met |
+| cell_offset | 0.33 mV (slow_cold, edge column); 0.26 mV at tt, 0.19 mV at fast_hot | at most 1 mV | met |
+| neighbour_shift | 0.44 mV (fast_hot); 0.067 mV at tt, 0.031 mV at slow_cold | at most 0.3 mV | missed at fast_hot, open |
 
-The first cell to pass 0.1 V of imbalance does so while HOLD still clamps its row
-rails. The drawn cell couples q and qb unequally to VDDA and to the row rails (worst
-mismatch 64 aF against a 5 aF budget, `make balance`), so the VDDA ramp and the
-rising rails push every cell the same way. The same asymmetry biases the power-up
-states: between 15.2 % (slow_cold, sample 2) and 37.5 % (fast_hot, sample 1) of the cells powered up to a one. Both are open in
-`signoff/pending` until the cell is redrawn point-symmetric.
+The largest offsets sit in the edge columns, next to the dummies. Inner columns
+read within a few hundredths of a mV of zero. The neighbour shift is measured on
+the odd columns with the even columns forced to one and then to zero. At
+fast_hot the forced neighbours swing while the cell is still near its trip
+point, and about 2.9 aF between a cell's q and its left neighbour's qb, where the
+pull-up gates face each other through the gap that the n-well tie leaves in the
+poly shield, moves the trip point by 0.44 mV. The row is listed in
+`signoff/pending`. The project's own rule scripts (`make rules`, the same run)
+found no LU.b violation (worst distance to a substrate tie 11.46 um), no LU.a
+violation (worst distance to an n-well tie 1.67 um) and no wide-metal spacing
+violation.
+
+The project's own rows of the harvest and of the model's block decks are listed in
+the following table, with the same run. The model rows simulate the schematic
+blocks.
+
+| row | figure | limit | result |
+|---|---|---|---|
+| wl_wake (highest wordline through the wake) | 14.8 mV (fast_hot, sample 2) | at most 50 mV | met |
+| bias_settle (stack lines within 5 mV, from VDDA at 95 %) | 34.5 ns (slow_cold, sample 1) | at most 100 ns | met |
+| decide_before_release (last decision before STACK_FULL) | 145 ns (slow_cold, sample 1) | at least 100 ns | met |
+| decide_after_settle (first cell past 0.1 V after the bias settled) | 153 ns (fast_hot, sample 1) | at least 100 ns | met |
+| ones_fraction (ones among the 256 power-up bits) | 0.480 (fast_hot, sample 1) to 0.523 (fast_hot, sample 2) | 0.35 to 0.65 | met |
+| model_bias_settle (model block deck) | 36.0 ns (slow_cold, sample 1) | at most 100 ns | met |
+| model_full_current (model block deck) | 0.112 uA (fast_hot, sample 1) | at most 1 uA | met |
+| model_row_current (model block deck) | 0.357 uA (slow_cold, sample 2) to 1.73 uA (fast_hot, sample 2) | 0.3 to 2 uA | met |
+
+With the point-symmetric cell the harvests power up 48 % to 52 % ones, against
+15.2 % to 37.5 % with the first drawn cell, and no cell separates before HOLD
+falls. The largest \|q - qb\| at HOLD release is 20.9 to 29.3 mV over the six
+runs, from the access devices' mismatched leakage out of the precharged bitlines
+while the pair is unpowered. With nominal devices, the first power-up of the
+balance bench at each corner (every cell given 1 mV at its gates, started from the
+woken array's operating point rather than the VDDA ramp) shows at most 0.23 mV
+between q and qb at HOLD release. The first cell passes 0.1 V 11 ns (fast_hot) to
+99 ns (slow_cold) after HOLD falls.
+
+The entropy bench prints, beside the schematic estimate, the drawn-cell estimate:
+the same average with the fitted Gaussian moved by the balance bench's largest
+offset at that corner (benches/balance_offsets.toml, written by `make balance`).
+Both are estimates. In the same run the schematic cells gave 0.0984 to 0.1172 bit
+and the drawn cells 0.0986 to 0.1173 bit, because a systematic offset of 0.19 to
+0.33 mV is small against 17 mV rms of mismatch.
 
 The real-number model (model/entropy_array_model.sv, run with the sequencer RTL in
 Icarus) takes its parameters from short block decks at the harvest's own corner and
-sample (model/params.py). In the same CI run its harvest latency agreed with the
-transistors within 0.02 % to 0.11 %, and its energy was 33.4 pJ against 35.5 pJ at
-tt, sample 1 (24.5 against 25.1 pJ at slow_cold and 49.2 against 52.8 pJ at
-fast_hot, sample 1). Long records come from the model only: `make records SEED=7
-HARVESTS=4000` at tt gave a most-common-value estimate (NIST SP 800-90B, section
-6.3.1) of 0.112 bit per cell on average and 0.972 bit for the serial stream of
-1,024,000 bits, and 0.104 and 0.966 bit at slow_cold. Most cells are held by their
-offset (17 mV rms against 3.3 mV of noise), so they fail their own repetition-count
-test, as the datasheet explains.
+sample (model/params.py). In the same run its harvest latency agreed with the
+transistors within 0.014 % to 0.031 %; this agreement holds by construction, since
+both count the sequencer's clock cycles. Its energy was 36.0 pJ against 41.2 pJ at
+tt, sample 1. Long records come from the model only; `make records SEED=7
+HARVESTS=4000` was last run with the first drawn cell (0.112 bit per cell on
+average at tt by the most-common-value estimate of NIST SP 800-90B, section
+6.3.1).
 
-Four faults are planted as patches on a copy, and the CI run caught each: the
-header's gate driver on VDDA (standby), the tie loop stepping by the array width
-(kit DRC and the own LU.b script), STACK_FULL's polarity swapped at stack_bias (the
-model bench's row current, 2.2 to 11.4 uA against 0.3 to 2 uA when run on a copy by
-hand) and the sequencer's phase counter one bit too narrow (the logic bench, 24
-failures when run on a copy by hand).
+Six faults are planted as patches on a copy, and the same run caught each: the
+header's gate driver on VDDA (standby), STACK_FULL's polarity swapped at
+stack_bias (the model bench's row current), the sequencer's phase counter one bit
+too narrow (the logic bench), the tie loop stepping by the array width (kit DRC
+and the own LU.b script) and q's lower cross-coupling strap started 0.2 um further
+left than its image on the qb side (the balance bench's cell_offset, 1.79, 2.24 and 1.41 mV at tt, slow_cold and fast_hot against 1 mV).
 
 The datasheet is doc/datasheet.rst. Its curves come from the runs of the CI run
 above through `make datasheet` (scripts/datasheet_plots.py).
 
-The array's access time is given in the following table. It comes from `make
-access`, which sweeps the select-to-SAE delay of the read column bench
-(benches/read_column.sp, schematic column with estimated loads) at each corner and
-takes the shortest wordline-to-SAE delay that reads a one and a zero in mismatch
-samples 1 and 2 with at least 100 mV of bitline split at SAE.
+The array's access time was measured by `make access` on the schematic read column
+with estimated loads, before the array was redrawn: the shortest wordline-to-SAE
+delay that reads a one and a zero in mismatch samples 1 and 2 with at least 100 mV
+of bitline split at SAE was 84 ps at tt, 146 ps at slow_cold and 52 ps at fast_hot.
+The harvest's wl_to_data of 5.0 ns is therefore set by the half clock cycle between
+the wordline and SAE. The 4 ns stretch needs a self-timed SAE.
 
-| corner | wordline to SAE | wordline to Q | split at SAE |
-|---|---|---|---|
-| tt | 84 ps | 0.28 ns | 131 mV |
-| slow_cold | 146 ps | 0.47 ns | 122 mV |
-| fast_hot | 52 ps | 0.20 ns | 122 mV |
-
-The harvest's wl_to_data of 5.0 to 5.8 ns is therefore set by the half clock cycle
-between the wordline and SAE, not by the read path. The 4 ns stretch needs a
-self-timed SAE.
-
-The remanence of the erase comes from `make rewake` at seed 1. The part of each
-cell's imbalance at the next wake that depends on its previous state was 0.040 mV
-at tt and 0.0022 mV at slow_cold, against 1 mV, with no forced repeats.
-
-Each block's shortest bench was also run at the corner crossings (`make crossings`,
-doc/crossings.rst): ss at 1.08 V and 0 C, ff at 1.08 V and 85 C, ss with bcs
-passives and ff at 1.32 V with wcs passives. Every figure met its budget there.
+The remanence of the erase was measured by `make rewake` at seed 1 with the first
+drawn cell's schematic, before the redraw: 0.040 mV at tt and 0.0022 mV at
+slow_cold against 1 mV, with no forced repeats. It has not been rerun with the
+n-well on VDDC. The corner crossings (`make crossings`, doc/crossings.rst) were
+also run before the redraw.
 
 The run times of the CI run are listed in the following table.
 
 | item | time |
 |---|---|
-| one harvest with its post script (six in parallel, one thread each) | 30.2 to 33.5 minutes |
-| six array_read runs (two jobs) | about 3.5 minutes each |
-| standby run | 9.0 minutes |
+| one harvest with its post script (six in parallel, one thread each) | 12.9 to 13.9 minutes of simulation and about 25 s of post script |
+| balance bench, tt, slow_cold and fast_hot | 2.7, 6.5 and 2.2 minutes (six, seven and six power-ups) |
+| six array_read runs | 1.4 to 3.3 minutes each (KLU) |
+| standby run | 37 s (KLU) |
+| one run of the entropy bench | about 2 minutes |
 | one run of the model bench (block decks) | about 25 seconds |
-| flow of the sequencer | 1.8 minutes |
-| planted faults of the macro (3) and of the array (2) | 76 s and 22 s |
-| whole `.ci/run`, wall | 42.9 minutes (2,574 s) |
-| whole `.ci/run`, CPU (user and system) | 239.8 core-minutes (14,387 s) |
+| planted faults of the macro (3) and of the array (3) | 87 s and 19.7 minutes (the strap fault reruns the balance bench at every corner) |
+| whole `.ci/run`, wall | 32.2 minutes (1,929 s) |
+| whole `.ci/run`, CPU (user and system) | 146.3 core-minutes (8,778 s) |
 
-The whole run is over the budget of about 200 core-minutes that keeps CI within
-120 minutes on a machine of 2 cores. The six harvests alone take about 190
-core-minutes, 15 % more per harvest than in the earlier CI run of the drawn array
-(26 to 28.5 minutes), with a deck that is 30 ns shorter. The model, logic and flow
-benches add about 10 core-minutes. A harvest that stops before the discharge was
-tried and saved only about 2 % of a run, because the quiet phases take few
-iterations, so it was not kept. The overrun is listed in `signoff/pending` as
-ci_cpu_budget.
+The whole run stays within the budget of about 150 core-minutes that keeps CI
+within 120 minutes on a machine of 2 cores. A profile of a slow_cold harvest put
+39 % of its time in factoring the matrix and 70 % of its timepoints on the 100 ps
+step limit. KLU and a 200 ps limit took that harvest from 34.8 to 14.9 minutes on
+the first drawn array with the same bits, errors, flips and latency and energy
+within 0.02 %. The array read and standby benches use KLU too.
 
-Rows that are not met, and parts that are not built yet, are listed in
-`signoff/pending`, which CI prints. The entropy ratio is out of reach. Three
-recorded attempts (`doc/entropy_attempts.rst`, rerun by `make entropy-attempts`)
-end between 1.005 and 1.082 against 2 in their last rerun, because trip offset and
-kT/C noise scale alike with device area and rail width. Each attempt's record is in
-`doc/attempts/`.
+Rows that are not met are listed in `signoff/pending`, which CI prints. The entropy
+ratio is out of reach. Three recorded attempts (doc/entropy_attempts.rst, rerun by
+`make entropy-attempts` with the present cells) end between 1.002 and 1.087 against
+2, because trip offset and kT/C noise scale alike with device area and rail width.
+Each attempt's record is in `doc/attempts/`.
 
 ## 4. Setting up and running
 

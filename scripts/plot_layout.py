@@ -19,7 +19,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("png")
-    parser.add_argument("--width", type=int, default=1000)
+    parser.add_argument("--width", type=int, default=700)
     arguments = parser.parse_args()
 
     gds = Path(arguments.gds)

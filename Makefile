@@ -12,7 +12,7 @@ HARVESTS ?= 4000
 
 .PHONY: all netlists rtl check-seed typ corners mc harvest entropy standby layout pex model records \
         datasheet test signoff pending clean rules access entropy-attempts crossings rewake balance \
-        flow sequencer
+        flow sequencer balance-check hold-split-attempts
 
 all: netlists rtl
 
@@ -79,6 +79,10 @@ crossings:
 entropy-attempts:
 	$(PYTHON) scripts/entropy_attempts.py --out $(RUNS)/entropy_attempts
 
+# the three recorded attempts at the hold split, about 45 core-minutes on the extracted array
+hold-split-attempts: all pex
+	$(PYTHON) scripts/hold_split_attempts.py --out $(RUNS)/hold_split_attempts --jobs $(JOBS)
+
 mc: check-seed
 	for seed in 1 2 3 4; do \
 	    $(MAKE) --no-print-directory entropy CORNER=$(CORNER) SEED=$$seed || exit 1; \
@@ -105,6 +109,12 @@ pex: layout
 balance: pex
 	$(PYTHON) benches/balance.py --corner $(CORNER) --netlist build/extracted/array_core.spice \
 	    --out $(RUNS)/balance/$(CORNER) --table benches/balance_offsets.toml
+
+# known answer of the balance bench: +2 mV planted on the gates of inner cell xr7c7 in a
+# copy of the extraction, read back with its row neighbours at tt; about 3 core-minutes
+balance-check: pex
+	$(PYTHON) benches/balance.py --corner tt --netlist build/extracted/array_core.spice \
+	    --plant xr7c7=2 --out $(RUNS)/balance_check/tt
 
 # every rule runs even when an earlier one fails
 rules:
@@ -151,7 +161,7 @@ datasheet: layout
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: all layout
+test: all pex
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory rules
 	$(MAKE) --no-print-directory signoff

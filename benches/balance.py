@@ -63,6 +63,11 @@ BASE_RUNS       = 10
 FORCE_V         = 0.2
 HELD_V          = 0.1
 
+# a planted offset must read back within the search's own tolerance
+PLANTED_TOLERANCE_MV = TOLERANCE_V * 1e3
+
+TABLE_KEYS      = ("largest_offset_mv", "cell", "largest_shift_mv", "shift_cell", "netlist", "netlist_sha256", "run")
+
 NOTE = "offsets are injected gate offsets at the trip point, nominal devices; positive pushes q toward one"
 
 
@@ -76,9 +81,13 @@ def settings():
     parser.add_argument("--netlist", help="extracted array_core netlist")
     parser.add_argument("--out", default="build/runs/balance/tt")
     parser.add_argument("--table", help="offsets table to update with this corner's largest offset")
+    parser.add_argument("--plant", metavar="CELL=MV",
+                        help="known-answer check: an offset in mV planted on an inner cell's gates, as xr7c7=2")
     arguments = parser.parse_args()
 
     if "SIGNOFF_DIR" in os.environ:
+        if arguments.plant:
+            raise kit.SimulationError("--plant is a check by hand and never runs under signoff")
         missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
                    if not os.environ.get(name)]
         if missing:
@@ -87,10 +96,13 @@ def settings():
         folder.mkdir(parents=True, exist_ok=True)
         return checked({"folder": folder, "header": Path(os.environ["SIGNOFF_HEADER"]).resolve(),
                         "netlist": Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
-                        "corner": os.environ["SIGNOFF_CORNER"], "table": None, "command": None})
+                        "corner": os.environ["SIGNOFF_CORNER"], "table": None, "command": None, "plant": None})
 
     if not arguments.netlist:
         raise kit.SimulationError("by hand, --netlist must name the extracted array")
+    plant = plant_of(arguments.plant) if arguments.plant else None
+    if plant and arguments.table:
+        raise kit.SimulationError("a planted offset must not reach the offsets table: drop --table or --plant")
     folder = Path(arguments.out)
     folder = (folder if folder.is_absolute() else kit.ROOT / folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -99,7 +111,20 @@ def settings():
     table = Path(arguments.table).resolve() if arguments.table else None
     command = f"python3 benches/balance.py --corner {arguments.corner}"
     return checked({"folder": folder, "header": header, "netlist": Path(arguments.netlist).resolve(),
-                    "corner": arguments.corner, "table": table, "command": command})
+                    "corner": arguments.corner, "table": table, "command": command, "plant": plant})
+
+
+def plant_of(text):
+    """(row, column, offset in V) from CELL=MV; the cell must have both row neighbours and a row on each side."""
+    match = re.fullmatch(r"(?i)xr(\d+)c(\d+)=([-+]?\d*\.?\d+)", text.strip())
+    if not match:
+        raise kit.SimulationError(f"--plant takes CELL=MV, as xr7c7=2, not {text!r}")
+    row, column, millivolts = int(match.group(1)), int(match.group(2)), float(match.group(3))
+    if not (0 < row < ROWS - 1 and 0 < column < COLUMNS - 1):
+        raise kit.SimulationError(f"--plant needs an inner cell, not xr{row}c{column}")
+    if millivolts == 0:
+        raise kit.SimulationError("--plant needs an offset other than zero")
+    return row, column, millivolts * 1e-3
 
 
 def checked(setup):
@@ -193,6 +218,81 @@ def balance_copy(text):
 
 
 # ------------------------------------------------------------------------------
+# Planted offset of the known-answer check
+# ------------------------------------------------------------------------------
+
+def planted(text, row, column, offset):
+    """The extraction with offset (V, positive toward one) planted on one cell's gates.
+
+    The gates keep the q and qb labels, and every other terminal and capacitor
+    of the two nets moves to a storage net behind a source of half the offset,
+    so the gates of q sit offset / 2 above q's storage node and those of qb the
+    same below qb's. The bench reads q and qb on the gate side of these
+    sources, which lifts q - qb by the offset; at the end of the read window,
+    where q - qb grows by about 300 mV per mV, that moves the reading by under
+    0.01 mV.
+    """
+    lines = cards(text)
+    starts = [index for index, line in enumerate(lines) if re.match(r"(?i)^\.subckt\s+array_core\s", line)]
+    if len(starts) != 1:
+        raise bm.BalanceError(f"the netlist holds {len(starts)} subcircuits array_core, not one")
+    ends = [index for index in range(starts[0] + 1, len(lines)) if lines[index].lower().startswith(".ends")]
+    if not ends:
+        raise bm.BalanceError("array_core has no .ends")
+
+    nets = {f"xr{row}c{column}_{side}": f"xr{row}c{column}_{side}_storage" for side in ("q", "qb")}
+    gates, moved = dict.fromkeys(nets, 0), dict.fromkeys(nets, 0)
+    body = []
+    for line in lines[starts[0] + 1:ends[0]]:
+        tokens = line.split()
+        if not tokens or tokens[0].startswith("*"):
+            body.append(line)
+            continue
+        clashes = [token for token in tokens[1:] if token.lower() in nets.values()]
+        if clashes:
+            raise bm.BalanceError(f"the netlist already has a net {clashes[0]}")
+        # device terminals are drain, gate, source and bulk; other cards have two nets
+        terminals = (1, 3, 4) if tokens[0][0].lower() in "xm" else (1, 2)
+        if tokens[0][0].lower() in "xm" and tokens[2].lower() in nets:
+            gates[tokens[2].lower()] += 1
+        for place in terminals:
+            if place < len(tokens) and tokens[place].lower() in nets:
+                moved[tokens[place].lower()] += 1
+                tokens[place] = nets[tokens[place].lower()]
+        body.append(" ".join(tokens))
+
+    for name in nets:
+        if not gates[name] or not moved[name]:
+            raise bm.BalanceError(f"{name} drives {gates[name]} gates and has {moved[name]} other terminals; "
+                                  "an offset can be planted only on a labelled cell node with both")
+    half = offset / 2
+    plant = ["* planted offset of the known-answer check, not part of the design",
+             f"vplant_q  xr{row}c{column}_q  xr{row}c{column}_q_storage  {half:.9g}",
+             f"vplant_qb xr{row}c{column}_qb xr{row}c{column}_qb_storage {-half:.9g}"]
+    return "\n".join(lines[:starts[0] + 1] + body + plant + lines[ends[0]:]) + "\n"
+
+
+def planted_readings(offsets, row, column):
+    """Offsets (mV) of the planted cell and its row neighbours less the median of
+    the other inner cells, which share their surroundings, and that median."""
+    others = [value for (other_row, other_column), value in offsets.items()
+              if 0 < other_row < ROWS - 1 and 0 < other_column < COLUMNS - 1
+              and not (other_row == row and abs(other_column - column) <= 1)]
+    median = float(np.median(others))
+    return {"planted_cell_mv":    offsets[(row, column)] - median,
+            "left_neighbour_mv":  offsets[(row, column - 1)] - median,
+            "right_neighbour_mv": offsets[(row, column + 1)] - median,
+            "inner_median_mv":    median}
+
+
+def planted_misses(readings, offset):
+    """Readings outside the tolerance: the planted cell against the planted offset, its neighbours against zero."""
+    expected = {"planted_cell_mv": offset * 1e3, "left_neighbour_mv": 0.0, "right_neighbour_mv": 0.0}
+    return [f"{name} {readings[name]:.4f} against {value:g}" for name, value in expected.items()
+            if abs(readings[name] - value) > PLANTED_TOLERANCE_MV]
+
+
+# ------------------------------------------------------------------------------
 # Power-up deck
 # ------------------------------------------------------------------------------
 
@@ -214,7 +314,10 @@ def deck(setup, ports, offsets, title, read_ns, max_step_ns=MAX_STEP_NS):
              *[f".include {kit.ROOT / 'circuits' / name}.spice" for name in PERIPHERY],
              f".include {kit.stdcells()}",
              f".include {setup['folder'] / 'array_balance.spice'}",
-             ".option method=gear reltol=1e-4 klu",
+             "* With the bitlines clamped, q and qb float while HOLD is high, and at slow_cold",
+             "* some operating points found no conductance on them and failed. 1 TOhm to ground",
+             "* on every node gives them one, about 1 pA against the decision's tens of nA.",
+             ".option method=gear reltol=1e-4 klu rshunt=1e12",
              "",
              "* supply and controls through always-on kit buffers",
              "vsupply vdd 0 {vdd}",
@@ -225,17 +328,18 @@ def deck(setup, ports, offsets, title, read_ns, max_step_ns=MAX_STEP_NS):
              "xbsleep  sleep  sleep_in  vdd vss sg13g2_buf_2",
              "xbpreset preset preset_in vdd vss sg13g2_buf_2",
              "xbhold   hold   hold_in   vdd vss sg13g2_buf_4",
-             "* wake: stacks weak, erase off, precharge on as the sequencer holds PRE_N low",
+             "* wake: stacks weak, erase and precharge off, bitlines clamped at VSS",
              "vfull   stack_full 0 0",
              "verase  erase      0 0",
-             "vpre    pre_n      0 0",
+             "vclamp  blclamp    0 {vdd}",
+             "vpre    pre_n      0 {vdd}",
              "",
              "* header, wake bias, wordline drivers and clamps, precharge",
              "xheader vdda stack_p stack_n sleep vdd vss sleep_header",
              "xbias   stack_p stack_n stack_full preset vdda vss stack_bias"]
     lines += [f"xdriver{row} vss erase wl{row} vdda vss wl_driver" for row in range(ROWS)]
     lines.append("xwlclamp " + " ".join(f"wl{row}" for row in range(ROWS)) + " hold erase vdd vss wl_clamp")
-    lines += [f"xprecharge{column} bl{column} blb{column} pre_n erase vdda vss precharge" for column in range(COLUMNS)]
+    lines += [f"xprecharge{column} bl{column} blb{column} pre_n blclamp vdda vss precharge" for column in range(COLUMNS)]
 
     lines += ["", "* array with its cell nodes and their gates brought out"]
     outer = [port.lower() for port in ports]
@@ -409,31 +513,36 @@ def origin(setup):
 
 
 def table_text(name, rows):
+    """The table's text. A row written before a key existed keeps what it has,
+    so that the entropy bench names the key that it lacks."""
     lines = ["# " + "-" * 78,
-             f"# {name} : largest systematic cell offset of the drawn array",
+             f"# {name} : largest systematic cell offset and neighbour shift of the drawn array",
              "# " + "-" * 78,
              "# Generated by benches/balance.py (make balance CORNER=...); rerun it rather than edit.",
-             "# Read by benches/entropy.py for entropy.drawn_min_entropy_bits. Each corner",
+             "# Read by benches/entropy.py for entropy.drawn_min_entropy_bound_bits. Each corner",
              "# names the run that wrote it; netlist_sha256 is the head of the netlist's digest."]
+    width = max(len(key) for key in TABLE_KEYS)
     for corner in sorted(rows):
         entry = rows[corner]
-        lines += ["", f"[{corner}]",
-                  f"largest_offset_mv = {float(entry['largest_offset_mv']):.4f}",
-                  f"cell              = \"{entry['cell']}\"",
-                  f"netlist           = \"{entry['netlist']}\"",
-                  f"netlist_sha256    = \"{entry['netlist_sha256']}\"",
-                  f"run               = \"{entry['run']}\""]
+        lines += ["", f"[{corner}]"]
+        for key in TABLE_KEYS:
+            if key not in entry:
+                continue
+            value = entry[key]
+            text = f"{float(value):.4f}" if key.endswith("_mv") else f"\"{value}\""
+            lines.append(f"{key:<{width}} = {text}")
     return "\n".join(lines) + "\n"
 
 
-def write_table(path, corner, largest, cell, setup):
+def write_table(path, corner, largest, cell, shift, shift_cell, setup):
     """Replace one corner's row of the offsets table, keeping the others."""
     rows = {}
     if path.is_file():
         with open(path, "rb") as handle:
             rows = tomllib.load(handle)
     digest, commit = origin(setup)
-    rows[corner] = {"largest_offset_mv": round(largest, 4), "cell": cell, "netlist": setup["netlist"].name,
+    rows[corner] = {"largest_offset_mv": round(largest, 4), "cell": cell,
+                    "largest_shift_mv": round(shift, 4), "shift_cell": shift_cell, "netlist": setup["netlist"].name,
                     "netlist_sha256": digest, "run": f"{setup['command']} on {commit}"}
     path.write_text(table_text(path.name, rows))
 
@@ -444,7 +553,11 @@ def write_table(path, corner, largest, cell, setup):
 
 def main():
     setup = settings()
-    copy, ports = balance_copy(setup["netlist"].read_text())
+    text = setup["netlist"].read_text()
+    if setup["plant"]:
+        text = planted(text, *setup["plant"])
+        (setup["folder"] / "planted.spice").write_text(text)
+    copy, ports = balance_copy(text)
     (setup["folder"] / "array_balance.spice").write_text(copy)
 
     trips, slopes, saturation, base_runs, read_ns = base_search(setup, ports)
@@ -477,8 +590,22 @@ def main():
     for name, value in figures.items():
         print(f"{name:<{width}} = {value:.6g}")
 
+    if setup["plant"]:
+        row, column, offset = setup["plant"]
+        print(f"planted {offset * 1e3:+g} mV on the gates of xr{row}c{column} in a copy of the netlist; "
+              "readings less the median offset of the other inner cells")
+        readings = planted_readings(offsets, row, column)
+        for name, value in readings.items():
+            print(f"{name:<{width}} = {value:.6g}")
+        misses = planted_misses(readings, offset)
+        if misses:
+            raise bm.BalanceError(f"the planted offset did not read back within {PLANTED_TOLERANCE_MV:g} mV: "
+                                  + ", ".join(misses))
+        print(f"the planted offset read back within {PLANTED_TOLERANCE_MV:g} mV")
+
     if setup["table"]:
-        write_table(setup["table"], setup["corner"], largest, f"xr{worst_row}c{worst_column}", setup)
+        write_table(setup["table"], setup["corner"], largest, f"xr{worst_row}c{worst_column}", shift,
+                    f"xr{shift_row}c{shift_column}", setup)
         print(f"wrote the {setup['corner']} row of {setup['table']}")
 
 

@@ -23,10 +23,10 @@ abin  [rst_a req_a vdd 0] [rst_n req hi lo] adc_in
 
 * d_in  = { q[15:0], req, rst_n }, q = 16'hA5C3, MSB first
 * d_out = { dout[15:0], dvalid, done, busy, sleep, hold, preset, stack_full,
-*           erase, pre_n, addr[3:0], wl_en, sae }, MSB first
+*           erase, blclamp, pre_n, addr[3:0], wl_en, sae }, MSB first
 aseq  [hi lo hi lo lo hi lo hi hi hi lo lo lo lo hi hi req rst_n]
 +     [d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
-+      dvalid done busy sleep hold preset stack_full erase pre_n a3 a2 a1 a0 wl_en sae]
++      dvalid done busy sleep hold preset stack_full erase blclamp pre_n a3 a2 a1 a0 wl_en sae]
 +     seq
 .model seq d_cosim simulation="ivlng" sim_args=["build/seq/harvest_cosim.vvp"] delay=10p
 

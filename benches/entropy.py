@@ -30,8 +30,9 @@ NOISE_SWEEP = "dec 10 1meg 100g"
 POWER_UP = {"sleep_fall_ns": 2.0, "edge_ps": 100, "stop_ns": 60.0, "step_ps": 20}
 NOTE = "entropy figures are estimates from fixed-seed mismatch and .noise (devices are silent in transient)"
 BALANCE_TABLE = kit.ROOT / "benches" / "balance_offsets.toml"
-DRAWN_NOTE = ("drawn_min_entropy_bits is an estimate: the same average with the offsets moved by the largest "
-              "systematic offset of the drawn array at this corner ({table})")
+DRAWN_NOTE = ("drawn_min_entropy_bound_bits is a lower bound of the drawn cells' estimate: the same average with "
+              "the fitted Gaussian moved away from zero by the drawn array's largest cell offset plus its largest "
+              "neighbour shift at this corner ({table})")
 
 
 # ------------------------------------------------------------------------------
@@ -246,18 +247,20 @@ def judge(values, prefix, noise_name):
 # Systematic offset of the drawn array
 # ------------------------------------------------------------------------------
 
-def systematic_offset(corner, path=BALANCE_TABLE):
-    """Largest cell offset of the drawn array at a corner, in V, from the table of make balance."""
+def systematic_bound(corner, path=BALANCE_TABLE):
+    """Largest cell offset plus largest neighbour shift of the drawn array at a
+    corner, both as magnitudes, in V, from the table of make balance."""
     try:
         with open(path, "rb") as handle:
             table = tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise em.EntropyError(f"cannot read the balance table {path.name}: {error}") from None
     entry = table.get(corner)
-    if not isinstance(entry, dict) or "largest_offset_mv" not in entry:
-        raise em.EntropyError(f"the balance table {path.name} has no largest_offset_mv for corner {corner} "
-                              f"(make balance CORNER={corner} writes it)")
-    return em.figure(entry, "largest_offset_mv") * 1e-3
+    for key in ("largest_offset_mv", "largest_shift_mv"):
+        if not isinstance(entry, dict) or key not in entry:
+            raise em.EntropyError(f"the balance table {path.name} has no {key} for corner {corner} "
+                                  f"(make balance CORNER={corner} writes it)")
+    return (abs(em.figure(entry, "largest_offset_mv")) + abs(em.figure(entry, "largest_shift_mv"))) * 1e-3
 
 
 # ------------------------------------------------------------------------------
@@ -266,7 +269,7 @@ def systematic_offset(corner, path=BALANCE_TABLE):
 
 def main():
     setup = settings()
-    systematic = systematic_offset(setup["corner"])
+    systematic = systematic_bound(setup["corner"])
     decision, _ = plain_decision(setup)
     values = operating_points(setup, decision)
 
@@ -278,25 +281,26 @@ def main():
         if result["bits"] <= 0:
             raise em.EntropyError(f"{name} has no entropy, the ratio is undefined")
 
+    drawn = em.drawn_lower_bound(wake["mean"], wake["sigma"], wake["noise"], systematic)
     figures = {
-        "ratio":                wake["bits"] / plain["bits"],
-        "min_entropy_bits":     wake["bits"],
-        "drawn_min_entropy_bits": em.drawn_min_entropy(wake["mean"], wake["sigma"], wake["noise"], systematic),
-        "drawn_offset_mv":      systematic * 1e3,
-        "plain_bits":           plain["bits"],
-        "ns_offset_sigma_mv":   wake["sigma"] * 1e3,
-        "ns_offset_mean_mv":    wake["mean"] * 1e3,
-        "ns_noise_uv":          wake["noise"] * 1e6,
-        "plain_offset_sigma_mv": plain["sigma"] * 1e3,
-        "plain_noise_uv":       plain["noise"] * 1e6,
-        "plain_decision_v":     decision,
-        "plain_full_rail_bits": full_rail["bits"],
-        "ratio_full_rail":      wake["bits"] / full_rail["bits"],
-        "ratio_stacks_full":    stacks_full["bits"] / plain["bits"],
-        "stacks_full_bits":     stacks_full["bits"],
-        "vddc_v":               em.figure(values, "vddc"),
-        "vssc_v":               em.figure(values, "vssc"),
-        "row_current_ua":       em.figure(values, "row_current") * 1e6,
+        "ratio":                        wake["bits"] / plain["bits"],
+        "min_entropy_bits":             wake["bits"],
+        "drawn_min_entropy_bound_bits": drawn,
+        "drawn_offset_bound_mv":        systematic * 1e3,
+        "plain_bits":                   plain["bits"],
+        "ns_offset_sigma_mv":           wake["sigma"] * 1e3,
+        "ns_offset_mean_mv":            wake["mean"] * 1e3,
+        "ns_noise_uv":                  wake["noise"] * 1e6,
+        "plain_offset_sigma_mv":        plain["sigma"] * 1e3,
+        "plain_noise_uv":               plain["noise"] * 1e6,
+        "plain_decision_v":             decision,
+        "plain_full_rail_bits":         full_rail["bits"],
+        "ratio_full_rail":              wake["bits"] / full_rail["bits"],
+        "ratio_stacks_full":            stacks_full["bits"] / plain["bits"],
+        "stacks_full_bits":             stacks_full["bits"],
+        "vddc_v":                       em.figure(values, "vddc"),
+        "vssc_v":                       em.figure(values, "vssc"),
+        "row_current_ua":               em.figure(values, "row_current") * 1e6,
     }
     for name in figures:
         em.figure(figures, name)

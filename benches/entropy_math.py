@@ -90,10 +90,19 @@ def mean_min_entropy(mean, sigma_offset, sigma_noise, points=4001, span=10.0):
     return float(np.trapezoid(density * bits, grid))
 
 
-def drawn_min_entropy(mean, sigma_offset, sigma_noise, systematic):
-    """mean_min_entropy with the Gaussian moved by a systematic offset of the drawn cell."""
-    return mean_min_entropy(_finite("offset mean", mean) + _finite("systematic offset", systematic),
-                            sigma_offset, sigma_noise)
+def drawn_lower_bound(mean, sigma_offset, sigma_noise, systematic):
+    """Lower bound of mean_min_entropy for drawn cells whose systematic offset is at most systematic.
+
+    The sign of the drawn cells' offset is not known against the fitted mean,
+    which is itself a sample mean, so the Gaussian is moved both ways and the
+    lower figure is kept.
+    """
+    mean = _finite("offset mean", mean)
+    systematic = _finite("systematic offset", systematic)
+    if systematic < 0:
+        raise EntropyError(f"the systematic offset is a magnitude and must not be negative, got {systematic}")
+    return min(mean_min_entropy(mean + systematic, sigma_offset, sigma_noise),
+               mean_min_entropy(mean - systematic, sigma_offset, sigma_noise))
 
 
 # ------------------------------------------------------------------------------

@@ -6,6 +6,7 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -20,6 +21,9 @@ import run_model  # noqa: E402
 ROWS = 16
 COLUMNS = 16
 EVENTS = ("t_req", "t_sleep", "t_vdda", "t_hold", "t_full", "t_read", "t_erase", "t_done", "t_settled")
+# a measure that failed keeps the 1e99 that the deck set before it
+UNSET = 1e98
+FAILED_MEASURE = re.compile(r"^\s*meas\s.*\sfailed!|^Error: (measure|RHS|&\w+: no such variable)", re.IGNORECASE)
 
 
 class RecordError(ValueError):
@@ -54,6 +58,7 @@ class Records:
     charge: float = math.nan
     vdda_min: float = math.nan
     bias: tuple = ()
+    drive: tuple = ()
     events: dict = field(default_factory=dict)
     rows: dict = field(default_factory=dict)
     words: dict = field(default_factory=dict)
@@ -70,6 +75,8 @@ def _numbers(words, count, line_number):
         raise RecordError(f"line {line_number}: not a number in {' '.join(words)!r}") from None
     if not all(math.isfinite(value) for value in values):
         raise RecordError(f"line {line_number}: a value is not finite")
+    if any(abs(value) > UNSET for value in values):
+        raise RecordError(f"line {line_number}: a measure failed")
     return values
 
 
@@ -88,6 +95,8 @@ def read(text):
             (records.vdda_min,) = _numbers(rest, 1, number)
         elif kind == "bias":
             records.bias = tuple(_numbers(rest, 2, number))
+        elif kind == "drive":
+            records.drive = tuple(_numbers(rest, 4, number))
         elif kind == "event" and len(rest) == 2 and rest[0] in EVENTS:
             records.events[rest[0]] = _numbers(rest[1:], 1, number)[0]
         elif kind == "row":
@@ -110,8 +119,9 @@ def read(text):
     missing += [f"row {row}" for row in range(ROWS) if row not in records.rows]
     missing += [f"split {row}" for row in range(ROWS) if row not in records.splits]
     missing += [f"cell {row} {column}" for row in range(ROWS) for column in range(COLUMNS) if (row, column) not in records.cells]
-    if not records.bias:
-        missing.append("bias")
+    for name in ("bias", "drive"):
+        if not getattr(records, name):
+            missing.append(name)
     if missing:
         raise RecordError("missing records: " + ", ".join(missing[:6]) + (" ..." if len(missing) > 6 else ""))
     return records
@@ -150,6 +160,11 @@ def figures(records):
     last_data = max(cell.data for cell in records.cells.values())
     separations = [cell.separation - events["t_hold"] for cell in records.cells.values()]
     decisions = [cell.decision for cell in records.cells.values()]
+    _, _, drive_deviation, last_decision = records.drive
+    if not math.isclose(last_decision, max(decisions), rel_tol=0, abs_tol=1e-11):
+        raise RecordError(f"the drive window ends at {last_decision:.6g} s, not at the last decision "
+                          f"{max(decisions):.6g} s")
+    row_spreads = [spreads(records, row) for row in range(ROWS)]
 
     return {
         "bit_errors": bit_errors,
@@ -173,7 +188,23 @@ def figures(records):
         "first_separation_ns": min(separations) * 1e9,
         "last_decision_margin_ns": (events["t_full"] - max(decisions)) * 1e9,
         "decision_after_settle_ns": (min(cell.separation for cell in records.cells.values()) - events["t_settled"]) * 1e9,
+        "decision_spread_max_ns": max(decision for _, decision in row_spreads) * 1e9,
+        "separation_spread_max_ns": max(separation for separation, _ in row_spreads) * 1e9,
+        "bias_during_decision_mv": drive_deviation * 1e3,
     }
+
+
+def spreads(records, row):
+    """Spread of separation times and of decision times within one row, in s."""
+    cells = [records.cells[(row, column)] for column in range(COLUMNS)]
+    separations = [cell.separation for cell in cells]
+    decisions = [cell.decision for cell in cells]
+    return max(separations) - min(separations), max(decisions) - min(decisions)
+
+
+def failed_measures(log):
+    """Lines of an ngspice log that report a measure or an expression that failed."""
+    return [line.strip() for line in log.splitlines() if FAILED_MEASURE.search(line)]
 
 
 def state_bits(records):
@@ -210,6 +241,14 @@ def main():
     if not path.is_file():
         print(f"error: no records at {path}; the deck did not finish", file=sys.stderr)
         return 1
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        print(f"error: no simulator log at {log}", file=sys.stderr)
+        return 1
+    failures = failed_measures(log.read_text(errors="replace"))
+    if failures:
+        print(f"error: {log}: {len(failures)} failed measures, the first: {failures[0]}", file=sys.stderr)
+        return 1
     try:
         records = read(path.read_text())
         values = figures(records)
@@ -222,9 +261,12 @@ def main():
     for row in range(ROWS):
         cells = [records.cells[(row, column)] for column in range(COLUMNS)]
         line = records.rows[row]
-        print(f"row {row:2d}: VDDA at wordline rise {line.vdda_at_wordline:.4f} V, "
+        separation_spread, decision_spread = spreads(records, row)
+        print(f"row {row:2d}: largest |q - qb| at HOLD release {max(abs(cell.hold) for cell in cells) * 1e3:.3f} mV, "
               f"first separation {(min(cell.separation for cell in cells) - records.events['t_hold']) * 1e9:.1f} ns "
               f"and last decision {(max(cell.decision for cell in cells) - records.events['t_hold']) * 1e9:.1f} ns after HOLD falls, "
+              f"spread of separations {separation_spread * 1e9:.1f} ns and of decisions {decision_spread * 1e9:.1f} ns, "
+              f"VDDA at wordline rise {line.vdda_at_wordline:.4f} V, "
               f"wordline to data {(max(cell.data for cell in cells) - line.wordline) * 1e9:.3f} ns")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")

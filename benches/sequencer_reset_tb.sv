@@ -10,14 +10,14 @@ module sequencer_reset_tb;
     localparam int  IDLE_CYCLES   = 10;
     localparam int  HARVEST_LIMIT = 300;     // cycles from REQ to DONE
     localparam int  AFTER_DONE    = 5;
-    localparam int  OUTPUT_BITS   = 31;
+    localparam int  OUTPUT_BITS   = 32;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
     logic        req = 1'b0;
     logic [15:0] q, dout;
     logic [3:0]  addr;
-    logic        dvalid, done, busy, sleep, hold, preset, stack_full, erase, pre_n, wl_en, sae;
+    logic        dvalid, done, busy, sleep, hold, preset, stack_full, erase, blclamp, pre_n, wl_en, sae;
     logic [OUTPUT_BITS-1:0] outputs;
 
     int unknown_outputs = 0;
@@ -34,6 +34,7 @@ module sequencer_reset_tb;
         .PRESET     (preset),
         .STACK_FULL (stack_full),
         .ERASE      (erase),
+        .BLCLAMP    (blclamp),
         .PRE_N      (pre_n),
         .A          (addr),
         .WL_EN      (wl_en),
@@ -41,7 +42,7 @@ module sequencer_reset_tb;
         .Q          (q)
     );
 
-    assign outputs = {dout, dvalid, done, busy, sleep, hold, preset, stack_full, erase, pre_n, addr, wl_en, sae};
+    assign outputs = {dout, dvalid, done, busy, sleep, hold, preset, stack_full, erase, blclamp, pre_n, addr, wl_en, sae};
 
     // every output bit, a quarter and three quarters into the cycle
     task automatic sample_cycle();

@@ -26,6 +26,10 @@ module sequencer_tb;
     localparam int DISCHARGE_AT = ERASE_AT + ERASE_CYCLES;
     localparam int DONE_AT      = DISCHARGE_AT + DISCHARGE_CYCLES;
 
+    // release cycles in which the bitline clamp and the precharge change
+    localparam int CLAMP_OPEN_AT      = 1;
+    localparam int FIRST_PRECHARGE_AT = 2;
+
     localparam int SYNC_EDGES      = 3;        // REQ rise to the accepting edge
     localparam int IDLE_LIMIT      = 400;      // cycles to wait for an idle sequencer
     localparam int WATCHDOG_CYCLES = 40000;
@@ -37,6 +41,7 @@ module sequencer_tb;
         logic       preset;
         logic       stack_full;
         logic       erase;
+        logic       blclamp;
         logic       pre_n;
         logic       wl_en;
         logic       sae;
@@ -45,17 +50,17 @@ module sequencer_tb;
         logic [3:0] addr;
     } controls_t;
 
-    // busy sleep hold preset stack_full erase pre_n wl_en sae dvalid done addr
-    localparam controls_t IDLE  = {1'b0, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 4'd0};
-    localparam controls_t RESET = {1'b1, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 4'd0};
-    localparam controls_t RUN   = {1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 4'd0};
+    // busy sleep hold preset stack_full erase blclamp pre_n wl_en sae dvalid done addr
+    localparam controls_t IDLE  = {1'b0, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 4'd0};
+    localparam controls_t RESET = {1'b1, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 4'd0};
+    localparam controls_t RUN   = {1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 4'd0};
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
     logic        req = 1'b0;
     logic [15:0] q, dout;
     logic [3:0]  addr;
-    logic        dvalid, done, busy, sleep, hold, preset, stack_full, erase, pre_n, wl_en, sae;
+    logic        dvalid, done, busy, sleep, hold, preset, stack_full, erase, blclamp, pre_n, wl_en, sae;
     controls_t   observed;
 
     int failures      = 0;
@@ -74,6 +79,7 @@ module sequencer_tb;
         .PRESET     (preset),
         .STACK_FULL (stack_full),
         .ERASE      (erase),
+        .BLCLAMP    (blclamp),
         .PRE_N      (pre_n),
         .A          (addr),
         .WL_EN      (wl_en),
@@ -81,7 +87,7 @@ module sequencer_tb;
         .Q          (q)
     );
 
-    assign observed = {busy, sleep, hold, preset, stack_full, erase, pre_n, wl_en, sae, dvalid, done, addr};
+    assign observed = {busy, sleep, hold, preset, stack_full, erase, blclamp, pre_n, wl_en, sae, dvalid, done, addr};
 
     // each pulse lasts a whole cycle, so it is counted once at the falling edge
     always @(negedge clk) begin
@@ -97,7 +103,7 @@ module sequencer_tb;
     always @(posedge clk) rise_time = $realtime;
     always @(negedge clk) fall_time = $realtime;
 
-    always @(busy or sleep or hold or preset or stack_full or erase or pre_n or wl_en or dvalid or done or dout)
+    always @(busy or sleep or hold or preset or stack_full or erase or blclamp or pre_n or wl_en or dvalid or done or dout)
         if (rst_n === 1'b1 && $realtime != rise_time) fail("an output of a rising-edge flop changed off the rising edge");
 
     always @(addr)
@@ -108,6 +114,16 @@ module sequencer_tb;
 
     always @(negedge sae)
         if (rst_n === 1'b1 && $realtime != rise_time) fail("SAE fell off the rising edge");
+
+    // ---- bitline clamp against precharge ------------------------------------
+    // Both on would short VDDA to VSS through every column. Checked 1 ps after
+    // each change, once both registers have taken their new values.
+    wire clamp_overlap = (blclamp === 1'b1) && (pre_n === 1'b0);
+
+    always @(posedge clamp_overlap) begin
+        #0.001;
+        if (clamp_overlap) fail("BLCLAMP high with PRE_N low");
+    end
 
     // ---- reporting ----------------------------------------------------------
     task automatic fail(string what);
@@ -123,6 +139,7 @@ module sequencer_tb;
         if (got.preset     !== expected.preset)     text = {text, $sformatf(" preset %b (got %b)", expected.preset, got.preset)};
         if (got.stack_full !== expected.stack_full) text = {text, $sformatf(" stack_full %b (got %b)", expected.stack_full, got.stack_full)};
         if (got.erase      !== expected.erase)      text = {text, $sformatf(" erase %b (got %b)", expected.erase, got.erase)};
+        if (got.blclamp    !== expected.blclamp)    text = {text, $sformatf(" blclamp %b (got %b)", expected.blclamp, got.blclamp)};
         if (got.pre_n      !== expected.pre_n)      text = {text, $sformatf(" pre_n %b (got %b)", expected.pre_n, got.pre_n)};
         if (got.wl_en      !== expected.wl_en)      text = {text, $sformatf(" wl_en %b (got %b)", expected.wl_en, got.wl_en)};
         if (got.sae        !== expected.sae)        text = {text, $sformatf(" sae %b (got %b)", expected.sae, got.sae)};
@@ -138,38 +155,41 @@ module sequencer_tb;
         controls_t expected = RUN;
         int        step, row;
         if (k < WAKE_AT) begin
-            expected.preset = 1'b1;
-            expected.hold   = 1'b1;
+            expected.preset  = 1'b1;
+            expected.hold    = 1'b1;
+            expected.blclamp = 1'b1;
         end else if (k < RELEASE_AT) begin
-            expected.hold = (k - WAKE_AT < HOLD_CYCLES);
+            expected.hold    = (k - WAKE_AT < HOLD_CYCLES);
+            expected.blclamp = 1'b1;
         end else if (k < READ_AT) begin
             expected.stack_full = 1'b1;
+            expected.blclamp    = (k - RELEASE_AT < CLAMP_OPEN_AT);
+            expected.pre_n      = (k - RELEASE_AT < FIRST_PRECHARGE_AT);
         end else if (k < PREP_AT) begin
             step = k - READ_AT;
             row  = step / 2;
             expected.stack_full = 1'b1;
             expected.addr       = 4'(row);
             if (step % 2 == 0) begin
-                expected.pre_n = 1'b1;
                 expected.wl_en = 1'b1;
                 expected.sae   = late;
             end else begin
+                expected.pre_n  = 1'b0;
                 expected.dvalid = 1'b1;
                 if (late) expected.addr = (row == ROWS - 1) ? 4'd0 : 4'(row + 1);
             end
         end else if (k < ERASE_AT) begin
             expected.preset = 1'b1;
-            expected.pre_n  = 1'b1;
         end else if (k < DISCHARGE_AT) begin
-            expected.hold   = 1'b1;
-            expected.preset = 1'b1;
-            expected.erase  = 1'b1;
-            expected.pre_n  = 1'b1;
+            expected.hold    = 1'b1;
+            expected.preset  = 1'b1;
+            expected.erase   = 1'b1;
+            expected.blclamp = 1'b1;
         end else if (k < DONE_AT) begin
-            expected.sleep = 1'b1;
-            expected.hold  = 1'b1;
-            expected.erase = 1'b1;
-            expected.pre_n = 1'b1;
+            expected.sleep   = 1'b1;
+            expected.hold    = 1'b1;
+            expected.erase   = 1'b1;
+            expected.blclamp = 1'b1;
         end else begin
             expected      = IDLE;
             expected.done = (k == DONE_AT);
@@ -192,15 +212,15 @@ module sequencer_tb;
     function automatic controls_t reset_expected(int k);
         controls_t expected = RUN;
         if (k < RERASE_CYCLES) begin
-            expected.hold   = 1'b1;
-            expected.preset = 1'b1;
-            expected.erase  = 1'b1;
-            expected.pre_n  = 1'b1;
+            expected.hold    = 1'b1;
+            expected.preset  = 1'b1;
+            expected.erase   = 1'b1;
+            expected.blclamp = 1'b1;
         end else if (k < RERASE_CYCLES + DISCHARGE_CYCLES) begin
-            expected.sleep = 1'b1;
-            expected.hold  = 1'b1;
-            expected.erase = 1'b1;
-            expected.pre_n = 1'b1;
+            expected.sleep   = 1'b1;
+            expected.hold    = 1'b1;
+            expected.erase   = 1'b1;
+            expected.blclamp = 1'b1;
         end else begin
             expected = IDLE;   // no done after a reset
         end
@@ -243,15 +263,28 @@ module sequencer_tb;
         check_cycle({what, ", synchroniser[2]"}, IDLE, IDLE, -1, ok);
     endtask
 
-    // the cycles of a harvest up to (not including) cycle stop
-    task automatic check_harvest(string what, int stop, inout bit ok);
+    // the cycles of a harvest from cycle first up to (not including) cycle stop
+    task automatic check_harvest_span(string what, int first, int stop, inout bit ok);
         int row;
-        dvalid_pulses = 0;
-        done_pulses   = 0;
-        for (int k = 0; k < stop && ok; k++) begin
+        for (int k = first; k < stop && ok; k++) begin
             row = (k >= READ_AT && k < PREP_AT && (k - READ_AT) % 2 == 1) ? (k - READ_AT) / 2 : -1;
             check_cycle({what, ", ", harvest_label(k)}, harvest_expected(k, 1'b0), harvest_expected(k, 1'b1), row, ok);
         end
+    endtask
+
+    task automatic check_harvest(string what, int stop, inout bit ok);
+        dvalid_pulses = 0;
+        done_pulses   = 0;
+        check_harvest_span(what, 0, stop, ok);
+    endtask
+
+    // DVALID and DONE counts and the erased model after a whole harvest
+    task automatic check_ending(string what, inout bit ok);
+        if (!ok) return;
+        if (dvalid_pulses != ROWS) fail($sformatf("%s: DVALID %0d times, expected %0d", what, dvalid_pulses, ROWS));
+        if (done_pulses != 1)      fail($sformatf("%s: DONE %0d times, expected once", what, done_pulses));
+        check_erased(what);
+        ok = (dvalid_pulses == ROWS && done_pulses == 1);
     endtask
 
     task automatic whole_harvest(string what, output bit ok);
@@ -259,11 +292,7 @@ module sequencer_tb;
         request(what, ok);
         if (!ok) return;
         check_harvest(what, DONE_AT + 2, ok);
-        if (!ok) return;
-        if (dvalid_pulses != ROWS) fail($sformatf("%s: DVALID %0d times, expected %0d", what, dvalid_pulses, ROWS));
-        if (done_pulses != 1)      fail($sformatf("%s: DONE %0d times, expected once", what, done_pulses));
-        check_erased(what);
-        ok = (dvalid_pulses == ROWS && done_pulses == 1);
+        check_ending(what, ok);
     endtask
 
     task automatic check_erased(string what);
@@ -288,14 +317,19 @@ module sequencer_tb;
         return $sformatf("idle[%0d]", k - DISCHARGE_CYCLES);
     endfunction
 
+    // the cycles after a reset up to (not including) cycle stop
+    task automatic check_reset_cycles(string what, int stop, inout bit ok);
+        for (int k = 0; k < stop && ok; k++)
+            check_cycle({what, ", ", reset_label(k)}, reset_expected(k), reset_expected(k), -1, ok);
+    endtask
+
     // from rst_n rising: reset outputs up to the next edge, erase, discharge, idle
     task automatic check_reset_sequence(string what, output bit ok);
         ok = 1'b1;
         dvalid_pulses = 0;
         done_pulses   = 0;
         #0.5 compare({what, ", released"}, RESET, -1, ok);
-        for (int k = 0; k < RERASE_CYCLES + DISCHARGE_CYCLES + 3 && ok; k++)
-            check_cycle({what, ", ", reset_label(k)}, reset_expected(k), reset_expected(k), -1, ok);
+        check_reset_cycles(what, RERASE_CYCLES + DISCHARGE_CYCLES + 3, ok);
         if (!ok) return;
         if (done_pulses != 0)   fail($sformatf("%s: DONE after a reset", what));
         if (dvalid_pulses != 0) fail($sformatf("%s: DVALID after a reset", what));
@@ -373,6 +407,52 @@ module sequencer_tb;
         whole_harvest({what, ", harvest after the reset"}, ok);
     endtask
 
+    // a second reset in cycle k of the erase and discharge after a first one
+    task automatic reset_in_reset(string what, int k);
+        bit ok = 1'b1;
+        recover(what);
+        req = 1'b0;
+        @(posedge clk);
+        reset_now({what, ", first reset"});
+        #0.5 compare({what, ", first reset released"}, RESET, -1, ok);
+        check_reset_cycles({what, ", first reset"}, k, ok);
+        if (!ok) return;
+        @(posedge clk);
+        reset_now(what);
+        check_reset_sequence({what, ", reset"}, ok);
+        if (!ok) return;
+        whole_harvest({what, ", harvest after the reset"}, ok);
+    endtask
+
+    // REQ falls in the release and rises again in discharge cycle j. Its edge
+    // leaves the synchroniser two edges later, so a rise in the last two
+    // discharge cycles is taken in idle right after DONE, and an earlier one
+    // is dropped.
+    task automatic request_in_discharge(string what, int j);
+        bit ok    = 1'b1;
+        int again = DISCHARGE_AT + j + SYNC_EDGES;
+        bit taken = (again > DONE_AT);
+        recover(what);
+        req = 1'b0;
+        repeat (3) @(posedge clk);
+        request(what, ok);
+        check_harvest(what, READ_AT, ok);
+        req = 1'b0;
+        check_harvest_span(what, READ_AT, DISCHARGE_AT + j, ok);
+
+        // 7.5 ns into the cycle before, so 3.3 ns into discharge cycle j
+        req <= #5.8 1'b1;
+        check_harvest_span(what, DISCHARGE_AT + j, taken ? again : DONE_AT + 2, ok);
+        check_ending(what, ok);
+        if (!ok) return;
+        if (!taken) begin
+            check_idle({what, ", REQ held high after the discharge"}, 30);
+            return;
+        end
+        check_harvest({what, ", harvest taken after DONE"}, DONE_AT + 2, ok);
+        check_ending({what, ", harvest taken after DONE"}, ok);
+    endtask
+
     initial begin
         bit ok;
         wait (u_macro.ready === 1'b1);
@@ -406,12 +486,24 @@ module sequencer_tb;
         reset_in("reset in the start", 1);
         reset_in("reset in the wake, HOLD high", WAKE_AT + 5);
         reset_in("reset in the wake, HOLD low", WAKE_AT + HOLD_CYCLES + 10);
-        reset_in("reset in the release", RELEASE_AT + 1);
+        for (int i = 0; i < RELEASE_CYCLES; i++)
+            reset_in($sformatf("reset in release[%0d]", i), RELEASE_AT + i);
         reset_in("reset in the read, wordline on", READ_AT + 2 * 7);
         reset_in("reset in the read, capture", READ_AT + 2 * 9 + 1);
         reset_in("reset in the erase preparation", PREP_AT);
         reset_in("reset in the erase", ERASE_AT + 2);
         reset_in("reset in the discharge", DISCHARGE_AT + 8);
+        reset_in("reset in the last discharge cycle", DONE_AT - 1);
+        reset_in("reset in the DONE cycle", DONE_AT);
+        reset_in("reset in idle", DONE_AT + 6);
+        reset_in_reset("reset in the reset erase", START_CYCLES + 1);
+        reset_in_reset("reset in the reset discharge", RERASE_CYCLES + 6);
+
+        // REQ inside the discharge, either side of the synchroniser's reach
+        request_in_discharge("REQ in discharge[8]", 8);
+        request_in_discharge("REQ in the third last discharge cycle", DISCHARGE_CYCLES - 3);
+        request_in_discharge("REQ in the second last discharge cycle", DISCHARGE_CYCLES - 2);
+        request_in_discharge("REQ in the last discharge cycle", DISCHARGE_CYCLES - 1);
 
         recover("end");
         finish_bench();

@@ -46,24 +46,24 @@ xbias   stack_p stack_n stack_full preset vdda_bias vss stack_bias
 * ------------------------------------------------------------------------------
 * Row loads
 * ------------------------------------------------------------------------------
-* Bitlines sit on VDDA as under precharge, wordlines on VSS.
+* Bitlines sit on VSS as under the wake's clamps, wordlines on VSS.
 .subckt bench_row VDDC VSSC VDDA VSS
-xr0  VDDA VDDA VSS VDDC VSSC VDDA VSS ns_cell
-xr1  VDDA VDDA VSS VDDC VSSC VDDA VSS ns_cell
-xr2  VDDA VDDA VSS VDDC VSSC VDDA VSS ns_cell
-xr3  VDDA VDDA VSS VDDC VSSC VDDA VSS ns_cell
-xr4  VDDA VDDA VSS VDDC VSSC VDDA VSS ns_cell
-xr5  VDDA VDDA VSS VDDC VSSC VDDA VSS ns_cell
-xr6  VDDA VDDA VSS VDDC VSSC VDDA VSS ns_cell
-xr7  VDDA VDDA VSS VDDC VSSC VDDA VSS ns_cell
-xr8  VDDA VDDA VSS VDDC VSSC VDDA VSS ns_cell
-xr9  VDDA VDDA VSS VDDC VSSC VDDA VSS ns_cell
-xr10 VDDA VDDA VSS VDDC VSSC VDDA VSS ns_cell
-xr11 VDDA VDDA VSS VDDC VSSC VDDA VSS ns_cell
-xr12 VDDA VDDA VSS VDDC VSSC VDDA VSS ns_cell
-xr13 VDDA VDDA VSS VDDC VSSC VDDA VSS ns_cell
-xr14 VDDA VDDA VSS VDDC VSSC VDDA VSS ns_cell
-xr15 VDDA VDDA VSS VDDC VSSC VDDA VSS ns_cell
+xr0  VSS  VSS  VSS VDDC VSSC VDDA VSS ns_cell
+xr1  VSS  VSS  VSS VDDC VSSC VDDA VSS ns_cell
+xr2  VSS  VSS  VSS VDDC VSSC VDDA VSS ns_cell
+xr3  VSS  VSS  VSS VDDC VSSC VDDA VSS ns_cell
+xr4  VSS  VSS  VSS VDDC VSSC VDDA VSS ns_cell
+xr5  VSS  VSS  VSS VDDC VSSC VDDA VSS ns_cell
+xr6  VSS  VSS  VSS VDDC VSSC VDDA VSS ns_cell
+xr7  VSS  VSS  VSS VDDC VSSC VDDA VSS ns_cell
+xr8  VSS  VSS  VSS VDDC VSSC VDDA VSS ns_cell
+xr9  VSS  VSS  VSS VDDC VSSC VDDA VSS ns_cell
+xr10 VSS  VSS  VSS VDDC VSSC VDDA VSS ns_cell
+xr11 VSS  VSS  VSS VDDC VSSC VDDA VSS ns_cell
+xr12 VSS  VSS  VSS VDDC VSSC VDDA VSS ns_cell
+xr13 VSS  VSS  VSS VDDC VSSC VDDA VSS ns_cell
+xr14 VSS  VSS  VSS VDDC VSSC VDDA VSS ns_cell
+xr15 VSS  VSS  VSS VDDC VSSC VDDA VSS ns_cell
 cvddc VDDC VSS 10f
 cvssc VSSC VSS 10f
 .ends bench_row

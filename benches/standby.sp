@@ -29,7 +29,8 @@ vhold    hold_in     0 pwl(0 {vdd})
 vpreset  preset_in   0 pwl(0 0)
 vfull    full_in     0 pwl(0 0)
 verase   erase_in    0 pwl(0 0)
-vpre_n   pre_n_in    0 pwl(0 0)
+vblclamp blclamp_in  0 pwl(0 {vdd})
+vpre_n   pre_n_in    0 pwl(0 {vdd})
 va0      a0_in       0 pwl(0 0)
 va1      a1_in       0 pwl(0 0)
 va2      a2_in       0 pwl(0 0)
@@ -42,6 +43,7 @@ xbhold   hold        hold_in     vdd_buffers vss sg13g2_buf_2
 xbpreset preset      preset_in   vdd_buffers vss sg13g2_buf_2
 xbfull   stack_full  full_in     vdd_buffers vss sg13g2_buf_2
 xberase  erase       erase_in    vdd_buffers vss sg13g2_buf_2
+xbblclamp blclamp    blclamp_in  vdd_buffers vss sg13g2_buf_2
 xbpre_n  pre_n       pre_n_in    vdd_buffers vss sg13g2_buf_2
 xba0     a0          a0_in       vdd_buffers vss sg13g2_buf_2
 xba1     a1          a1_in       vdd_buffers vss sg13g2_buf_2
@@ -53,7 +55,7 @@ xbsae    sae         sae_in      vdd_buffers vss sg13g2_buf_2
 * ------------------------------------------------------------------------------
 * Macro, output wire loads and always-on receivers
 * ------------------------------------------------------------------------------
-xdut sleep hold preset stack_full erase pre_n a0 a1 a2 a3 wl_en sae
+xdut sleep hold preset stack_full erase blclamp pre_n a0 a1 a2 a3 wl_en sae
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + vdd_macro vss entropy_array
 

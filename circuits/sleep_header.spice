@@ -33,7 +33,13 @@ xcap  VDDA VSS cap_cmim w=57u l=57u
 * ------------------------------------------------------------------------------
 * empties 5 pF of VDDA to under 1 mV within 160 ns
 xcla  VDDA    gate VSS VSS sg13_lv_nmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* each bias line carries under 1 pF, so 0.5 um empties it within the discharge
+* STACK_P carries about 0.7 pF with its decoupling, so 0.5 um empties it within
+* the discharge
 xclp  STACK_P gate VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xcln  STACK_N gate VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Weak on purpose. While VDDA collapses, the level-down stacks must keep VSSC on
+* VSS until the wordlines have fallen and the cell nodes float, or the nodes
+* freeze further apart: 1 um left 64 mV between q and qb at the next HOLD
+* release at tt, 0.15/0.5 um 20 mV. The line still reaches VSS within a few
+* hundred ns of standby.
+xcln  STACK_N gate VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 .ends sleep_header

@@ -1,8 +1,14 @@
 * ------------------------------------------------------------------------------
 * stack_bias.spice : wake bias of the row stacks
 * ------------------------------------------------------------------------------
-* The replicas are four row stacks wide at four times a row's current, so the
-* bias lines carry a row's current density and settle four times faster.
+* The level-down replica is fifteen row stacks wide and fed twelve times a
+* row's wake current, the level-up one thirty row stacks wide and fed
+* twenty-four times, so each row passes 0.8 of its share of the feed (about
+* 0.9 uA at tt). When HOLD falls, the rising row rails couple into both lines
+* through the stacks' gate overlap while the cells decide, and only the
+* replicas' transconductance, set by the feed, holds the drives. With replicas
+* of four row stacks at four times a row's current the drives moved 5.7 mV at
+* tt and 6.9 mV at fast_hot against 5 mV.
 * PRESET and STACK_FULL must never be high together.
 .subckt stack_bias STACK_P STACK_N STACK_FULL PRESET VDDA VSS
 
@@ -27,23 +33,28 @@ xprp  preset_n PRESET VDDA VDDA sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p
 * ------------------------------------------------------------------------------
 * feed switch; open in full mode so no current flows from VDDA
 xfsn  feedn STACK_FULL VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 4 uA at tt from about 0.85 V across 200 kOhm of rhigh
-xrn   feedn repn VSS rhigh w=0.5u l=73u
-* four row stacks of 16 um in parallel, in the stacks' 1 um fingers so the
+* 12 uA at tt from about 0.85 V across 67 kOhm of rhigh
+xrn   feedn repn VSS rhigh w=0.5u l=24.33u
+* fifteen row stacks of 16 um in parallel, in the stacks' 1 um fingers so the
 * narrow-width threshold shift matches
-xrepn repn repn VSS VSS sg13_lv_nmos w=64u l=0.13u ng=64 as=12.3p ad=12.3p ps=89.6u pd=89.6u
+xrepn repn repn VSS VSS sg13_lv_nmos w=240u l=0.13u ng=240 as=46.1p ad=46.1p ps=336u pd=336u
 * series switch; opens the replica from the line in full mode and preset
 xsn   STACK_N weak repn VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* rail switch; line to VDDA in full mode and preset
-xrsn  STACK_N weak VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* rail switch; line to VDDA in full mode and preset, so VSSC sits firmly on VSS
+* while the cells float. 8 um takes the line and its decoupling to within a few
+* mV of VDDA in 20 ns at slow_cold. Following the replica through the preset
+* instead let VSSC drift and left up to 70 mV between q and qb at HOLD release.
+xrsn  STACK_N weak VDDA VDDA sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * ------------------------------------------------------------------------------
 * Level-up replica
 * ------------------------------------------------------------------------------
-* four row stacks of 4 um in parallel, in the stacks' 1 um fingers
-xrepp repp repp VDDA VDDA sg13_lv_pmos w=16u l=0.13u ng=16 as=3.19p ad=3.19p ps=23.4u pd=23.4u
-* 4 uA at tt from about 0.85 V across 200 kOhm of rhigh
-xrp   repp feedp VSS rhigh w=0.5u l=73u
+* thirty row stacks of 4 um in parallel, in the stacks' 1 um fingers; the slow
+* rise of VDDC at slow_cold moves STACK_P longest, so this side gets twice the
+* level-down replica's transconductance
+xrepp repp repp VDDA VDDA sg13_lv_pmos w=120u l=0.13u ng=120 as=23.9p ad=23.9p ps=175.5u pd=175.5u
+* 24 uA at tt from about 0.85 V across 33 kOhm of rhigh
+xrp   repp feedp VSS rhigh w=0.5u l=12.17u
 * feed switch; open in full mode
 xfsp  feedp full_n VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * series switch, pMOS because the line sits near VDDA
@@ -52,4 +63,15 @@ xsp   STACK_P weak_n repp VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.
 xrsp  STACK_P STACK_FULL VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * preset switch; line to VDDA, level-up stacks off
 xpsp  STACK_P preset_n VDDA VDDA sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ------------------------------------------------------------------------------
+* Line decoupling
+* ------------------------------------------------------------------------------
+* HOLD's falling edge and the first rise of the row rails kick both lines within
+* a nanosecond, faster than the replicas answer. MIM on each line takes the
+* kick, STACK_P against VDDA and STACK_N against VSS, so that each drive holds
+* against its own supply while VDDA sags. Each gets about 0.5 pF only, because
+* 1 pF stretched the bias settling to 95 to 107 ns at slow_cold.
+xdcp  STACK_P VDDA cap_cmim w=18u l=18u
+xdcn  STACK_N VSS  cap_cmim w=18u l=18u
 .ends stack_bias

@@ -63,11 +63,12 @@ VDD, VSS   supply     1.08 to 1.32 V, 0 to 85 C
 =========  =========  ==============================================================
 
 The analog macro entropy_array takes SLEEP, HOLD, PRESET, STACK_FULL, ERASE,
-PRE_N, A[3:0], WL_EN and SAE from the sequencer, all on the always-on supply,
+BLCLAMP, PRE_N, A[3:0], WL_EN and SAE from the sequencer, all on the always-on supply,
 and returns Q[15:0]. An always-on nMOS on each Q, gated by SLEEP, holds Q at VSS
 while VDDA is off, and the sequencer also masks Q with SLEEP. A request that
 arrives while BUSY is high is ignored, and REQ must fall and rise again to start
-another harvest.
+another harvest. A REQ that rises in the last two cycles of a discharge leaves
+the synchroniser after BUSY has fallen and starts a harvest.
 
 4. Harvest Sequence and Timing
 ------------------------------
@@ -79,13 +80,13 @@ counts are parameters of rtl/harvest_sequencer.sv.
 Phase                Cycles  State
 ===================  ======  ===============================================================
 synchroniser         3       REQ sampled by two flops, rising edge accepted
-start                3       SLEEP low, PRESET high (level-up stacks off), HOLD high
-wake                 55      weak bias, wordlines off, HOLD high for the first 15 cycles
-release              4       STACK_FULL high, rails at VDDA and VSS
+start                3       SLEEP low, PRESET high (level-up stacks off), HOLD high, BLCLAMP high
+wake                 55      weak bias, wordlines off, HOLD high for the first 15 cycles, BLCLAMP high
+release              4       STACK_FULL high; BLCLAMP falls after one cycle, first precharge from the third
 read                 32      two cycles a row, SAE half a cycle after WL_EN, DOUT with DVALID
 erase preparation    1       stacks off, precharge off
-erase                4       HOLD, ERASE high: every cell node pulled to VSS through its access devices
-discharge            16      SLEEP high with ERASE and HOLD still high; DONE pulses at the end
+erase                4       HOLD, ERASE, BLCLAMP high: every cell node pulled to VSS through its access devices
+discharge            16      SLEEP high with ERASE, BLCLAMP and HOLD still high; DONE pulses at the end
 ===================  ======  ===============================================================
 
 A row read takes two cycles. WL_EN and PRE_N rise at the first rising edge with
@@ -93,6 +94,12 @@ ADDR settled, SAE rises at the following falling edge, and both fall at the
 second rising edge, where the sequencer captures Q. ADDR moves half a cycle after
 WL_EN falls, so decoder skew never pulses a second wordline. A reset enters the
 same erase and discharge, with BUSY high, before any request is accepted.
+
+BLCLAMP holds every bitline at VSS from the discharge until release. While HOLD
+clamps the row rails, q and qb float, and a bitline above VSS would leak into
+them through access devices of unequal threshold and set the cell's start.
+Precharge first runs in release, after the cells have decided, because charging
+32 bitlines dips VDDA by about 90 mV.
 
 The harvest of the tt run, sample 1, is shown below (VDDA, the stack lines, the
 rails of row 3, one cell of row 3, its wordline and Q0). Time counts from REQ;
@@ -232,17 +239,22 @@ its own supply ramp.
 ---------
 
 Only the cell array is drawn, by layout/array_core.tcl in Magic from the kit's
-device generators. The bit cell measures 2.20 um by 4.40 um (9.68 um2) and is
+device generators. The bit cell measures 2.28 um by 4.40 um (10.03 um2) and is
 point-symmetric: a rotation by 180 degrees about its centre maps every shape of
 one half onto the other, so q and qb couple equally to every net that moves
 during the wake. Its nMOS pairs sit on both long edges with a VSSC line and a
 wordline line each, and its pull-ups share an n-well band through the middle,
 tied to VDDC at every column boundary, with VDDC on Metal3. A Metal1 and a poly
-shield on VDDC run between the columns. Cells are placed by translation, inside
-a ring of dummy cells drawn from the same shapes: the edge columns hold q on
-VDDC and qb on VSSC with their access gates on VSS, and the edge rows sit on
-rails tied to VSS. With its row stacks the array measures 57.8 um by 80.05 um
-(4627 um2). The kit's DRC finds no error and LVS matches the schematic, and the
+shield on VDDC run between the columns, and each n-well tie is ringed by poly on
+VDDC joined to the shields, so no gate of one cell faces a gate of its
+neighbour. The cell is 2.28 um wide for the ring's spacing to the pull-up
+active. Cells are placed by translation, inside a ring of dummy cells drawn from
+the same shapes: the edge columns hold q on VDDC and qb on VSSC through their
+own pull-up and pull-down, with their access gates on VSS and the gates of the
+qb half on VDDC, and the edge rows sit on rails tied to VSS. No dummy device has
+both diffusions on one rail, since the extraction would then give it the whole
+rail as a junction. With its row stacks the array measures 59.24 um by 80.05 um
+(4742 um2). The kit's DRC finds no error and LVS matches the schematic, and the
 project's own scripts check LU.b, LU.a and the wide-metal spacing rules. The
 figures are in section 11.
 

@@ -245,3 +245,64 @@ the order it was met. A failure that is still open is also in signoff/pending.
      - A poly shield on VDDC beside the Metal1 one, which brought it to
        0.44 mV. The rest passes through the gap that the n-well tie leaves in
        the poly shield, and the row stays listed in signoff/pending.
+   * - With precharge on through the start and the wake, the largest
+       \|q - qb\| at HOLD release was 20.9 to 29.3 mV over the six CI harvests
+       of commit 2c14fc8, of the order of the 17 mV rms trip offset.
+     - While HOLD clamps the row rails, q and qb float, and the precharged
+       bitlines leak into them through access devices of unequal threshold.
+     - A bitline clamp of its own, BLCLAMP, from the discharge until release,
+       and the first precharge in release. ERASE is not used because it
+       raises the wordlines.
+   * - Bitlines left floating with precharge off would not have cured it. In
+       the review's one-column run with mismatch, the VDDA ramp lifted them
+       53 to 71 mV and the split reached 19 mV at fast_hot.
+     - The precharge pMOS drain junctions and the sense amplifier's input
+       overlaps couple the bitlines to the ramp.
+     - The same clamp. Only a clamp holds a bitline at VSS.
+   * - With the bitlines clamped, the largest \|q - qb\| at HOLD release was
+       still 32.2 mV at tt and 6.0 mV at fast_hot (harvests by hand, seed 1,
+       6.2 mV rms at tt), against at most 2 mV.
+     - When VDDA collapses in the discharge, the wordlines fall with it, and
+       each access device leaves a different charge on its floating node as it
+       turns off, by its own threshold. Nothing ties q to qb afterwards, and the
+       nodes leak together over microseconds at tt, so the start keeps it.
+     - None found. Three recorded attempts (bitline clamp; every wordline at
+       VDDA until one cycle before HOLD falls; HOLD 200 ns longer) leave 17 to
+       32 mV at tt. The row stands in signoff/pending with its best figure.
+   * - The neighbour shift read 0.44 mV at fast_hot against 0.3 mV.
+     - Each n-well tie left a gap in the poly shield between the columns,
+       through which the pull-up gates of neighbouring cells coupled by
+       2.85 aF.
+     - A poly ring on VDDC around each tie, joined to the shields, with the
+       cell 2.28 um wide. The largest coupling between cells fell to 0 aF and
+       the neighbour shift to under 0.001 mV at every corner.
+   * - The extraction gave a dummy nMOS on VSSC a junction of 18.47 pm2 and a
+       dummy pMOS on VDDC one of 10.80 pm2, about 21 fF on each starved VSSC
+       rail at fast_hot.
+     - The dummy column's straps put both diffusions of one device on one
+       rail, and Magic then gives that device the rail's whole diffusion and
+       Metal1 as its junction.
+     - The straps are gone, the dummy's own pull-up and pull-down hold q and
+       qb, and the gates of its qb half sit on VDDC. The largest junction is
+       now 0.34 pm2, a row stack finger's own, and tests/test_extraction.py
+       fails on any larger one.
+   * - The stack drives VDDA - STACK_P and STACK_N moved by 5.7 mV at tt and
+       6.9 mV at fast_hot between HOLD's fall and the last decision, against
+       at most 5 mV (harvests by hand, seed 1).
+     - HOLD's falling edge and the rising row rails couple into both lines
+       through the stacks' gate overlap, and replicas four row stacks wide
+       answer too slowly.
+     - Replica feeds three and six times larger (the replicas fifteen and
+       thirty row stacks wide), and about 0.5 pF of MIM from STACK_P to VDDA
+       and from STACK_N to VSS. With 1 pF on each line the bias settled in
+       87 to 107 ns at slow_cold against 100 ns, because each feed alone
+       slews its line, so the decoupling was halved and the level-down line
+       no longer waits for a preset at VDDA.
+   * - All 16 cells of a row seemed to decide within 2 ps of each other, when
+       the row's rails charged.
+     - A decision was timed against the row's swing at STACK_FULL, which the
+       rising rail reaches only after every cell has separated.
+     - A cell has decided at the first time \|q - qb\| reaches 0.9 of its own
+       row's VDDC - VSSC at that moment (the last upward crossing before
+       STACK_FULL). Decisions in a row now spread about as widely as their
+       separations.

@@ -460,3 +460,138 @@ reading alone. The findings are listed in the table below.
        array's operating point with HOLD high, and the neighbour runs force
        the even columns and read the odd ones.
      - The bench took 3.0, 6.2 and 2.4 minutes at tt, slow_cold and fast_hot, six or seven power-ups each.
+
+8. Review of the balanced cell
+==============================
+
+The landing of the point-symmetric cell was read as at a design review, with
+one whole CI run on a clean clone, the layout compared shape by shape with its
+180-degree image, two balance runs of changed layouts and short power-up runs
+cut from the harvest. The findings are listed in the table below, most severe
+first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run, and what it gave
+   * - G1
+     - high
+     - Precharged bitlines through start and wake leak into the floating q
+       and qb through access devices of unequal threshold: 20.9 to 29.3 mV at
+       HOLD release in the CI run of commit 2c14fc8.
+     - BLCLAMP from the sequencer holds the bitlines at VSS from the
+       discharge until release; precharge first runs in release.
+     - Own row hold_split. The bitline leakage is gone, but the charge that
+       each access device leaves on its node when the wordlines fall in the
+       discharge still splits the cells ({HOLD_SPLIT}). Three recorded
+       attempts (make hold-split-attempts) miss 2 mV; listed in
+       signoff/pending.
+   * - G2
+     - high
+     - neighbour_shift 0.44 mV at fast_hot through the gap that each n-well
+       tie leaves in the poly shield (2.85 aF between neighbours).
+     - A poly ring on VDDC around each tie, joined to the shields, with the
+       cell 2.28 um wide.
+     - Coupling bench: no capacitor between cells (0 aF). Balance bench
+       ({BALANCE}). Kit DRC clean, LVS matched, own LU.a worst 1.71 um. The
+       ring_open fault (upper half of one ring left out, 1.35 aF) fails
+       neighbour_coupling.
+   * - G3
+     - medium
+     - decide_after_settle ends its window before HOLD falls, and nothing
+       judged the stack drives while the cells decide.
+     - Own row bias_during_decision on VDDA - STACK_P and STACK_N - VSS from
+       HOLD's fall to the last decision. The replicas are fed three and six
+       times as much (fifteen and thirty row stacks wide), the lines are
+       decoupled with about 0.5 pF of MIM each (STACK_P to VDDA, STACK_N to
+       VSS), and the level-down line follows its replica from the start of
+       the wake instead of from a preset at VDDA. decide_after_settle keeps its definition and
+       says that it is measured while HOLD clamps the rails.
+     - With four-stack replicas 5.7 mV at tt and 6.9 mV at fast_hot (by hand,
+       seed 1); now {BIAS}. tests/test_harvest_measures.py gives the measure a
+       known answer and fails on a missing trace.
+   * - G4
+     - medium
+     - The drawn-cell estimate added a signed offset to a fitted mean that is
+       itself a sample mean, so it could exceed the schematic estimate.
+     - The Gaussian is moved by the largest cell_offset plus neighbour_shift
+       toward whichever side lowers the estimate, and the figure is a lower
+       bound.
+     - tests/test_entropy_math.py, a fitted mean of either sign; the CI run
+       prints the bound at or below the schematic estimate ({BOUND}).
+   * - G5
+     - medium
+     - The dummy column's straps put both diffusions of one device on a
+       starved rail, and the extraction gave it the whole rail as a junction
+       (18.5 pm2 on VSSC, 10.8 pm2 on VDDC).
+     - Both straps removed; the dummy's own pull-up and pull-down hold q and
+       qb, with the gates of its qb half on VDDC; ns_dummy.spice follows.
+     - tests/test_extraction.py: the largest junction is 0.34 pm2, a row
+       stack finger's own. LVS matched.
+   * - G6
+     - medium
+     - Nothing checked the balance deck's polarity or the split of its
+       differential source.
+     - A test of the deck's text, and make balance-check with +2 mV planted
+       on the gates of xr7c7.
+     - tests/test_balance.py. make balance-check (tt, by hand) read
+       1.9905 mV at xr7c7 and -0.0005 mV at both row neighbours.
+   * - G7
+     - low
+     - harvest_post.py did not read the log, so a failed measure could carry
+       the previous cell's value.
+     - The deck sets each measured value to 1e99 before its measure, and the
+       post script fails on a failed measure in run.log or an unset value.
+     - tests/test_harvest_post.py, a log with a failed measure.
+
+9. Review of the changed plan after the balanced cell
+=====================================================
+
+The changes to the plan were reviewed by one reviewer by reading and by short
+reduced decks. The findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run, and what it gave
+   * - H1
+     - high
+     - Bitlines left floating with precharge off still rise 53 to 71 mV with
+       the VDDA ramp and split q and qb by up to 19 mV at fast_hot.
+     - BLCLAMP, a control of its own on the always-on supply (section 8, G1).
+     - Harvest records the bitlines at VSS through start and wake (by hand,
+       tt, seed 1); hold_split as in G1.
+   * - H2
+     - high
+     - Judged against VSS, the stack drives measure VDDA, and a precharge of
+       32 bitlines while the cells decide moves them by 27 to 31 mV.
+     - Each drive is judged against its own supply, STACK_P is decoupled to
+       VDDA, and the first precharge runs in release.
+     - bias_during_decision as in G3.
+   * - H3
+     - medium
+     - Timed against the row's swing at STACK_FULL, every cell of a row
+       seemed to decide within 2 ps, when the rails charged.
+     - A cell has decided at the first time \|q - qb\| reaches 0.9 of its
+       own row's VDDC - VSSC at that moment.
+     - tests/test_harvest_measures.py gives the definition a known answer on
+       a rising rail. The harvest prints each row's spread of decisions
+       beside its spread of separations ({SPREAD}).
+   * - H4
+     - medium
+     - A layout fault that reruns the balance bench costs about 11
+       core-minutes and would push CI over its budget.
+     - The coupling bench reads the extraction in under a second, and the
+       ring fault aims at its neighbour_coupling row. The strap fault stays
+       on cell_offset.
+     - The whole run's core-minutes in the README ({CPU}).

@@ -38,7 +38,7 @@ set_input_delay -clock clk -min 0.0 [get_ports {q[*]}]
 # ------------------------------------------------------------------------------
 # Outputs
 # ------------------------------------------------------------------------------
-set posedge_outputs [get_ports {dout[*] dvalid done busy sleep hold preset stack_full erase pre_n wl_en}]
+set posedge_outputs [get_ports {dout[*] dvalid done busy sleep hold preset stack_full erase blclamp pre_n wl_en}]
 
 # Every output ends in the macro beside the block or in logic on clk, which keeps 20 % of the period.
 set_output_delay -clock clk -max 2.0 $posedge_outputs

@@ -12,10 +12,13 @@ cd $outdir
 # ------------------------------------------------------------------------------
 # Every shape of the bit cell is drawn about the cell's centre, and a rotation
 # by 180 degrees about that centre maps each shape of one half onto the other.
-# Rows and columns are placed by translation only.
+# Rows and columns are placed by translation only. The pull-up active ends
+# 0.72 um from the centre, and the poly ring about each n-well tie reaches
+# 0.35 um into the cell, so Gat.d (0.07 um poly to active) sets the width at
+# 2 * (0.72 + 0.07 + 0.35) um.
 set rows        16
 set columns     16
-set cell_width  2.20
+set cell_width  2.28
 set cell_height 4.40
 set stack_width 16.6
 set stack_gap   1.2
@@ -175,11 +178,14 @@ proc bit_cell {} {
 # ------------------------------------------------------------------------------
 # Dummy cells
 # ------------------------------------------------------------------------------
-# The dummy columns share the real row rails in a tied stored state: q on
-# VDDC, qb on VSSC and the access gates on VSS, so every device is off or
-# shorted and no dummy draws current from a starved rail. Their wordline
-# lines are cut from the real ones by 0.18 um and tied to VSS at the array
-# level. side is left or right.
+# The dummy columns share the real row rails in a tied stored state: the
+# gates of the qb half on VDDC and the access gates on VSS, so the dummy's own
+# pull-down holds qb at VSSC, its own pull-up holds q at VDDC, and no dummy
+# draws current from a starved rail. No storage node is strapped to a rail,
+# because Magic gives a device with both diffusions on one net the whole net's
+# diffusion and Metal1 as its junction. Their wordline lines are cut from the
+# real ones by 0.18 um and tied to VSS at the array level. side is left or
+# right.
 proc dummy_column_cell {side} {
     global wl_y
     load ns_dummy_${side}_raw -silent
@@ -188,8 +194,11 @@ proc dummy_column_cell {side} {
     } else {
         cell_body 0.18 0
     }
-    rect m1 0.145 -0.08 0.49 0.08
-    rect m1 -0.67 1.02 0.05 1.18
+
+    # qb half's gates off q and onto VDDC
+    box values [um 0.145] [um 0.34] [um 0.49] [um 0.50]
+    erase m1
+    rect m1 -0.145 0.16 0.145 0.34
     finish_cell ns_dummy_${side}_raw ns_dummy_$side
 }
 
@@ -360,8 +369,10 @@ proc substrate_ties {} {
 
 # An n-well tie at every inner column boundary of every row, on the row's
 # VDDC rail through a via stack, with a Metal1 and a poly shield on VDDC
-# between the neighbouring cells' nodes. The outer boundaries carry none, so the wordline
-# straps can pass at the left.
+# between the neighbouring cells' nodes. A poly ring about the tie closes the
+# shield across the row's centre line, where the pull-up gates of neighbouring
+# cells would otherwise face each other. The outer boundaries carry none, so
+# the wordline straps can pass at the left.
 proc well_ties {} {
     global rows columns cell_height cell_width
     for {set physical 0} {$physical < $rows + 2} {incr physical} {
@@ -376,6 +387,11 @@ proc well_ties {} {
             foreach side {-1 1} {
                 rect poly [expr {$x - 0.065}] [expr {$y + $side * 0.28}] [expr {$x + 0.065}] [expr {$y + $side * 1.40}]
                 poly_contact $x [expr {$y + $side * 0.75}]
+
+                # half ring, 0.07 um (Gat.d) off the tie's active, bars of 0.13 um
+                rect poly [expr {$x - 0.35}] [expr {$y + $side * 0.28}] [expr {$x + 0.35}] [expr {$y + $side * 0.41}]
+                rect poly [expr {$x - 0.35}] $y [expr {$x - 0.22}] [expr {$y + $side * 0.41}]
+                rect poly [expr {$x + 0.22}] $y [expr {$x + 0.35}] [expr {$y + $side * 0.41}]
             }
         }
     }

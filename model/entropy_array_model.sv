@@ -10,6 +10,7 @@ module entropy_array_model (
     input  logic        PRESET,
     input  logic        STACK_FULL,
     input  logic        ERASE,
+    input  logic        BLCLAMP,    // enters no equation of the model
     input  logic        PRE_N,      // enters no equation of the model
     input  logic [3:0]  A,
     input  logic        WL_EN,

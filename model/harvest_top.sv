@@ -17,7 +17,7 @@ module harvest_top;
     logic        req = 1'b0;
     logic [15:0] q, dout;
     logic [3:0]  addr;
-    logic        dvalid, done, busy, sleep, hold, preset, stack_full, erase, pre_n, wl_en, sae;
+    logic        dvalid, done, busy, sleep, hold, preset, stack_full, erase, blclamp, pre_n, wl_en, sae;
 
     always #5 clk = ~clk;
 
@@ -30,6 +30,7 @@ module harvest_top;
         .PRESET     (preset),
         .STACK_FULL (stack_full),
         .ERASE      (erase),
+        .BLCLAMP    (blclamp),
         .PRE_N      (pre_n),
         .A          (addr),
         .WL_EN      (wl_en),

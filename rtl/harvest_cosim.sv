@@ -6,15 +6,16 @@
 // | din      | 17:2  | q[15:0]    |
 // | din      | 1     | req        |
 // | din      | 0     | rst_n      |
-// | dout_vec | 30:15 | dout[15:0] |
-// | dout_vec | 14    | dvalid     |
-// | dout_vec | 13    | done       |
-// | dout_vec | 12    | busy       |
-// | dout_vec | 11    | sleep      |
-// | dout_vec | 10    | hold       |
-// | dout_vec | 9     | preset     |
-// | dout_vec | 8     | stack_full |
-// | dout_vec | 7     | erase      |
+// | dout_vec | 31:16 | dout[15:0] |
+// | dout_vec | 15    | dvalid     |
+// | dout_vec | 14    | done       |
+// | dout_vec | 13    | busy       |
+// | dout_vec | 12    | sleep      |
+// | dout_vec | 11    | hold       |
+// | dout_vec | 10    | preset     |
+// | dout_vec | 9     | stack_full |
+// | dout_vec | 8     | erase      |
+// | dout_vec | 7     | blclamp    |
 // | dout_vec | 6     | pre_n      |
 // | dout_vec | 5:2   | addr[3:0]  |
 // | dout_vec | 1     | wl_en      |
@@ -23,7 +24,7 @@
 // | d_cosim port | node list   | bits                         |
 // |--------------|-------------|------------------------------|
 // | d_in         | [n0 .. n17] | n0 = din[17] .. n17 = din[0] |
-// | d_out        | [m0 .. m30] | m0 = dout_vec[30] .. m30 = dout_vec[0] |
+// | d_out        | [m0 .. m31] | m0 = dout_vec[31] .. m31 = dout_vec[0] |
 //
 // | item          | value                                   |
 // |---------------|-----------------------------------------|
@@ -38,7 +39,7 @@
 
 module harvest_cosim (
     input  wire [17:0] din,
-    output wire [30:0] dout_vec
+    output wire [31:0] dout_vec
 );
 
     reg clk = 1'b0;
@@ -46,7 +47,7 @@ module harvest_cosim (
 
     wire [15:0] dout;
     wire [3:0]  addr;
-    wire        dvalid, done, busy, sleep, hold, preset, stack_full, erase, pre_n, wl_en, sae;
+    wire        dvalid, done, busy, sleep, hold, preset, stack_full, erase, blclamp, pre_n, wl_en, sae;
 
     harvest_sequencer u_seq (
         .clk        (clk),
@@ -62,6 +63,7 @@ module harvest_cosim (
         .preset     (preset),
         .stack_full (stack_full),
         .erase      (erase),
+        .blclamp    (blclamp),
         .pre_n      (pre_n),
         .addr       (addr),
         .wl_en      (wl_en),
@@ -69,6 +71,6 @@ module harvest_cosim (
     );
 
     assign dout_vec = {dout, dvalid, done, busy, sleep, hold, preset, stack_full,
-                       erase, pre_n, addr, wl_en, sae};
+                       erase, blclamp, pre_n, addr, wl_en, sae};
 
 endmodule

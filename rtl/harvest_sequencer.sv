@@ -35,6 +35,7 @@ module harvest_sequencer #(
     output logic        preset,
     output logic        stack_full,
     output logic        erase,
+    output logic        blclamp,
     output logic        pre_n,
     output logic [3:0]  addr,
     output logic        wl_en,
@@ -70,9 +71,14 @@ module harvest_sequencer #(
     logic            req_meta, req_sync, req_prev;
     logic            req_rise, last, capture, phase_b_d;
     int              len;
-    logic            busy_d, sleep_d, hold_d, preset_d, stack_d, erase_d, pre_n_d, wl_d;
+    logic            busy_d, sleep_d, hold_d, preset_d, stack_d, erase_d, clamp_d, pre_n_d, wl_d;
     logic [RW-1:0]   addr_ahead;
     logic            sae_q;
+
+    // The clamp opens in release cycle 1 and the first precharge runs from cycle 2.
+    if (RELEASE_CYCLES < 3) begin : g_release_check
+        $error("harvest_sequencer: RELEASE_CYCLES must be 3 or more");
+    end
 
     // ---- request synchroniser and edge detector -----------------------------
     always_ff @(posedge clk or negedge rst_n)
@@ -123,21 +129,25 @@ module harvest_sequencer #(
     // ---- outputs of the coming cycle, decoded from the next state ------------
     assign phase_b_d = cnt_d[0];
 
+    // The bitlines stay clamped at VSS from the discharge through the wake, so no
+    // leakage from them splits an unpowered cell. The clamp opens one edge after
+    // STACK_FULL rises and precharge first runs one edge later, once the cells
+    // have decided.
     always_comb begin
-        {busy_d, sleep_d, hold_d, preset_d, stack_d, erase_d, pre_n_d, wl_d} = 8'b1000_0000;
+        {busy_d, sleep_d, hold_d, preset_d, stack_d, erase_d, clamp_d, pre_n_d, wl_d} = 9'b1000_0001_0;
         case (state_d)
-            S_IDLE:    begin busy_d = 1'b0; sleep_d = 1'b1; hold_d = 1'b1; end
-            S_START:   begin hold_d = 1'b1; preset_d = 1'b1; end
-            S_WAKE:    hold_d = (int'(cnt_d) < HOLD_CYCLES);
-            S_RELEASE: stack_d = 1'b1;
+            S_IDLE:    begin busy_d = 1'b0; sleep_d = 1'b1; hold_d = 1'b1; clamp_d = 1'b1; end
+            S_START:   begin hold_d = 1'b1; preset_d = 1'b1; clamp_d = 1'b1; end
+            S_WAKE:    begin hold_d = (int'(cnt_d) < HOLD_CYCLES); clamp_d = 1'b1; end
+            S_RELEASE: begin stack_d = 1'b1; clamp_d = (cnt_d == '0); pre_n_d = (int'(cnt_d) < 2); end
             S_READ:    begin stack_d = 1'b1; pre_n_d = !phase_b_d; wl_d = !phase_b_d; end
-            S_EPREP:   begin preset_d = 1'b1; pre_n_d = 1'b1; end
-            S_ERASE:   begin hold_d = 1'b1; preset_d = 1'b1; erase_d = 1'b1; pre_n_d = 1'b1; end
-            // Erase and its bitline clamps stay on while VDDA collapses, and precharge
+            S_EPREP:   preset_d = 1'b1;
+            S_ERASE:   begin hold_d = 1'b1; preset_d = 1'b1; erase_d = 1'b1; clamp_d = 1'b1; end
+            // Erase and the bitline clamps stay on while VDDA collapses, and precharge
             // stays off, so the erased cells are held at VSS until the wordlines fall.
-            S_DISCH:   begin sleep_d = 1'b1; hold_d = 1'b1; erase_d = 1'b1; pre_n_d = 1'b1; end
-            S_RERASE:  begin hold_d = 1'b1; preset_d = 1'b1; erase_d = 1'b1; pre_n_d = 1'b1; end
-            default:   begin sleep_d = 1'b1; hold_d = 1'b1; end   // S_RESET
+            S_DISCH:   begin sleep_d = 1'b1; hold_d = 1'b1; erase_d = 1'b1; clamp_d = 1'b1; end
+            S_RERASE:  begin hold_d = 1'b1; preset_d = 1'b1; erase_d = 1'b1; clamp_d = 1'b1; end
+            default:   begin sleep_d = 1'b1; hold_d = 1'b1; clamp_d = 1'b1; end   // S_RESET
         endcase
     end
 
@@ -148,7 +158,7 @@ module harvest_sequencer #(
             cnt         <= '0;
             row         <= '0;
             after_reset <= 1'b1;
-            {busy, sleep, hold, preset, stack_full, erase, pre_n, wl_en} <= 8'b1110_0000;
+            {busy, sleep, hold, preset, stack_full, erase, blclamp, pre_n, wl_en} <= 9'b1110_0011_0;
             done        <= 1'b0;
             dvalid      <= 1'b0;
             dout        <= '0;
@@ -157,8 +167,8 @@ module harvest_sequencer #(
             cnt         <= cnt_d;
             row         <= row_d;
             if (state == S_DISCH && last) after_reset <= 1'b0;
-            {busy, sleep, hold, preset, stack_full, erase, pre_n, wl_en}
-                        <= {busy_d, sleep_d, hold_d, preset_d, stack_d, erase_d, pre_n_d, wl_d};
+            {busy, sleep, hold, preset, stack_full, erase, blclamp, pre_n, wl_en}
+                        <= {busy_d, sleep_d, hold_d, preset_d, stack_d, erase_d, clamp_d, pre_n_d, wl_d};
             done        <= (state == S_DISCH) && last && !after_reset;
             // q is gated by the always-on enable (low while sleep is high)
             dvalid      <= capture;

@@ -21,9 +21,11 @@ ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
 CELL_FILES = ("ns_half", "plain_half", "row_stack", "stack_bias", "sleep_header")
 RUNS = [("tt", 1), ("tt", 2), ("slow_cold", 1), ("fast_hot", 1)]
-FEED_LENGTH_UM = 73
-# wake row current at tt, seed 1, and the rhigh feed length that gives it
-FEEDS = {"row_1u": 54, "row_0u3": 215, "row_0u1": 750, "row_0u03": 2900}
+# rhigh feed lengths of stack_bias: the level-up replica is twice as wide as the
+# level-down one at the same current density, so its feed is half as long
+FEED_LENGTHS_UM = {"xrn": 24.33, "xrp": 12.17}
+# wake row current at tt, seed 1, and the level-down feed length that gives it
+FEEDS = {"row_1u": 22.9, "row_0u3": 76.2, "row_0u1": 229, "row_0u03": 762}
 BEST_FEED = "row_0u3"
 COLUMNS = [("ratio", "Ratio", "{:.3f}"), ("min_entropy_bits", "NS bit", "{:.4f}"),
            ("plain_bits", "Plain bit", "{:.4f}"), ("ns_offset_sigma_mv", "NS sigma mV", "{:.2f}"),
@@ -37,13 +39,15 @@ class AttemptError(RuntimeError):
 
 
 def feed_variant(length_um):
-    """stack_bias with both rhigh feeds at length_um."""
+    """stack_bias with the level-down feed at length_um and the level-up feed in proportion."""
     text = (CIRCUITS / "stack_bias.spice").read_text()
-    pattern = re.compile(rf"(?m)^(x\w+\s+\w+\s+\w+\s+\w+\s+rhigh\s+w=0\.5u\s+)l={FEED_LENGTH_UM}u")
-    variant, count = pattern.subn(rf"\g<1>l={length_um}u", text)
-    if count != 2:
-        raise AttemptError(f"expected two rhigh feeds of l={FEED_LENGTH_UM}u in stack_bias, found {count}")
-    return variant
+    scale = length_um / FEED_LENGTHS_UM["xrn"]
+    for name, present in FEED_LENGTHS_UM.items():
+        pattern = re.compile(rf"(?m)^({name}\s+\w+\s+\w+\s+\w+\s+rhigh\s+w=0\.5u\s+)l={re.escape(str(present))}u")
+        text, count = pattern.subn(rf"\g<1>l={present * scale:.2f}u", text)
+        if count != 1:
+            raise AttemptError(f"expected one rhigh feed {name} of l={present}u in stack_bias, found {count}")
+    return text
 
 
 def cells_file(folder, swaps):

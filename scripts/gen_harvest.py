@@ -22,16 +22,17 @@ SYNC_CYCLES = 3
 AFTER_DONE_NS = 15
 MAX_STEP_PS = 200
 WELL_WIDTH_UM = 0.92
-WELL_LENGTH_UM = 39.6
+WELL_LENGTH_UM = 41.04
 
-CONTROLS = ["sleep", "hold", "preset", "stack_full", "erase", "pre_n", "a0", "a1", "a2", "a3", "wl_en", "sae"]
+CONTROLS = ["sleep", "hold", "preset", "stack_full", "erase", "blclamp", "pre_n", "a0", "a1", "a2", "a3", "wl_en", "sae"]
 # lines that load all 16 columns get the larger buffer
-STRONG = {"pre_n": "sg13g2_buf_8", "sae": "sg13g2_buf_8", "erase": "sg13g2_buf_8", "hold": "sg13g2_buf_4"}
-IDLE_HIGH = ["sleep", "hold", "busy"]
+STRONG = {"pre_n": "sg13g2_buf_8", "sae": "sg13g2_buf_8", "erase": "sg13g2_buf_8", "blclamp": "sg13g2_buf_8",
+          "hold": "sg13g2_buf_4"}
+IDLE_HIGH = ["sleep", "hold", "blclamp", "pre_n", "busy"]
 MONITORS = ["dvalid", "done", "busy"] + [f"d{bit}" for bit in range(COLUMNS)]
 PLOT_ROW = 3
 SEQUENCER_OUT = ([f"d{bit}" for bit in reversed(range(COLUMNS))]
-                 + ["dvalid", "done", "busy", "sleep", "hold", "preset", "stack_full", "erase", "pre_n",
+                 + ["dvalid", "done", "busy", "sleep", "hold", "preset", "stack_full", "erase", "blclamp", "pre_n",
                     "a3", "a2", "a1", "a0", "wl_en", "sae"])
 
 
@@ -128,8 +129,7 @@ def netlist(skip_erase=False):
         lines.append(f"xbuf_{name} {name}_m {name}_d vdd 0 {STRONG.get(name, 'sg13g2_buf_2')}")
     for name in MONITORS:
         lines.append(f"rmon_{name} {name}_d 0 1meg")
-    pins = " ".join(f"{name}_m" for name in ["sleep", "hold", "preset", "stack_full", "erase", "pre_n",
-                                                "a0", "a1", "a2", "a3", "wl_en", "sae"])
+    pins = " ".join(f"{name}_m" for name in CONTROLS)
     lines += [
         "",
         "* " + "-" * 78,
@@ -139,7 +139,7 @@ def netlist(skip_erase=False):
         f"+ {' '.join(f'q{column}' for column in range(COLUMNS))}",
         "+ vdd_macro 0 entropy_array",
         "",
-        "* Each row's n-well band (18 cells of 2.20 um by 0.92 um) is tied to its VDDC,",
+        "* Each row's n-well band (18 cells of 2.28 um by 0.92 um) is tied to its VDDC,",
         "* and Magic extracts no well junction. The kit's n-well to substrate diode",
         "* stands in for it on the row rail, about 40 fF at the wake's VDDC.",
         *[f"xwell{row} xdut.xarray.vddc{row} 0 ddnwpsub w={WELL_WIDTH_UM}u l={WELL_LENGTH_UM}u"
@@ -148,7 +148,7 @@ def netlist(skip_erase=False):
         "* The operating point with the co-simulation takes minutes of gmin and source",
         "* stepping. The run starts from the gated state instead, with every node at 0",
         "* but the supply and the always-on lines that hold the macro asleep.",
-        ".ic v(vdd)={vdd} v(sleep_m)={vdd} v(hold_m)={vdd} v(xdut.xheader.gate)={vdd}",
+        ".ic v(vdd)={vdd} v(sleep_m)={vdd} v(hold_m)={vdd} v(blclamp_m)={vdd} v(pre_n_m)={vdd} v(xdut.xheader.gate)={vdd}",
         f".tran 0.5n {stop_ns()}n 0 {MAX_STEP_PS}p uic",
         "",
         ".control",
@@ -175,6 +175,50 @@ def _saved():
     nodes += [f"xdut.bl{column}" for column in range(COLUMNS)] + [f"xdut.blb{column}" for column in range(COLUMNS)]
     nodes += [cell_node(row, column, side) for row in range(ROWS) for column in range(COLUMNS) for side in ("q", "qb")]
     return nodes
+
+
+def unset_lines(*names):
+    """A failed meas keeps the value it had, so each starts from 1e99."""
+    return [f"let {name} = 1e99" for name in names]
+
+
+def decision_lines(rail):
+    """Decision time t_dec of the cell whose |q - qb| is the vector split.
+
+    A cell has decided at the first time |q - qb| reaches 0.9 of its row's
+    VDDC - VSSC at that moment. Measured against the swing at STACK_FULL, every
+    cell of a row would seem to decide when the rails charge. The crossing is
+    the last upward one between HOLD's fall and STACK_FULL, since the rail and
+    the split both start near zero when HOLD falls. lastdec keeps the latest.
+    """
+    return [
+        f"let excess = split - 0.9 * {rail}",
+        "meas tran t_dec when excess=0 rise=last from=$&t_hold to=$&t_full",
+        "let later = t_dec gt lastdec",
+        "let lastdec = later * t_dec + (1 - later) * lastdec",
+    ]
+
+
+def drive_lines():
+    """Largest move of the stack drives while the cells decide.
+
+    VDDA - STACK_P and STACK_N - VSS against their values as STACK_FULL rises,
+    from HOLD's fall to the last decision. Each drive is judged against its own
+    supply, since VDDA sags while the rows draw current.
+    """
+    return [
+        "let drive_p = v(xdut.vdda) - v(xdut.stack_p)",
+        "let drive_n = v(xdut.stack_n)",
+        *unset_lines("drive_p_full", "drive_n_full", "drive_dev"),
+        "let full_at = t_full - 0.5n",
+        "meas tran drive_p_full find drive_p at=$&full_at",
+        "meas tran drive_n_full find drive_n at=$&full_at",
+        "let error_p = abs(drive_p - drive_p_full)",
+        "let error_n = abs(drive_n - drive_n_full)",
+        "let drive_error = (error_p gt error_n) * error_p + (error_p le error_n) * error_n",
+        "meas tran drive_dev max drive_error from=$&t_hold to=$&lastdec",
+        "echo \"drive $&drive_p_full $&drive_n_full $&drive_dev $&lastdec\" >> harvest_data.txt",
+    ]
 
 
 def _measures():
@@ -222,6 +266,8 @@ def _measures():
         "echo \"event t_settled $&t_settled\" >> harvest_data.txt",
         "echo \"bias $&stack_n_final $&stack_p_final\" >> harvest_data.txt",
         "",
+        "let lastdec = t_hold",
+        "",
         "* supply during the read",
         "meas tran vdda_min min v(xdut.vdda) from=$&t_read to=$&t_erase",
         "echo \"vdda_min $&vdda_min\" >> harvest_data.txt",
@@ -254,10 +300,10 @@ def _measures():
                 "let at_hold = d[i_hold]",
                 "let first = d[i_read]",
                 "let last = d[i_erase]",
-                f"let split = abs(d)",
-                f"let target = 0.9 * swing{row}",
-                f"meas tran t_sep when split=0.1 rise=1 td=$&t_sleep",
-                f"meas tran t_dec when split=$&target rise=1 td=$&t_sleep",
+                "let split = abs(d)",
+                *unset_lines("t_sep", "t_dec", "q_latched", "t_data"),
+                "meas tran t_sep when split=0.1 rise=1 td=$&t_sleep",
+                *decision_lines(f"rail{row}"),
                 f"let q_before = v(q{column})[floor(mean(time lt t_wl{row}) * length(time))]",
                 f"meas tran q_latched find v(q{column}) at=$&t_cap{row}",
                 "let toggled = abs(q_latched - q_before) gt half",
@@ -266,6 +312,7 @@ def _measures():
                 f"meas tran t_data when event=$&half rise=1 td=$&t_wl{row}",
                 f"echo \"cell {row} {column} $&first $&last $&q_latched $&t_sep $&t_dec $&t_data $&at_hold\" >> harvest_data.txt",
             ]
+    out += ["", "* stack drives while the cells decide", *drive_lines()]
     return out
 
 

@@ -71,7 +71,7 @@ def entropy_array():
         ".include wl_clamp.spice",
         ".include q_clamp.spice",
         "",
-        ".subckt entropy_array SLEEP HOLD PRESET STACK_FULL ERASE PRE_N A0 A1 A2 A3 WL_EN SAE",
+        ".subckt entropy_array SLEEP HOLD PRESET STACK_FULL ERASE BLCLAMP PRE_N A0 A1 A2 A3 WL_EN SAE",
         f"+ {outputs}",
         "+ VDD VSS",
         "",
@@ -93,7 +93,7 @@ def entropy_array():
               f"xwlclamp {wordlines}", "+ HOLD ERASE VDD VSS wl_clamp"]
     lines += ["", "* columns"]
     for column in range(COLUMNS):
-        lines += [f"xprecharge{column} bl{column} blb{column} PRE_N ERASE VDDA VSS precharge",
+        lines += [f"xprecharge{column} bl{column} blb{column} PRE_N BLCLAMP VDDA VSS precharge",
                   f"xsense{column} bl{column} blb{column} SAE Q{column} VDDA VSS sense_amp",
                   f"xqclamp{column} Q{column} SLEEP VSS q_clamp"]
     lines += [".ends entropy_array", ""]

@@ -36,10 +36,11 @@ END = RELEASE + 4
 HELD_AT = EPREP * CYCLE - 1
 END_AT = END * CYCLE - 1
 
-CONTROLS = ("sleep", "hold", "preset", "full", "erase", "pre_n", "a0", "a1", "a2", "a3", "wl_en", "sae")
+CONTROLS = ("sleep", "hold", "preset", "full", "erase", "blclamp", "pre_n", "a0", "a1", "a2", "a3", "wl_en", "sae")
 BUFFERED = {"full": "stack_full"}
 # same drive as the harvest bench gives the lines that load every column
-STRONG = {"pre_n": "sg13g2_buf_8", "sae": "sg13g2_buf_8", "erase": "sg13g2_buf_8", "hold": "sg13g2_buf_4"}
+STRONG = {"pre_n": "sg13g2_buf_8", "sae": "sg13g2_buf_8", "erase": "sg13g2_buf_8", "blclamp": "sg13g2_buf_8",
+          "hold": "sg13g2_buf_4"}
 DATA = "rewake_data.txt"
 
 AWAKE = "vdd*awake"
@@ -80,7 +81,11 @@ def schedule():
         "preset": [(0, low), (EPREP, high), (DISCHARGE, low), (START, high), (WAKE, low)],
         "full":   [(0, high), (EPREP, low), (RELEASE, high)],
         "erase":  [(0, low), (ERASE, erase_high), (START, low)],
-        "pre_n":  [(0, low), (EPREP, high), (START, low)],
+        # Bitlines clamped from the erase through the wake and released one edge
+        # before the first precharge, which waits until the cells have decided.
+        # Without the erase its cycles stay as in erase preparation, clamp off.
+        "blclamp": [(0, ASLEEP), (ERASE, erase_high), (DISCHARGE, high), (RELEASE + 1, low)],
+        "pre_n":  [(0, ASLEEP), (EPREP, high), (RELEASE + 2, low)],
     }
 
 
@@ -160,7 +165,7 @@ def netlist():
               for name in CONTROLS]
     outputs = " ".join(f"q{column}" for column in range(COLUMNS))
     lines += [""] + rule("Macro and output wire loads")
-    lines += ["xdut sleep hold preset stack_full erase pre_n a0 a1 a2 a3 wl_en sae",
+    lines += ["xdut sleep hold preset stack_full erase blclamp pre_n a0 a1 a2 a3 wl_en sae",
               f"+ {outputs}", "+ vdd vss entropy_array", ""]
     lines += [f"cq{column:<3} q{column} 0 5f" for column in range(COLUMNS)]
 

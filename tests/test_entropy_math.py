@@ -68,16 +68,27 @@ def test_mean_sign_does_not_matter():
     assert plus < em.mean_min_entropy(0.0, 5e-3, 2e-3)
 
 
-def test_drawn_estimate_moves_the_gaussian():
-    schematic = em.mean_min_entropy(0.0, 17e-3, 3.3e-3)
-    assert em.drawn_min_entropy(0.0, 17e-3, 3.3e-3, 0.0) == schematic
-    lowered = em.drawn_min_entropy(0.0, 17e-3, 3.3e-3, 19e-3)
-    assert lowered < 0.7 * schematic
-    assert em.drawn_min_entropy(0.0, 17e-3, 3.3e-3, -19e-3) == pytest.approx(lowered, rel=1e-9)
-    assert em.drawn_min_entropy(1e-3, 17e-3, 3.3e-3, 2e-3) == pytest.approx(
-        em.mean_min_entropy(3e-3, 17e-3, 3.3e-3), rel=1e-12)
-    with pytest.raises(em.EntropyError, match="systematic"):
-        em.drawn_min_entropy(0.0, 17e-3, 3.3e-3, float("nan"))
+@pytest.mark.parametrize("mean", [1e-3, -1e-3])
+def test_drawn_bound_lies_below_the_schematic_estimate(mean):
+    schematic = em.mean_min_entropy(mean, 4e-3, 2e-3)
+    bound = em.drawn_lower_bound(mean, 4e-3, 2e-3, 1e-3)
+    # moved away from zero, to 2 mV from the centre; adding a systematic offset of
+    # the other sign would land on zero and read above the schematic estimate
+    assert bound == pytest.approx(em.mean_min_entropy(2e-3, 4e-3, 2e-3), rel=1e-9)
+    assert bound < 0.95 * schematic
+    assert em.mean_min_entropy(0.0, 4e-3, 2e-3) > schematic
+
+
+def test_drawn_bound_without_a_systematic_offset():
+    schematic = em.mean_min_entropy(0.4e-3, 17e-3, 3.3e-3)
+    assert em.drawn_lower_bound(0.4e-3, 17e-3, 3.3e-3, 0.0) == schematic
+    assert em.drawn_lower_bound(0.4e-3, 17e-3, 3.3e-3, 0.33e-3) < schematic
+
+
+@pytest.mark.parametrize("systematic, words", [(float("nan"), "systematic"), (-0.3e-3, "magnitude")])
+def test_drawn_bound_rejects_bad_offsets(systematic, words):
+    with pytest.raises(em.EntropyError, match=words):
+        em.drawn_lower_bound(0.0, 17e-3, 3.3e-3, systematic)
 
 
 def test_noise_far_below_offsets_is_resolved():
@@ -228,21 +239,25 @@ def test_garbled_table_raises(text, words):
 # Offsets table of the drawn array
 # ------------------------------------------------------------------------------
 
-def test_systematic_offset_from_the_table(tmp_path):
-    path = tmp_path / "balance_offsets.toml"
-    path.write_text('[tt]\nlargest_offset_mv = -14.2\ncell = "xr3c7"\n\n[fast_hot]\nlargest_offset_mv = 0.4\n')
-    assert entropy.systematic_offset("tt", path) == pytest.approx(-14.2e-3)
-    assert entropy.systematic_offset("fast_hot", path) == pytest.approx(0.4e-3)
-    with pytest.raises(em.EntropyError, match="no largest_offset_mv for corner slow_cold"):
-        entropy.systematic_offset("slow_cold", path)
+def test_systematic_bound_from_the_table():
+    path = write_case("balance_offsets.toml",
+                      '[tt]\nlargest_offset_mv = -0.26\nlargest_shift_mv = 0.07\ncell = "xr3c7"\n\n'
+                      '[fast_hot]\nlargest_offset_mv = 0.19\nlargest_shift_mv = -0.44\n\n'
+                      '[slow_cold]\nlargest_offset_mv = -0.33\n')
+    assert entropy.systematic_bound("tt", path) == pytest.approx(0.33e-3)
+    assert entropy.systematic_bound("fast_hot", path) == pytest.approx(0.63e-3)
+    with pytest.raises(em.EntropyError, match="no largest_shift_mv for corner slow_cold"):
+        entropy.systematic_bound("slow_cold", path)
+    with pytest.raises(em.EntropyError, match="no largest_offset_mv for corner typical"):
+        entropy.systematic_bound("typical", path)
 
 
 @pytest.mark.parametrize("text, words", [("[tt\nlargest_offset_mv = 1\n", "cannot read"),
-                                         ('[tt]\nlargest_offset_mv = "nan"\n', "not a number|not finite")])
-def test_garbled_offsets_table_fails(tmp_path, text, words):
-    path = tmp_path / "balance_offsets.toml"
-    path.write_text(text)
+                                         ('[tt]\nlargest_offset_mv = "nan"\nlargest_shift_mv = 0.1\n',
+                                          "not a number|not finite")])
+def test_garbled_offsets_table_fails(text, words):
+    path = write_case("garbled_offsets.toml", text)
     with pytest.raises(em.EntropyError, match=words):
-        entropy.systematic_offset("tt", path)
+        entropy.systematic_bound("tt", path)
     with pytest.raises(em.EntropyError, match="cannot read"):
-        entropy.systematic_offset("tt", tmp_path / "absent.toml")
+        entropy.systematic_bound("tt", CASES / "absent.toml")

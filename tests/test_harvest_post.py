@@ -20,9 +20,10 @@ T_HOLD = 490e-9
 T_FULL = 1140e-9
 T_READ = 1180e-9
 CELL_FIELDS = ("first", "last", "latched", "separation", "decision", "data", "hold")
+CLEAN_LOG = "No. of Data Rows : 18211\nt_dec               =  6.481920e-07\n"
 
 
-def records(data_delay=None, changes=None, drop=(), splits=None, states=None):
+def records(data_delay=None, changes=None, drop=(), splits=None, states=None, drive_deviation=0.002):
     """A clean harvest record; data_delay maps (row, column) to a wordline-to-data delay."""
     if states is None:
         generator = random.Random(7)
@@ -33,6 +34,7 @@ def records(data_delay=None, changes=None, drop=(), splits=None, states=None):
               "t_read": T_READ, "t_erase": 1500e-9, "t_done": 1720e-9, "t_settled": 420e-9}
     lines += [f"event {name} {value}" for name, value in events.items() if name not in drop]
     lines += ["charge 50e-12", "vdda_min 1.15", "bias 0.3 0.84"]
+    decisions = []
     for row in range(16):
         wordline = T_READ + row * 20e-9 + 0.3e-9
         lines.append(f"row {row} {wordline} {wordline + 9.7e-9} {wordline + 10e-9} 1.19 0.004 0.020 1.19")
@@ -53,7 +55,10 @@ def records(data_delay=None, changes=None, drop=(), splits=None, states=None):
                     "data": wordline + (data_delay or {}).get((row, column), 5.2e-9),
                     "hold": states[(row, column)] * 0.004}
             cell.update(changes.get((row, column), {}))
+            decisions.append(cell["decision"])
             lines.append(f"cell {row} {column} " + " ".join(str(cell[key]) for key in CELL_FIELDS))
+    if "drive" not in drop:
+        lines.append(f"drive 0.352 0.331 {drive_deviation} {max(decisions)}")
     return "\n".join(lines) + "\n", states
 
 
@@ -244,6 +249,93 @@ def test_damaged_records_fail(damage):
         figures(text)
 
 
+# ------------------------------------------------------------------------------
+# Decisions and the stack drives while the cells decide
+# ------------------------------------------------------------------------------
+def test_decision_spreads_known_answer():
+    changes = {(3, column): {"separation": T_HOLD + (20 + column) * 1e-9,
+                             "decision": T_HOLD + (40 + 2 * column) * 1e-9} for column in range(16)}
+    text, _ = records(changes=changes)
+    values = figures(text)
+    assert values["separation_spread_max_ns"] == pytest.approx(15.0)
+    assert values["decision_spread_max_ns"] == pytest.approx(30.0)
+    assert values["last_decision_margin_ns"] == pytest.approx((T_FULL - T_HOLD - 70e-9) * 1e9)
+
+
+@pytest.mark.parametrize("rows", [(0, 15), (15, 0)])
+def test_widest_decision_spread_is_picked_in_either_order(rows):
+    wide, narrow = rows
+    changes = {(wide, 4): {"decision": T_HOLD + 95e-9}, (narrow, 4): {"decision": T_HOLD + 75e-9}}
+    text, _ = records(changes=changes)
+    assert figures(text)["decision_spread_max_ns"] == pytest.approx(35.0)
+
+
+def test_bias_during_decision_known_answer():
+    text, _ = records(drive_deviation=0.0042)
+    assert figures(text)["bias_during_decision_mv"] == pytest.approx(4.2)
+
+
+@pytest.mark.parametrize("damage", ["missing", "short", "unset", "window"])
+def test_damaged_drive_record_fails(damage):
+    text, _ = records()
+    lines = text.splitlines()
+    index = next(number for number, line in enumerate(lines) if line.startswith("drive "))
+    words = lines[index].split()
+    if damage == "missing":
+        del lines[index]
+    elif damage == "short":
+        lines[index] = " ".join(words[:-1])
+    elif damage == "unset":
+        words[3] = "1e99"
+        lines[index] = " ".join(words)
+    else:
+        words[4] = str(float(words[4]) - 5e-9)
+        lines[index] = " ".join(words)
+    with pytest.raises(harvest_post.RecordError):
+        figures("\n".join(lines) + "\n")
+
+
+def test_unset_cell_measure_fails():
+    text, _ = records(changes={(9, 1): {"data": 1e99}})
+    with pytest.raises(harvest_post.RecordError, match="measure failed"):
+        figures(text)
+
+
+FAILED_LOG = """No. of Data Rows : 18211
+t_dec               =  6.481920e-07
+Error: measure  t_dec  when(WHEN) : out of interval
+ meas tran t_dec when excess=0 rise=last from=6.08e-07 to=9.58e-07 failed!
+"""
+
+
+def test_failed_measure_is_found_in_the_log():
+    assert len(harvest_post.failed_measures(FAILED_LOG)) == 2
+    assert harvest_post.failed_measures(FAILED_LOG.splitlines()[1] + "\n") == []
+
+
+def test_command_fails_on_a_failed_measure():
+    folder = CASES / "failed_measure"
+    folder.mkdir(parents=True, exist_ok=True)
+    text, _ = records()
+    (folder / "harvest_data.txt").write_text(text)
+    (folder / "run.log").write_text(FAILED_LOG)
+    done = run_post(folder)
+    assert done.returncode != 0
+    assert "failed measures" in done.stderr
+    assert "bit_errors" not in done.stdout
+
+
+def test_command_fails_without_a_log():
+    folder = CASES / "without_log"
+    folder.mkdir(parents=True, exist_ok=True)
+    text, _ = records()
+    (folder / "harvest_data.txt").write_text(text)
+    (folder / "run.log").unlink(missing_ok=True)
+    done = run_post(folder)
+    assert done.returncode != 0
+    assert "no simulator log" in done.stderr
+
+
 def test_command_fails_without_records(tmp_path):
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "harvest_post.py")], env=environment,
@@ -263,6 +355,7 @@ def test_command_prints_figures_then_needs_its_deck():
     CASES.mkdir(parents=True, exist_ok=True)
     text, _ = records()
     (CASES / "harvest_data.txt").write_text(text)
+    (CASES / "run.log").write_text(CLEAN_LOG)
     (CASES / "run.sp").unlink(missing_ok=True)
     done = run_post(CASES)
     assert "bit_errors = 0" in done.stdout
@@ -280,6 +373,7 @@ def test_deck_without_its_cells_line_fails():
     folder.mkdir(parents=True, exist_ok=True)
     text, _ = records()
     (folder / "harvest_data.txt").write_text(text)
+    (folder / "run.log").write_text(CLEAN_LOG)
     (folder / "run.sp").write_text("* run at tt\n.lib models.lib mos_tt\n.temp 27\n.include other.spice\n")
     done = run_post(folder)
     assert done.returncode != 0
@@ -291,6 +385,7 @@ def test_deck_without_models_fails():
     folder.mkdir(parents=True, exist_ok=True)
     text, _ = records()
     (folder / "harvest_data.txt").write_text(text)
+    (folder / "run.log").write_text(CLEAN_LOG)
     (folder / "run.sp").write_text("* run at tt\n.temp 27\n.include cells.spice\n")
     done = run_post(folder)
     assert done.returncode != 0

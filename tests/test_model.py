@@ -38,20 +38,24 @@ VDDA_TB = """\
 `timescale 1ns / 1ps
 
 module vdda_tb;
-    logic       sleep = 1'b1, hold = 1'b1, preset = 1'b0, stack_full = 1'b0, erase = 1'b0, pre_n = 1'b0;
-    logic       wl_en = 1'b0, sae = 1'b0;
+    logic       sleep = 1'b1, hold = 1'b1, preset = 1'b0, stack_full = 1'b0, erase = 1'b0;
+    logic       blclamp = 1'b1, pre_n = 1'b1, wl_en = 1'b0, sae = 1'b0;
     logic [3:0] a = 4'd3;
     wire [15:0] q;
 
     entropy_array_model u (.SLEEP(sleep), .HOLD(hold), .PRESET(preset), .STACK_FULL(stack_full),
-                           .ERASE(erase), .PRE_N(pre_n), .A(a), .WL_EN(wl_en), .SAE(sae), .Q(q));
+                           .ERASE(erase), .BLCLAMP(blclamp), .PRE_N(pre_n), .A(a), .WL_EN(wl_en),
+                           .SAE(sae), .Q(q));
 
     initial begin
         #100   sleep = 1'b0;
         #10.5  $display("rise %0.9f %0.9f", u.vdda, u.vdda_at(110.0));
         #39.5  hold = 1'b0;
         #40    stack_full = 1'b1;
-        #2     wl_en = 1'b1;
+        #0.5   blclamp = 1'b0;
+        #0.5   pre_n = 1'b0;
+        #1     pre_n = 1'b1;
+               wl_en = 1'b1;
         #0.1   sae = 1'b1;
         #1     $display("early %b", q);
         sae = 1'b0;

@@ -215,3 +215,41 @@ def test_script_prints_figures(tmp_path):
     assert done.returncode == 0
     assert "forced_repeats = 0" in done.stdout
     assert "rewake_remanence_mv = 0" in done.stdout
+
+
+# ------------------------------------------------------------------------------
+# Control schedule of the decks
+# ------------------------------------------------------------------------------
+sys.path.insert(0, str(ROOT / "scripts"))
+import gen_rewake  # noqa: E402
+
+
+def level(expression, awake, erase_on):
+    return eval(expression, {}, {"vdd": VDD, "awake": awake, "erase_on": erase_on}) > VDD / 2  # noqa: S307
+
+
+def line_at(name, cycle, awake, erase_on):
+    """Level of one control line through cycle `cycle` of a run."""
+    steps = gen_rewake.schedule()[name]
+    current = [expression for start, expression in steps if start <= cycle][-1]
+    return level(current, awake, erase_on)
+
+
+@pytest.mark.parametrize("erase_on", [1, 0], ids=["rewake", "rewake_noerase"])
+@pytest.mark.parametrize("awake", [1, 0], ids=["forced", "powerup"])
+def test_clamp_and_precharge_follow_the_sequence(awake, erase_on):
+    for cycle in range(gen_rewake.END):
+        clamp, precharge = line_at("blclamp", cycle, awake, erase_on), not line_at("pre_n", cycle, awake, erase_on)
+        assert not (clamp and precharge), f"cycle {cycle}: BLCLAMP high with PRE_N low"
+        if gen_rewake.DISCHARGE <= cycle <= gen_rewake.RELEASE:
+            assert clamp and not precharge, f"cycle {cycle}: bitlines not clamped through the wake"
+    release = gen_rewake.RELEASE
+    assert not line_at("blclamp", release + 1, awake, erase_on)
+    assert line_at("pre_n", release + 1, awake, erase_on)
+    assert not line_at("pre_n", release + 2, awake, erase_on)
+
+
+def test_decks_are_current():
+    for erase_on in (True, False):
+        name, text = gen_rewake.deck(erase_on)
+        assert (ROOT / "benches" / f"{name}.sp").read_text() == text, f"benches/{name}.sp is stale"

@@ -9,7 +9,9 @@ changed). The checker rebuilds the expected outputs of every clock cycle
 compares; it also checks invariants on every event and the clock edge of
 every output change. Negative cases run the same checker on traces that must
 fail: a wrong WAKE_CYCLES in the design, a corrupted dout word, preset forced
-high while stack_full is high.
+high while stack_full is high, the bitline clamp forced on under precharge,
+and copies of the RTL with the planted bugs of tests/cases/sequencer/*.patch,
+which benches/sequencer_tb.sv must also catch.
 """
 
 import bisect
@@ -27,18 +29,25 @@ CASES = ROOT / "tests" / "cases" / "sequencer"
 BUILD = ROOT / "build" / "seq"
 TB = CASES / "tb_sequencer.sv"
 PATTERN = CASES / "pattern.hex"
+LOGIC_BENCH = ROOT / "benches" / "sequencer_tb.sv"
+MODEL = ROOT / "model" / "entropy_array_model.sv"
+MODEL_PARAMS = ROOT / "model" / "params_tt_seed1.txt"
 
 PERIOD = 10_000  # ps, 100 MHz
 DEFAULTS = dict(START_CYCLES=3, HOLD_CYCLES=15, WAKE_CYCLES=55, RELEASE_CYCLES=4,
                 ROWS=16, ERASE_CYCLES=4, DISCHARGE_CYCLES=16)
-# odd sizes: non-power-of-two rows, a counter exactly at a power of two (128)
-ODD = dict(START_CYCLES=2, HOLD_CYCLES=5, WAKE_CYCLES=128, RELEASE_CYCLES=1,
+# odd sizes: non-power-of-two rows, a counter exactly at a power of two (128),
+# the shortest release that still precharges once before the first wordline
+ODD = dict(START_CYCLES=2, HOLD_CYCLES=5, WAKE_CYCLES=128, RELEASE_CYCLES=3,
            ROWS=5, ERASE_CYCLES=2, DISCHARGE_CYCLES=3)
+# release cycles in which the bitline clamp opens and the first precharge starts
+CLAMP_OPEN = 1
+FIRST_PRECHARGE = 2
 WORDS = [0xA5C3, 0x0000, 0xFFFF, 0x1234, 0x8001, 0x7FFE, 0x5A5A, 0xC0DE,
          0x0F0F, 0xF00F, 0x3C3C, 0x9669, 0x0001, 0x8000, 0xBEEF, 0x4321]
 
 SIGNALS = ["clk", "rst_n", "req", "q", "dout", "dvalid", "done", "busy", "sleep", "hold",
-           "preset", "stack_full", "erase", "pre_n", "addr", "wl_en", "sae"]
+           "preset", "stack_full", "erase", "blclamp", "pre_n", "addr", "wl_en", "sae"]
 OUTPUTS = SIGNALS[4:]
 NEGEDGE_OUTPUTS = ("addr",)  # sae: rises at negedge, falls at posedge
 
@@ -58,7 +67,7 @@ module tb_sequencer;
     logic        clk = 1'b0, rst_n, req;
     logic [15:0] q, q_lat, dout;
     logic [3:0]  addr;
-    logic        dvalid, done, busy, sleep, hold, preset, stack_full, erase, pre_n, wl_en, sae;
+    logic        dvalid, done, busy, sleep, hold, preset, stack_full, erase, blclamp, pre_n, wl_en, sae;
     logic [15:0] pattern [0:15];
     string       trace_file, pattern_file;
     integer      fd;
@@ -83,9 +92,9 @@ module tb_sequencer;
         $readmemh(pattern_file, pattern);
         $timeformat(-12, 0, "", 0);
         fd = $fopen(trace_file, "w");
-        $fmonitor(fd, "%t %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b", $realtime,
+        $fmonitor(fd, "%t %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b", $realtime,
                   clk, rst_n, req, q, dout, dvalid, done, busy, sleep, hold, preset,
-                  stack_full, erase, pre_n, addr, wl_en, sae);
+                  stack_full, erase, blclamp, pre_n, addr, wl_en, sae);
 
         rst_n = 1'b0; req = 1'b0;
         #20 req = 1'b1;                                 // rises during reset: not accepted
@@ -146,7 +155,7 @@ def write_if_changed(path, text):
         path.write_text(text)
 
 
-def simulate(tag, params):
+def simulate(tag, params, rtl=RTL):
     """Compile and run the testbench with params; return the trace text."""
     iverilog, vvp = tool("iverilog"), tool("vvp")
     write_if_changed(TB, TB_TEXT)
@@ -156,7 +165,7 @@ def simulate(tag, params):
     binary, trace = out / "tb.vvp", out / "trace.txt"
     defines = [f"-Ptb_sequencer.{k}={v}" for k, v in params.items()]
     subprocess.run([iverilog, "-g2012", "-Wall", "-Wno-timescale", "-s", "tb_sequencer",
-                    *defines, "-o", str(binary), str(RTL), str(TB)],
+                    *defines, "-o", str(binary), str(rtl), str(TB)],
                    check=True, capture_output=True, text=True)
     run = subprocess.run([vvp, "-n", str(binary), f"+trace={trace}", f"+pattern={PATTERN}"],
                          capture_output=True, text=True, timeout=120)
@@ -202,9 +211,9 @@ def state(row):
 
 
 IDLE = dict(dout=0, dvalid=0, done=0, busy=0, sleep=1, hold=1, preset=0, stack_full=0,
-            erase=0, pre_n=0, addr=0, wl_en=0, sae=0)
+            erase=0, blclamp=1, pre_n=1, addr=0, wl_en=0, sae=0)
 RESET = dict(IDLE, busy=1)
-RUN = dict(IDLE, busy=1, sleep=0, hold=0)
+RUN = dict(IDLE, busy=1, sleep=0, hold=0, blclamp=0)
 
 
 def harvest_cycles(p, words):
@@ -215,23 +224,23 @@ def harvest_cycles(p, words):
         cycles.append((label, first, second or first))
 
     for i in range(p["START_CYCLES"]):
-        add(f"start[{i}]", dict(RUN, preset=1, hold=1))
+        add(f"start[{i}]", dict(RUN, preset=1, hold=1, blclamp=1))
     for i in range(p["WAKE_CYCLES"]):
-        add(f"wake[{i}]", dict(RUN, hold=int(i < p["HOLD_CYCLES"])))
+        add(f"wake[{i}]", dict(RUN, hold=int(i < p["HOLD_CYCLES"]), blclamp=1))
     for i in range(p["RELEASE_CYCLES"]):
-        add(f"release[{i}]", dict(RUN, stack_full=1))
+        add(f"release[{i}]", dict(RUN, stack_full=1, blclamp=int(i < CLAMP_OPEN), pre_n=int(i < FIRST_PRECHARGE)))
     rows = p["ROWS"]
     for r in range(rows):
         nxt = 0 if r == rows - 1 else r + 1
-        a = dict(RUN, stack_full=1, pre_n=1, wl_en=1, addr=r)
+        a = dict(RUN, stack_full=1, wl_en=1, addr=r)
         add(f"row{r}.A", a, dict(a, sae=1))
-        b = dict(RUN, stack_full=1, addr=r, dvalid=1, dout=words[r])
+        b = dict(RUN, stack_full=1, pre_n=0, addr=r, dvalid=1, dout=words[r])
         add(f"row{r}.B", b, dict(b, addr=nxt))
-    add("erase_prep", dict(RUN, preset=1, pre_n=1))
+    add("erase_prep", dict(RUN, preset=1))
     for i in range(p["ERASE_CYCLES"]):
-        add(f"erase[{i}]", dict(RUN, hold=1, erase=1, preset=1, pre_n=1))
+        add(f"erase[{i}]", dict(RUN, hold=1, erase=1, preset=1, blclamp=1))
     for i in range(p["DISCHARGE_CYCLES"]):
-        add(f"discharge[{i}]", dict(RUN, sleep=1, hold=1, erase=1, pre_n=1))
+        add(f"discharge[{i}]", dict(RUN, sleep=1, hold=1, erase=1, blclamp=1))
     add("done", dict(IDLE, done=1))
     add("idle", IDLE)
     return cycles
@@ -240,9 +249,9 @@ def harvest_cycles(p, words):
 def reset_cycles(p):
     cycles = []
     for i in range(p["START_CYCLES"] + p["ERASE_CYCLES"]):
-        cycles.append((f"reset_erase[{i}]", dict(RUN, hold=1, preset=1, erase=1, pre_n=1)))
+        cycles.append((f"reset_erase[{i}]", dict(RUN, hold=1, preset=1, erase=1, blclamp=1)))
     for i in range(p["DISCHARGE_CYCLES"]):
-        cycles.append((f"reset_discharge[{i}]", dict(RUN, sleep=1, hold=1, erase=1, pre_n=1)))
+        cycles.append((f"reset_discharge[{i}]", dict(RUN, sleep=1, hold=1, erase=1, blclamp=1)))
     for i in range(3):
         cycles.append((f"idle_after_reset[{i}]", IDLE))  # done does not pulse
     return [(label, v, v) for label, v in cycles]
@@ -280,9 +289,16 @@ def check(text, p, words=WORDS, harvests=3, completed=2, resets=2):
             errors.append(f"{t} ps: dout {s['dout']:#06x} while dvalid 0")
         if s["sae"] and not s["wl_en"]:
             errors.append(f"{t} ps: sae without wl_en")
+        # the clamp under precharge shorts VDDA to VSS; floating cells need the clamp
+        if s["blclamp"] and not s["pre_n"]:
+            errors.append(f"{t} ps: blclamp 1 with pre_n 0")
+        if s["hold"] and not s["blclamp"]:
+            errors.append(f"{t} ps: hold 1 with blclamp 0")
         if i == 0:
             continue
         prev = state(tr.rows[i - 1])
+        if s["wl_en"] and not prev["wl_en"] and prev["pre_n"] != 0:
+            errors.append(f"{t} ps: wl_en rose without a precharge cycle before it")
         if prev["addr"] != s["addr"] and (prev["wl_en"] or s["wl_en"]) and row["rst_n"] == "1":
             errors.append(f"{t} ps: addr changed {prev['addr']}->{s['addr']} with wl_en high")
         # each change on its own clock edge (or at an asynchronous reset)
@@ -353,6 +369,114 @@ def check(text, p, words=WORDS, harvests=3, completed=2, resets=2):
     return errors
 
 
+# ---- planted bugs --------------------------------------------------------------------
+
+# name: (patch, text the trace check reports, text the logic bench reports)
+PLANTED = {
+    "blclamp_stuck_low": ("""\
+Deliberate test bug: BLCLAMP stuck low, in reset and in every phase.
+Planted by tests/test_sequencer.py in a copy of the RTL; never apply it to the tree.
+The bitlines float through the start and the wake.
+
+--- rtl/harvest_sequencer.sv
++++ rtl/harvest_sequencer.sv
+@@ -155,3 +155,3 @@
+             after_reset <= 1'b1;
+-            {busy, sleep, hold, preset, stack_full, erase, blclamp, pre_n, wl_en} <= 9'b1110_0011_0;
++            {busy, sleep, hold, preset, stack_full, erase, blclamp, pre_n, wl_en} <= 9'b1110_0001_0;
+             done        <= 1'b0;
+@@ -165,3 +165,3 @@
+             {busy, sleep, hold, preset, stack_full, erase, blclamp, pre_n, wl_en}
+-                        <= {busy_d, sleep_d, hold_d, preset_d, stack_d, erase_d, clamp_d, pre_n_d, wl_d};
++                        <= {busy_d, sleep_d, hold_d, preset_d, stack_d, erase_d, 1'b0, pre_n_d, wl_d};
+             done        <= (state == S_DISCH) && last && !after_reset;
+""",
+        "hold 1 with blclamp 0", "expected blclamp 1 (got 0)"),
+    "blclamp_falls_late": ("""\
+Deliberate test bug: BLCLAMP falls one edge late, in release cycle 2.
+Planted by tests/test_sequencer.py in a copy of the RTL; never apply it to the tree.
+The clamp then opens at the same edge as the first precharge.
+
+--- rtl/harvest_sequencer.sv
++++ rtl/harvest_sequencer.sv
+@@ -136,3 +136,3 @@
+             S_WAKE:    begin hold_d = (int'(cnt_d) < HOLD_CYCLES); clamp_d = 1'b1; end
+-            S_RELEASE: begin stack_d = 1'b1; clamp_d = (cnt_d == '0); pre_n_d = (int'(cnt_d) < 2); end
++            S_RELEASE: begin stack_d = 1'b1; clamp_d = (int'(cnt_d) < 2); pre_n_d = (int'(cnt_d) < 2); end
+             S_READ:    begin stack_d = 1'b1; pre_n_d = !phase_b_d; wl_d = !phase_b_d; end
+""",
+        "release[1]", "release[1] early: expected blclamp 0 (got 1)"),
+    "precharge_in_wake": ("""\
+Deliberate test bug: PRE_N low through the wake, as before the clamp.
+Planted by tests/test_sequencer.py in a copy of the RTL; never apply it to the tree.
+Precharge then runs against the bitline clamps.
+
+--- rtl/harvest_sequencer.sv
++++ rtl/harvest_sequencer.sv
+@@ -135,3 +135,3 @@
+             S_START:   begin hold_d = 1'b1; preset_d = 1'b1; clamp_d = 1'b1; end
+-            S_WAKE:    begin hold_d = (int'(cnt_d) < HOLD_CYCLES); clamp_d = 1'b1; end
++            S_WAKE:    begin hold_d = (int'(cnt_d) < HOLD_CYCLES); clamp_d = 1'b1; pre_n_d = 1'b0; end
+             S_RELEASE: begin stack_d = 1'b1; clamp_d = (cnt_d == '0); pre_n_d = (int'(cnt_d) < 2); end
+""",
+        "blclamp 1 with pre_n 0", "BLCLAMP high with PRE_N low"),
+    "precharge_with_clamp_opening": ("""\
+Deliberate test bug: PRE_N falls one edge early, in release cycle 1.
+Planted by tests/test_sequencer.py in a copy of the RTL; never apply it to the tree.
+The first precharge then starts at the edge that opens the clamp.
+
+--- rtl/harvest_sequencer.sv
++++ rtl/harvest_sequencer.sv
+@@ -136,3 +136,3 @@
+             S_WAKE:    begin hold_d = (int'(cnt_d) < HOLD_CYCLES); clamp_d = 1'b1; end
+-            S_RELEASE: begin stack_d = 1'b1; clamp_d = (cnt_d == '0); pre_n_d = (int'(cnt_d) < 2); end
++            S_RELEASE: begin stack_d = 1'b1; clamp_d = (cnt_d == '0); pre_n_d = (int'(cnt_d) < 1); end
+             S_READ:    begin stack_d = 1'b1; pre_n_d = !phase_b_d; wl_d = !phase_b_d; end
+""",
+        "release[1]", "release[1] early: expected pre_n 1 (got 0)"),
+}
+
+
+def patched(text, patch):
+    """text with the hunks of a one-file unified diff applied; each old block must occur once."""
+    hunks = re.split(r"(?m)^@@ [^\n]* @@\n", patch)[1:]
+    assert hunks, "the patch holds no hunk"
+    for hunk in hunks:
+        old = [line[1:] for line in hunk.splitlines() if line[:1] in (" ", "-")]
+        new = [line[1:] for line in hunk.splitlines() if line[:1] in (" ", "+")]
+        before, after = "\n".join(old) + "\n", "\n".join(new) + "\n"
+        assert text.count(before) == 1, f"a hunk matches {text.count(before)} places, not one:\n{before}"
+        text = text.replace(before, after)
+    return text
+
+
+def planted_rtl(name):
+    """A copy of the RTL with one planted bug; its patch is written to tests/cases/sequencer/."""
+    patch = CASES / f"{name}.patch"
+    write_if_changed(patch, PLANTED[name][0])
+    folder = BUILD / "planted" / name
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / RTL.name
+    target.write_text(patched(RTL.read_text(), patch.read_text()))
+    return target
+
+
+def logic_bench(tag, rtl):
+    """Failure count and log of benches/sequencer_tb.sv around the model with this RTL."""
+    assert MODEL_PARAMS.is_file(), f"no model parameters at {MODEL_PARAMS}"
+    folder = BUILD / "logic_bench" / tag
+    folder.mkdir(parents=True, exist_ok=True)
+    binary = folder / "sequencer_tb.vvp"
+    subprocess.run([tool("iverilog"), "-g2012", "-Wall", "-Wno-timescale", "-s", "sequencer_tb", "-o", str(binary),
+                    str(LOGIC_BENCH), str(MODEL), str(rtl)], check=True, capture_output=True, text=True)
+    run = subprocess.run([tool("vvp"), "-n", str(binary), f"+params={MODEL_PARAMS}"], cwd=folder,
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    found = re.findall(r"^failures = (\d+)$", run.stdout, re.M)
+    assert len(found) == 1, f"the logic bench printed {len(found)} failure counts:\n{run.stdout[-2000:]}"
+    return int(found[0]), run.stdout
+
+
 # ---- tests --------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
@@ -406,6 +530,37 @@ def test_preset_with_stack_full_fails(default_trace):
     assert done
     errors = check("\n".join(lines), DEFAULTS)
     assert any("preset and stack_full" in e for e in errors), errors[:5]
+
+
+def test_clamp_under_precharge_fails(default_trace):
+    """blclamp forced high in an event where pre_n is low must fail."""
+    i_clamp, i_pre = 1 + SIGNALS.index("blclamp"), 1 + SIGNALS.index("pre_n")
+    lines, done = [], False
+    for line in default_trace.splitlines():
+        fields = line.split()
+        if not done and len(fields) == len(SIGNALS) + 1 and fields[i_pre] == "0":
+            fields[i_clamp] = "1"
+            line, done = " ".join(fields), True
+        lines.append(line)
+    assert done
+    errors = check("\n".join(lines), DEFAULTS)
+    assert any("blclamp 1 with pre_n 0" in e for e in errors), errors[:5]
+
+
+def test_logic_bench_passes_the_rtl():
+    failures, log = logic_bench("rtl", RTL)
+    assert failures == 0, log[-3000:]
+
+
+@pytest.mark.parametrize("name", sorted(PLANTED))
+def test_planted_bug_fails(name):
+    """Both the trace check and the logic bench must catch each planted bug."""
+    _, trace_text, bench_text = PLANTED[name]
+    rtl = planted_rtl(name)
+    errors = check(simulate(f"planted_{name}", DEFAULTS, rtl), DEFAULTS)
+    assert any(trace_text in e for e in errors), errors[:5]
+    failures, log = logic_bench(name, rtl)
+    assert failures > 0 and bench_text in log, log[-3000:]
 
 
 def test_yosys_synthesis():

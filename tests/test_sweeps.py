@@ -66,15 +66,16 @@ def test_every_crossing_differs_from_the_locked_corners():
 # Entropy attempts
 # ------------------------------------------------------------------------------
 def test_feed_variant_changes_both_feeds_only():
-    text = entropy_attempts.feed_variant(215)
+    text = entropy_attempts.feed_variant(76.2)
     original = (ROOT / "circuits" / "stack_bias.spice").read_text()
     changed = [(a, b) for a, b in zip(original.splitlines(), text.splitlines()) if a != b]
     assert len(changed) == 2
-    assert all("l=215u" in new and "l=73u" in old for old, new in changed)
+    assert any("l=76.20u" in new and "l=24.33u" in old for old, new in changed)
+    assert any("l=38.12u" in new and "l=12.17u" in old for old, new in changed)
 
 
 def test_feed_variant_fails_without_the_feeds(monkeypatch):
-    monkeypatch.setattr(entropy_attempts, "FEED_LENGTH_UM", 74)
+    monkeypatch.setattr(entropy_attempts, "FEED_LENGTHS_UM", {"xrn": 24.34, "xrp": 12.17})
     with pytest.raises(entropy_attempts.AttemptError):
         entropy_attempts.feed_variant(215)
 

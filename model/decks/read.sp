@@ -28,7 +28,7 @@ vwl   vdda vdda_wl 0
 vpre   pre_n_in 0 pwl(0 0 2n 0 2.1n {vdd} 8.5n {vdd} 8.6n 0)
 vsel3  sel3_in  0 pwl(0 0 2.5n 0 2.6n {vdd} 8.5n {vdd} 8.6n 0)
 vsae   sae_in   0 pwl(0 0 7.5n 0 7.6n {vdd} 8.5n {vdd} 8.6n 0)
-verase erase    0 0
+vclamp blclamp  0 0
 xbpre   pre_n pre_n_in vdd vss sg13g2_buf_1
 xbsel3  sel3  sel3_in  vdd vss sg13g2_buf_1
 xbsae   sae   sae_in   vdd vss sg13g2_buf_1
@@ -89,7 +89,7 @@ cwl15  wl15  0 18f
 cbl  bl  0 20f
 cblb blb 0 20f
 
-xpre bl blb pre_n erase vdda vss precharge
+xpre bl blb pre_n blclamp vdda vss precharge
 xsa  bl blb sae q vdda vss sense_amp
 xq   q_load q vdd vss sg13g2_buf_1
 

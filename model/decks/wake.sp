@@ -63,24 +63,24 @@ xstack15 vddc15 vssc15 stack_p stack_n hold vdda      vss row_stack
 * ------------------------------------------------------------------------------
 * Row loads
 * ------------------------------------------------------------------------------
-* Row 0 carries its 16 cells, bitlines on VDDA and wordlines low as under
-* precharge. The other stacks load the bias lines with their gates only.
-xc0  vdda vdda vss vddc0 vssc0 vdda vss ns_cell
-xc1  vdda vdda vss vddc0 vssc0 vdda vss ns_cell
-xc2  vdda vdda vss vddc0 vssc0 vdda vss ns_cell
-xc3  vdda vdda vss vddc0 vssc0 vdda vss ns_cell
-xc4  vdda vdda vss vddc0 vssc0 vdda vss ns_cell
-xc5  vdda vdda vss vddc0 vssc0 vdda vss ns_cell
-xc6  vdda vdda vss vddc0 vssc0 vdda vss ns_cell
-xc7  vdda vdda vss vddc0 vssc0 vdda vss ns_cell
-xc8  vdda vdda vss vddc0 vssc0 vdda vss ns_cell
-xc9  vdda vdda vss vddc0 vssc0 vdda vss ns_cell
-xc10 vdda vdda vss vddc0 vssc0 vdda vss ns_cell
-xc11 vdda vdda vss vddc0 vssc0 vdda vss ns_cell
-xc12 vdda vdda vss vddc0 vssc0 vdda vss ns_cell
-xc13 vdda vdda vss vddc0 vssc0 vdda vss ns_cell
-xc14 vdda vdda vss vddc0 vssc0 vdda vss ns_cell
-xc15 vdda vdda vss vddc0 vssc0 vdda vss ns_cell
+* Row 0 carries its 16 cells, with bitlines on VSS as under the bitline clamp
+* and wordlines low. The other stacks load the bias lines with their gates only.
+xc0  vss  vss  vss vddc0 vssc0 vdda vss ns_cell
+xc1  vss  vss  vss vddc0 vssc0 vdda vss ns_cell
+xc2  vss  vss  vss vddc0 vssc0 vdda vss ns_cell
+xc3  vss  vss  vss vddc0 vssc0 vdda vss ns_cell
+xc4  vss  vss  vss vddc0 vssc0 vdda vss ns_cell
+xc5  vss  vss  vss vddc0 vssc0 vdda vss ns_cell
+xc6  vss  vss  vss vddc0 vssc0 vdda vss ns_cell
+xc7  vss  vss  vss vddc0 vssc0 vdda vss ns_cell
+xc8  vss  vss  vss vddc0 vssc0 vdda vss ns_cell
+xc9  vss  vss  vss vddc0 vssc0 vdda vss ns_cell
+xc10 vss  vss  vss vddc0 vssc0 vdda vss ns_cell
+xc11 vss  vss  vss vddc0 vssc0 vdda vss ns_cell
+xc12 vss  vss  vss vddc0 vssc0 vdda vss ns_cell
+xc13 vss  vss  vss vddc0 vssc0 vdda vss ns_cell
+xc14 vss  vss  vss vddc0 vssc0 vdda vss ns_cell
+xc15 vss  vss  vss vddc0 vssc0 vdda vss ns_cell
 cvddc0  vddc0  vss 10f
 cvssc0  vssc0  vss 10f
 cvddc1  vddc1  vss 10f

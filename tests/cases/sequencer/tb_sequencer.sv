@@ -13,7 +13,7 @@ module tb_sequencer;
     logic        clk = 1'b0, rst_n, req;
     logic [15:0] q, q_lat, dout;
     logic [3:0]  addr;
-    logic        dvalid, done, busy, sleep, hold, preset, stack_full, erase, pre_n, wl_en, sae;
+    logic        dvalid, done, busy, sleep, hold, preset, stack_full, erase, blclamp, pre_n, wl_en, sae;
     logic [15:0] pattern [0:15];
     string       trace_file, pattern_file;
     integer      fd;
@@ -38,9 +38,9 @@ module tb_sequencer;
         $readmemh(pattern_file, pattern);
         $timeformat(-12, 0, "", 0);
         fd = $fopen(trace_file, "w");
-        $fmonitor(fd, "%t %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b", $realtime,
+        $fmonitor(fd, "%t %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b %b", $realtime,
                   clk, rst_n, req, q, dout, dvalid, done, busy, sleep, hold, preset,
-                  stack_full, erase, pre_n, addr, wl_en, sae);
+                  stack_full, erase, blclamp, pre_n, addr, wl_en, sae);
 
         rst_n = 1'b0; req = 1'b0;
         #20 req = 1'b1;                                 // rises during reset: not accepted

@@ -1,0 +1,1 @@
+* array_core of the offsets table tests, read only for its digest

@@ -1,0 +1,23 @@
+* array_core, written by the coupling tests
+.subckt array_core BL0 BL1 BLB0 BLB1 WL0 VDDA VSS
+Xxr0c0a xr0c0_qb xr0c0_q vssc0 VSS sg13_lv_nmos w=0.3u l=0.13u
+Xxr0c0b xr0c0_q xr0c0_qb vssc0 VSS sg13_lv_nmos w=0.3u l=0.13u
+Xxr0c1a xr0c1_qb xr0c1_q vssc0 VSS sg13_lv_nmos w=0.3u l=0.13u
+Xxr0c1b xr0c1_q xr0c1_qb vssc0 VSS sg13_lv_nmos w=0.3u l=0.13u
+Cw0 xr0c0_q xr0c0_qb 276.7e-18
+Cw1 xr0c1_q xr0c1_qb 276.7e-18
+Cw2 xr0c0_q BLB0 56.27e-18
+Cw3 xr0c0_qb BL0 56.27e-18
+Cw4 xr0c0_q BL0 38.97e-18
+Cw5 xr0c0_qb BLB0 38.97e-18
+Cw6 xr0c1_q BLB1 56.27e-18
+Cw7 xr0c1_qb BL1 56.27e-18
+Cw8 xr0c1_q BL1 38.97e-18
+Cw9 xr0c1_qb BLB1 38.97e-18
+Cw10 xr0c0_q vddc0 374.0e-18
+Cw11 xr0c0_qb vddc0 374.0e-18
+Cw12 xr0c1_q vssc0 165.0e-18
+Cw13 xr0c1_qb vssc0 161.0e-18
+Cw14 xr0c1_q xr0c0_qb 2.85e-18
+Cw15 WL0 VSS 900.0e-18
+.ends array_core

@@ -1,0 +1,3 @@
+[tt]
+largest_offset_mv = "nan"
+largest_shift_mv = 0.1

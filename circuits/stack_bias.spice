@@ -1,10 +1,10 @@
 * ------------------------------------------------------------------------------
 * stack_bias.spice : wake bias of the row stacks
 * ------------------------------------------------------------------------------
-* The level-down replica is fifteen row stacks wide and fed twelve times a
-* row's wake current, the level-up one thirty row stacks wide and fed
-* twenty-four times, so each row passes 0.8 of its share of the feed (about
-* 0.9 uA at tt). When HOLD falls, the rising row rails couple into both lines
+* The level-down replica is 17.5 row stacks wide and fed twelve times a row's
+* wake current, the level-up one 35 row stacks wide and fed twenty-four times,
+* so each row passes 0.69 of its share of the feed (about 0.83 uA at tt), which
+* centres the wake row current in 0.3 to 2 uA from slow_cold to fast_hot. When HOLD falls, the rising row rails couple into both lines
 * through the stacks' gate overlap while the cells decide, and only the
 * replicas' transconductance, set by the feed, holds the drives. With replicas
 * of four row stacks at four times a row's current the drives moved 5.7 mV at
@@ -35,9 +35,8 @@ xprp  preset_n PRESET VDDA VDDA sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p
 xfsn  feedn STACK_FULL VDDA VDDA sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 12 uA at tt from about 0.85 V across 67 kOhm of rhigh
 xrn   feedn repn VSS rhigh w=0.5u l=24.33u
-* fifteen row stacks of 16 um in parallel, in the stacks' 1 um fingers so the
-* narrow-width threshold shift matches
-xrepn repn repn VSS VSS sg13_lv_nmos w=240u l=0.13u ng=240 as=46.1p ad=46.1p ps=336u pd=336u
+* 280 um in the stacks' 1 um fingers, so the narrow-width threshold shift matches
+xrepn repn repn VSS VSS sg13_lv_nmos w=280u l=0.13u ng=280 as=53.8p ad=53.8p ps=392u pd=392u
 * series switch; opens the replica from the line in full mode and preset
 xsn   STACK_N weak repn VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * rail switch; line to VDDA in full mode and preset, so VSSC sits firmly on VSS
@@ -49,10 +48,10 @@ xrsn  STACK_N weak VDDA VDDA sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.6
 * ------------------------------------------------------------------------------
 * Level-up replica
 * ------------------------------------------------------------------------------
-* thirty row stacks of 4 um in parallel, in the stacks' 1 um fingers; the slow
-* rise of VDDC at slow_cold moves STACK_P longest, so this side gets twice the
-* level-down replica's transconductance
-xrepp repp repp VDDA VDDA sg13_lv_pmos w=120u l=0.13u ng=120 as=23.9p ad=23.9p ps=175.5u pd=175.5u
+* 140 um in the stacks' 1 um fingers; the slow rise of VDDC at slow_cold moves
+* STACK_P longest, so this side gets twice the level-down replica's
+* transconductance
+xrepp repp repp VDDA VDDA sg13_lv_pmos w=140u l=0.13u ng=140 as=27.9p ad=27.9p ps=204.8u pd=204.8u
 * 24 uA at tt from about 0.85 V across 33 kOhm of rhigh
 xrp   repp feedp VSS rhigh w=0.5u l=12.17u
 * feed switch; open in full mode

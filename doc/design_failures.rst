@@ -266,9 +266,13 @@ the order it was met. A failure that is still open is also in signoff/pending.
        each access device leaves a different charge on its floating node as it
        turns off, by its own threshold. Nothing ties q to qb afterwards, and the
        nodes leak together over microseconds at tt, so the start keeps it.
-     - None found. Three recorded attempts (bitline clamp; every wordline at
-       VDDA until one cycle before HOLD falls; HOLD 200 ns longer) leave 17 to
-       32 mV at tt. The row stands in signoff/pending with its best figure.
+     - No full fix. The discharge clamp of STACK_N was made weak (0.15/0.5
+       um), so that the level-down stacks keep VSSC on VSS while the nodes
+       freeze: with 1 um the split at tt reached 64.5 mV (18.4 mV rms), with
+       0.15/0.5 um 20.5 mV (6.9 mV rms), and a VDDA clamp ten times weaker
+       changed nothing (58.5 mV), all in the harvest cut at HOLD release by
+       hand (tt, seed 1). Three recorded attempts (make hold-split-attempts)
+       miss 2 mV, and the row stands in signoff/pending.
    * - The neighbour shift read 0.44 mV at fast_hot against 0.3 mV.
      - Each n-well tie left a gap in the poly shield between the columns,
        through which the pull-up gates of neighbouring cells coupled by

@@ -105,10 +105,13 @@ The harvest of the tt run, sample 1, is shown below (VDDA, the stack lines, the
 rails of row 3, one cell of row 3, its wordline and Q0). Time counts from REQ;
 the pulse before it is the reset erase. The cells of row 3 separate once HOLD
 falls, the rails go to VDDA and VSS at STACK_FULL, and the read of row 3 moves
-Q0. While HOLD clamps the rails, the n-well of the row is clamped with them, so
-q and qb stay together through the VDDA ramp; they start apart only by the
-mismatched leakage of the access devices from the precharged bitlines (at most
-29 mV at HOLD release in the CI run). While the macro is gated, VSSC floats at
+Q0. While HOLD clamps the rails, the n-well of the row is clamped with them and
+the bitlines sit at VSS, so neither the VDDA ramp nor the bitlines move q and
+qb apart. They start apart by the charge that each access device left on its
+floating node when the wordlines fell with VDDA in the previous discharge, in
+proportion to its own threshold (at most 21.7 mV at HOLD release in the CI run,
+6.8 to 7.5 mV rms at tt and slow_cold, 1.1 to 1.2 mV rms at fast_hot, against a
+project limit of 2 mV that stays open). While the macro is gated, VSSC floats at
 about -0.1 V after the collapse of VDDA, which is below the forward conduction
 of the n+ junctions.
 
@@ -119,7 +122,7 @@ of the n+ junctions.
 
 The figures in the following table hold over tt (1.2 V, 27 C), slow_cold (ss,
 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives), with
-mismatch samples 1 and 2. They come from the CI run recorded in the README (commit 2c14fc8)
+mismatch samples 1 and 2. They come from the CI run recorded in the README (commit 2a0e0b6)
 (``.ci/run`` on a clean clone, ``signoff run signoff/entropy_array.toml`` and
 ``signoff run signoff/array_core.toml``). Harvests simulate the extracted array
 (Magic, capacitance only) with schematic periphery and the kit's n-well diode on
@@ -129,17 +132,19 @@ the six harvest runs unless the row says otherwise.
 =====================================  =======  =======  =======  ====  ==========================  ==================
 Parameter                              Min      Typ      Max      Unit  Level                       Limit
 =====================================  =======  =======  =======  ====  ==========================  ==================
-enable to 256 latched bits             950.23   950.31   950.53   ns    extracted array             at most 1500
+enable to 256 latched bits             950.23   950.31   950.60   ns    extracted array             at most 1500
 wordline to latched data, worst row    4.96     4.97     5.05     ns    extracted array             at most 6
-energy per harvest (tt only)           40.8     41.2     41.2     pJ    transistors                 at most 140
-gated standby (fast_hot only)          .        13.3     .        nA    transistors                 at most 100
+energy per harvest (tt only)           58.5     58.5     58.7     pJ    transistors                 at most 140
+gated standby (fast_hot only)          .        13.7     .        nA    transistors                 at most 100
 bit, read errors and read flips        0        0        0              extracted array             0
-ones among the 256 power-up bits       0.480    0.496    0.523          extracted array             0.35 to 0.65
-largest systematic cell offset         0.19     0.26     0.33     mV    extracted array, nominal    at most 1
-wake row current                       0.357    0.795    1.73     uA    schematic (model deck)      0.3 to 2
-stack bias settling from VDDA at 95 %  25.9     26.0     34.5     ns    extracted array             at most 100
-stack bias current, full mode          0.019    0.020    0.112    uA    schematic (model deck)      under 1
-VDDA charge time constant              3.02     4.90     10.52    ns    schematic (model deck)
+ones among the 256 power-up bits       0.488    0.520    0.535          extracted array             0.35 to 0.65
+largest systematic cell offset         0.035    0.052    0.133    mV    extracted array, nominal    at most 1
+largest q - qb at HOLD release         3.0      20.5     21.7     mV    extracted array             at most 2 (open)
+stack drive move while deciding        1.80     1.80     2.47     mV    extracted array             at most 5
+wake row current                       0.312    0.836    1.93     uA    schematic (model deck)      0.3 to 2
+stack bias settling from VDDA at 95 %  27.4     27.4     56.2     ns    extracted array             at most 100
+stack bias current, full mode          0.024    0.024    0.218    uA    schematic (model deck)      under 1
+VDDA charge time constant              3.48     5.57     11.81    ns    schematic (model deck)
 harvest latency, model                 950.09   950.13   950.24   ns    model
 =====================================  =======  =======  =======  ====  ==========================  ==================
 
@@ -168,14 +173,19 @@ the tt run, sample 1, are shown against the noise below.
 
 .. image:: offsets_noise.png
 
-The estimate from the CI run (commit 2c14fc8) is 0.0984 bit per cell at the
-worst corner (slow_cold, sample 1), 0.106 bit at tt and 0.117 bit at fast_hot
+The estimate from the CI run (commit 2a0e0b6) is 0.0958 bit per cell at the
+worst corner (slow_cold, sample 1), 0.103 bit at tt and 0.114 bit at fast_hot
 (sample 1), against the stretch figure of at least 0.08 bit. Beside it the bench
-prints the drawn-cell estimate, the same average with the fitted Gaussian moved by
-the largest systematic offset that the balance bench found on the extracted array
-at that corner (0.26, 0.33 and 0.19 mV at tt, slow_cold and fast_hot): 0.0986,
-0.107 and 0.117 bit, also estimates. The systematic offset is small against the
-mismatch, so the two agree within 0.2 %. The trip offsets spread with
+prints a lower bound of the drawn-cell estimate: the same average with the fitted
+Gaussian moved away from zero by the largest cell offset plus the largest
+neighbour shift that the balance bench found on the extracted array at that
+corner (0.052, 0.133 and 0.035 mV at tt, slow_cold and fast_hot), which gives
+0.1029, 0.0957 and 0.1136 bit, also estimates. The fitted mean is itself the
+mean of 256 samples, so the offset is applied in the direction that lowers the
+figure. The systematic offset is small against the mismatch, so bound and
+estimate agree within 0.1 %. Neither includes the split that each cell carries
+at HOLD release (section 4), which adds an offset of its own of 6.8 to 7.5 mV
+rms at tt and slow_cold. The trip offsets spread with
 about 17 mV rms against 3.1 to 3.7 mV of rms noise, so most cells lean strongly
 to one state. The estimate has no term for the time that a cell
 spends near its trip point on starved rails, which is the mechanism of the
@@ -184,8 +194,9 @@ published cell.
 Long records come from the model. ``make records SEED=7 HARVESTS=4000`` runs
 4000 harvests (1,024,000 bits) of the real-number model at the chosen corner,
 with offsets drawn once from the fitted Gaussian of that corner and noise drawn
-anew for every harvest, and estimates the most-common-value min-entropy of NIST
-SP 800-90B (section 6.3.1) of each cell's sequence and of the serial stream
+anew for every harvest, and estimates the most-common-value min-entropy of
+Recommendation for the Entropy Sources Used for Random Bit Generation (section
+6.3.1) of each cell's sequence and of the serial stream
 (model/records_entropy.py). The cutoffs of the repetition-count and
 adaptive-proportion tests (section 4.4) follow from the claimed min-entropy. The
 records of the following table both come from the model, not from transistors,
@@ -224,12 +235,14 @@ III.A) in two ways.
 ----------------
 
 The specification asks for a mean estimated min-entropy of at least twice that
-of a plain 6T cell of equal area at the worst corner. The CI run gives 1.036
-(slow_cold, sample 2), with a best figure of 1.073 (fast_hot, sample 1). The row stays printed as unmet and is out of reach by
-analysis and three recorded attempts (doc/entropy_attempts.rst, rerun by ``make
-entropy-attempts``): the first-cut sizes (1.036 to 1.073), the pair length
-doubled with the plain cell at the same lengths (1.005 to 1.067), and the wake
-row current swept from 1 uA to 0.03 uA (1.028 to 1.082), from their last rerun.
+of a plain 6T cell of equal area at the worst corner. The CI run (commit
+2a0e0b6) gives 1.028 (tt, sample 1), with a best figure of 1.126 (fast_hot,
+sample 2). The row stays printed as unmet and is out of reach by analysis and
+three recorded attempts (doc/entropy_attempts.rst, rerun by ``make
+entropy-attempts`` with the present cells and bias): the first-cut sizes (1.028
+to 1.118), the pair length doubled with the plain cell at the same lengths
+(0.992 to 1.063), and the wake row current swept from about 0.6 uA to 0.03 uA
+(1.018 to 1.117).
 Each attempt's record is in doc/attempts/. Trip offset and kT/C
 noise both scale as one over the root of device area, neither moves with the
 rail width, and a plain cell of equal area decides near weak inversion too, on
@@ -282,13 +295,14 @@ the model against the transistors at every corner and sample is shown below.
 
 .. image:: model_latency.png
 
-The model agrees with the transistors within 0.014 % to 0.031 % (limit 15 %) in
-the CI run of commit 2c14fc8, because the latency is set by the sequencer's counts
+The model agrees with the transistors within 0.014 % to 0.038 % (limit 15 %) in
+the CI run of commit 2a0e0b6, because the latency is set by the sequencer's counts
 and the model carries the sequencer RTL itself, so this agreement holds by
-construction. Its energy is 36.0 pJ against 41.2 pJ on the transistors at tt,
-sample 1 (25.7 against 29.8 pJ at slow_cold and 54.9 against 60.6 pJ at
-fast_hot, sample 1). The model's block decks carry no n-well diode on VDDC and
-no dummy ring.
+construction. Its energy is 74.6 pJ against 58.5 pJ on the transistors at tt,
+sample 1 (46.0 against 38.9 pJ at slow_cold and 134.7 against 94.9 pJ at
+fast_hot, sample 1). It overestimates since the stack bias feeds were raised,
+and no row judges it yet. The model's block decks carry no n-well diode on VDDC
+and no dummy ring.
 
 11. Verification
 ----------------
@@ -309,21 +323,20 @@ model parameter rows        model command bench                                s
 sequencer bench and reset   self-checking bench and reset test in Icarus       logic
 flow rows                   stock OpenROAD flow, slow and fast Liberty         logic
 balance rows                balance bench: offsets and neighbour shifts        extracted array, nominal
+coupling rows               coupling bench on the extraction                   extracted array
 own rule scripts            LU.b, LU.a and wide-metal spacing on the GDS       layout
 ==========================  =================================================  ==========================
 
-Six faults are planted as patches applied to a copy: a header gate driver on
+Seven faults are planted as patches applied to a copy: a header gate driver on
 VDDA (fails standby), a tie loop that steps by the array width (fails the kit's
 DRC and, as a second fault, the own LU.b script), STACK_FULL's polarity swapped
 at stack_bias (fails the model bench's row current), a wake counter one bit too
-narrow (fails the sequencer bench) and a cross-coupling strap of the bit cell
-started 0.2 um off its image (fails the balance bench's cell offset).
-
-The balance bench's neighbour shift reads 0.44 mV at fast_hot against the
-project's own limit of 0.3 mV and is listed as open. It is 0.07 mV at tt and
-0.03 mV at slow_cold.
+narrow (fails the sequencer bench), a cross-coupling strap of the bit cell
+started 0.2 um off its image (fails the balance bench's cell offset) and the
+upper half of one n-well tie's poly ring left out (fails the coupling bench's
+neighbour coupling).
 
 The curves of this datasheet are regenerated by ``make datasheet`` from the
 sign-off runs of the tree (scripts/datasheet_plots.py); the present ones come
-from the CI run of commit 2c14fc8, copied to build/ci_run, and the layout plots by
+from the CI run of commit 2a0e0b6, copied to build/ci_run, and the layout plots by
 ``make layout`` and the flow.

@@ -1,6 +1,6 @@
-=====================================
+=======================================
 Entropy array design failures and fixes
-=====================================
+=======================================
 
 1. Failures met
 ===============

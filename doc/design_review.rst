@@ -488,7 +488,7 @@ first.
        discharge until release; precharge first runs in release.
      - Own row hold_split. The bitline leakage is gone, but the charge that
        each access device leaves on its node when the wordlines fall in the
-       discharge still splits the cells ({HOLD_SPLIT}). Three recorded
+       discharge still splits the cells (20.5 to 21.7 mV at tt and slow_cold, 3.0 to 4.5 mV at fast_hot in the CI run of commit 2a0e0b6). Three recorded
        attempts (make hold-split-attempts) miss 2 mV; listed in
        signoff/pending.
    * - G2
@@ -498,7 +498,7 @@ first.
      - A poly ring on VDDC around each tie, joined to the shields, with the
        cell 2.28 um wide.
      - Coupling bench: no capacitor between cells (0 aF). Balance bench
-       ({BALANCE}). Kit DRC clean, LVS matched, own LU.a worst 1.71 um. The
+       (CI run of commit 2a0e0b6: neighbour shift under 0.001 mV and cell offset at most 0.133 mV at every corner). Kit DRC clean, LVS matched, own LU.a worst 1.71 um. The
        ring_open fault (upper half of one ring left out, 1.35 aF) fails
        neighbour_coupling.
    * - G3
@@ -513,7 +513,7 @@ first.
        the wake instead of from a preset at VDDA. decide_after_settle keeps its definition and
        says that it is measured while HOLD clamps the rails.
      - With four-stack replicas 5.7 mV at tt and 6.9 mV at fast_hot (by hand,
-       seed 1); now {BIAS}. tests/test_harvest_measures.py gives the measure a
+       seed 1); now 1.80 to 2.47 mV over every corner and sample in the CI run of commit 2a0e0b6. tests/test_harvest_measures.py gives the measure a
        known answer and fails on a missing trace.
    * - G4
      - medium
@@ -523,7 +523,7 @@ first.
        toward whichever side lowers the estimate, and the figure is a lower
        bound.
      - tests/test_entropy_math.py, a fitted mean of either sign; the CI run
-       prints the bound at or below the schematic estimate ({BOUND}).
+       prints the bound at or below the schematic estimate (0.0957 to 0.1240 bit against 0.0958 to 0.1240 bit in the CI run of commit 2a0e0b6).
    * - G5
      - medium
      - The dummy column's straps put both diffusions of one device on a
@@ -540,7 +540,9 @@ first.
      - A test of the deck's text, and make balance-check with +2 mV planted
        on the gates of xr7c7.
      - tests/test_balance.py. make balance-check (tt, by hand) read
-       1.9905 mV at xr7c7 and -0.0005 mV at both row neighbours.
+       1.9905 mV at xr7c7 and -0.0005 mV at both row neighbours before the
+       ring and the new stack bias, and 1.894 mV on the final tree, outside
+       its 0.1 mV tolerance; listed in signoff/pending.
    * - G7
      - low
      - harvest_post.py did not read the log, so a failed measure could carry
@@ -586,7 +588,7 @@ reduced decks. The findings are listed in the table below.
        own row's VDDC - VSSC at that moment.
      - tests/test_harvest_measures.py gives the definition a known answer on
        a rising rail. The harvest prints each row's spread of decisions
-       beside its spread of separations ({SPREAD}).
+       beside its spread of separations (43.5 to 46.1 ns of decisions against 45.5 to 47.1 ns of separations at tt in the CI run of commit 2a0e0b6).
    * - H4
      - medium
      - A layout fault that reruns the balance bench costs about 11
@@ -594,4 +596,4 @@ reduced decks. The findings are listed in the table below.
      - The coupling bench reads the extraction in under a second, and the
        ring fault aims at its neighbour_coupling row. The strap fault stays
        on cell_offset.
-     - The whole run's core-minutes in the README ({CPU}).
+     - The whole run's core-minutes in the README (99.5 core-minutes and 21.3 minutes on 8 cores for the CI run of commit 2a0e0b6, against 146.3 before).

@@ -332,21 +332,22 @@ committed with the script). The record files are the form in which the
 sign-off reads an out-of-reach entry: one file per attempt.
 
 The last rerun (``make entropy-attempts``) was made with the point-symmetric
-bit cell, whose n-well is tied to VDDC, so the pull-ups of ns_half and
-ns_half_long now have their body on VDDC, and with plain_half widened to 3.1
-times ns_half's widths for the larger drawn cell. It gave the ratios in the
-following table. The tables of sections 2, 4 and 5 come from earlier runs,
-with the body of the pull-ups on VDDA and the plain cell at 2.1 times.
+bit cell at 2.28 um width, whose n-well is tied to VDDC, with plain_half widened
+to 3.18 times ns_half's widths for equal area, and with the stack bias of the
+present tree (replicas 17.5 and 35 row stacks wide, fed 12 and 24 uA at tt). It
+gave the ratios in the following table. The tables of sections 2, 4 and 5 come
+from earlier runs, with the body of the pull-ups on VDDA and the plain cell at
+2.1 times.
 
 =========  ================================  =========  =========
 Attempt    Runs                              Worst      Best
 =========  ================================  =========  =========
-1          tt (seeds 1, 2), slow_cold,       1.034      1.074
+1          tt (seeds 1, 2), slow_cold,       1.028      1.118
            fast_hot
-2          same                              1.002      1.057
-3          four feeds at tt, row_0u3 at      1.020      1.087
+2          same                              0.992      1.063
+3          four feeds at tt, row_0u3 at      1.018      1.117
            every corner
 =========  ================================  =========  =========
 
-Over every run of the three attempts the ratio lies between 1.002 and 1.087
+Over every run of the three attempts the ratio lies between 0.992 and 1.118
 against the limit of 2.

@@ -72,7 +72,7 @@ schematics.
 ![array_core layout](doc/array_core_layout.png)
 
 The picture is written from the GDS by `make layout` (scripts/plot_layout.py), here
-at commit 2c14fc8.
+at commit 2a0e0b6.
 
 ## 2. Harvest sequence
 
@@ -108,7 +108,7 @@ estimates from fixed-seed mismatch and `.noise`, because ngspice devices are sil
 in transient.
 
 The run behind the tables of this section is `.ci/run` on a clean clone of this
-tree (commit 2c14fc8, with the project's shared documents beside it, an empty HOME
+tree (commit 2a0e0b6, with the project's shared documents beside it, an empty HOME
 and CI=true), which calls `make test`. It ended with exit 0. It ran `signoff run
 signoff/entropy_array.toml` and `signoff run signoff/array_core.toml` side by side on
 8 cores, at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives)
@@ -118,53 +118,54 @@ capacitance only) with the periphery as schematics, and every harvest adds the k
 n-well diode on each row's VDDC, which the extraction leaves out. The sign-off's own
 tables label these netlists "schematic", although each run's cells.spice holds the
 extraction. Each figure is the worst of the runs that its row names. The macro's
-configuration ended with SIGNOFF OPEN, its only open row being entropy_ratio,
-recorded as out of reach. The array's configuration ended with SIGNOFF OPEN, its
-only open row being neighbour_shift at fast_hot. Only SIGNOFF PASS is signed off.
+configuration ended with SIGNOFF OPEN, its open rows being entropy_ratio, recorded
+as out of reach, and hold_split, listed after three recorded attempts. The array's
+configuration ended with SIGNOFF PASS. Only SIGNOFF PASS is signed off.
 
 | row | figure | limit | corners | level | result |
 |---|---|---|---|---|---|
-| entropy_ratio | 1.030 (slow_cold, sample 2), best 1.074 (fast_hot, sample 1) | at least 2 | all | schematic cells, estimate | missed, out of reach |
-| entropy_bits (stretch) | 0.0984 bit (slow_cold, sample 1) | at least 0.08 bit | all | schematic cells, estimate | met |
+| entropy_ratio | 1.028 (tt, sample 1), best 1.126 (fast_hot, sample 2) | at least 2 | all | schematic cells, estimate | missed, out of reach |
+| entropy_bits (stretch) | 0.0958 bit (slow_cold, sample 1) | at least 0.08 bit | all | schematic cells, estimate | met |
 | harvest_typical | 0 bit errors | 0 | tt | extracted array | met |
 | harvest_corners | 0 bit errors | 0 | all | extracted array | met |
 | read_errors | 0 | 0 | all | extracted array, schematic periphery | met |
 | read_flips | 0 | 0 | all | extracted array, schematic periphery | met |
 | wl_to_data | 5.05 ns (slow_cold, sample 2) | at most 6 ns | all | extracted array | met |
 | wl_to_data_stretch | 5.05 ns (slow_cold, sample 2) | at most 4 ns | all | extracted array | missed (stretch) |
-| enable_to_data | 950.5 ns (slow_cold, sample 2) | at most 1500 ns | all | extracted array | met |
-| energy | 41.2 pJ (sample 1) | at most 140 pJ | tt | transistors, extracted array | met |
-| standby | 13.3 nA (the 16 always-on receivers of Q draw 94.4 nA beside it) | at most 100 nA | fast_hot | transistors, extracted array | met |
-| model_latency | 0.031 % (slow_cold, sample 2) | at most 15 % | all | model against transistors | met |
+| enable_to_data | 950.6 ns (slow_cold, sample 2) | at most 1500 ns | all | extracted array | met |
+| energy | 58.7 pJ (sample 2) | at most 140 pJ | tt | transistors, extracted array | met |
+| standby | 13.7 nA | at most 100 nA | fast_hot | transistors, extracted array | met |
+| model_latency | 0.038 % (slow_cold, sample 2) | at most 15 % | all | model against transistors | met |
 | sequencer_bench | 0 failures | 0 | no corner | logic, Icarus | met |
 | sequencer_reset | 0 unknown outputs | 0 | no corner | logic, Icarus | met |
-| flow_slack_slow | 0.335 ns | at least 0 | slow Liberty, 5 % derate | routed block | met |
+| flow_slack_slow | 0.321 ns | at least 0 | slow Liberty, 5 % derate | routed block | met |
 | flow_slack_fast | 0.110 ns | at least 0 | fast Liberty, 5 % derate | routed block | met |
 | flow_violations | 0 | 0 | no corner | routed block | met |
 
 The drawn array's own configuration (signoff/array_core.toml) judges the array
-alone in the same run. The kit's DRC found no error and LVS matched. The balance
-bench (benches/balance.py) gives each cell's systematic power-up offset with
-nominal devices, as the differential gate offset that balances it, in mV at the
-cell, for all 256 cells at once. Its rows are the project's own.
+alone in the same run. The kit's DRC found no error and LVS matched (1992 devices,
+53 ports). The balance bench (benches/balance.py) gives each cell's systematic
+power-up offset with nominal devices, as the differential gate offset that
+balances it, in mV at the cell, for all 256 cells at once. The coupling bench
+(benches/coupling.py) reads the extraction and sums the capacitance between a
+cell's q or qb and every node of another cell, and between q, qb and each net.
+Their rows are the project's own.
 
 | row | figure | limit | result |
 |---|---|---|---|
 | array_read | 0 errors | 0 | met |
-| cell_offset | 0.33 mV (slow_cold, edge column); 0.26 mV at tt, 0.19 mV at fast_hot | at most 1 mV | met |
-| neighbour_shift | 0.44 mV (fast_hot); 0.067 mV at tt, 0.031 mV at slow_cold | at most 0.3 mV | missed at fast_hot, open |
+| cell_offset | 0.133 mV (slow_cold, edge column); 0.052 mV at tt, 0.035 mV at fast_hot | at most 1 mV | met |
+| neighbour_shift | under 0.001 mV at every corner | at most 0.3 mV | met |
+| neighbour_coupling | 0 aF (no capacitor between cells) | at most 0.5 aF | met |
+| pair_coupling_difference | 2.37 aF (q and qb to the wordlines of the rows above and below) | at most 5 aF | met |
 
-The largest offsets sit in the edge columns, next to the dummies. Inner columns
-read within a few hundredths of a mV of zero. The neighbour shift is measured on
-the odd columns with the even columns forced to one and then to zero. At
-fast_hot the forced neighbours swing while the cell is still near its trip
-point, and about 2.9 aF between a cell's q and its left neighbour's qb, where the
-pull-up gates face each other through the gap that the n-well tie leaves in the
-poly shield, moves the trip point by 0.44 mV. The row is listed in
-`signoff/pending`. The project's own rule scripts (`make rules`, the same run)
-found no LU.b violation (worst distance to a substrate tie 11.46 um), no LU.a
-violation (worst distance to an n-well tie 1.67 um) and no wide-metal spacing
-violation.
+The poly ring around each n-well tie closed the gap through which neighbouring
+pull-up gates faced each other (2.85 aF, 0.44 mV of neighbour shift at fast_hot
+before). The largest offsets sit in the edge columns, next to the dummies. The
+project's own rule scripts (`make rules`, the same run) found no LU.b violation
+(worst distance to a substrate tie 11.46 um), no LU.a violation (worst distance to
+an n-well tie 1.71 um) and no wide-metal spacing violation. The largest junction
+in the extraction is 0.34 pm2, a row stack finger's own (tests/test_extraction.py).
 
 The project's own rows of the harvest and of the model's block decks are listed in
 the following table, with the same run. The model rows simulate the schematic
@@ -172,48 +173,77 @@ blocks.
 
 | row | figure | limit | result |
 |---|---|---|---|
-| wl_wake (highest wordline through the wake) | 14.8 mV (fast_hot, sample 2) | at most 50 mV | met |
-| bias_settle (stack lines within 5 mV, from VDDA at 95 %) | 34.5 ns (slow_cold, sample 1) | at most 100 ns | met |
-| decide_before_release (last decision before STACK_FULL) | 145 ns (slow_cold, sample 1) | at least 100 ns | met |
-| decide_after_settle (first cell past 0.1 V after the bias settled) | 153 ns (fast_hot, sample 1) | at least 100 ns | met |
-| ones_fraction (ones among the 256 power-up bits) | 0.480 (fast_hot, sample 1) to 0.523 (fast_hot, sample 2) | 0.35 to 0.65 | met |
-| model_bias_settle (model block deck) | 36.0 ns (slow_cold, sample 1) | at most 100 ns | met |
-| model_full_current (model block deck) | 0.112 uA (fast_hot, sample 1) | at most 1 uA | met |
-| model_row_current (model block deck) | 0.357 uA (slow_cold, sample 2) to 1.73 uA (fast_hot, sample 2) | 0.3 to 2 uA | met |
+| wl_wake (highest wordline through the wake) | 12.9 mV (fast_hot, sample 2) | at most 50 mV | met |
+| bias_settle (stack lines within 5 mV, from VDDA at 95 %) | 56.2 ns (slow_cold, sample 2) | at most 100 ns | met |
+| decide_before_release (last decision before STACK_FULL) | 106.6 ns (slow_cold, sample 2) | at least 100 ns | met |
+| decide_after_settle (first cell past 0.1 V after the bias settled, HOLD still high) | 155.3 ns (fast_hot, sample 2) | at least 100 ns | met |
+| hold_split (largest \|q - qb\| at HOLD release) | 21.7 mV (slow_cold, sample 1); 21.7 mV at tt, 4.5 mV at fast_hot | at most 2 mV | missed, listed after three attempts |
+| bias_during_decision (stack drives from HOLD's fall to the last decision) | 2.47 mV (slow_cold, sample 1) | at most 5 mV | met |
+| ones_fraction (ones among the 256 power-up bits) | 0.488 (fast_hot, sample 1) to 0.535 (slow_cold, sample 1) | 0.35 to 0.65 | met |
+| model_bias_settle (model block deck) | 53.8 ns (slow_cold, sample 1) | at most 100 ns | met |
+| model_full_current (model block deck) | 0.218 uA (slow_cold, sample 2) | at most 1 uA | met |
+| model_row_current (model block deck) | 0.312 uA (slow_cold, sample 2) to 1.93 uA (fast_hot, sample 1) | 0.3 to 2 uA | met |
 
-With the point-symmetric cell the harvests power up 48 % to 52 % ones, against
-15.2 % to 37.5 % with the first drawn cell, and no cell separates before HOLD
-falls. The largest \|q - qb\| at HOLD release is 20.9 to 29.3 mV over the six
-runs, from the access devices' mismatched leakage out of the precharged bitlines
-while the pair is unpowered. With nominal devices, the first power-up of the
-balance bench at each corner (every cell given 1 mV at its gates, started from the
-woken array's operating point rather than the VDDA ramp) shows at most 0.23 mV
-between q and qb at HOLD release. The first cell passes 0.1 V 11 ns (fast_hot) to
-99 ns (slow_cold) after HOLD falls.
+A cell has decided at the first time \|q - qb\| reaches 0.9 of its own row's
+VDDC - VSSC at that moment. Timed this way, the decisions in a row spread over
+43.5 to 46.1 ns at tt, 118.6 ns at slow_cold and 15.2 ns at fast_hot, beside
+separation spreads of 45.5 to 47.1, 120.8 and 16.6 ns, so the last decision of a
+row is a cell deciding, not the row's rails charging. The bitlines stay at VSS
+through the start and the wake, and the first precharge runs in release. The
+largest \|q - qb\| at HOLD release is still 20.5 to 21.7 mV at tt and slow_cold.
+It is no longer set by the bitlines but by the charge that each access device
+leaves on its floating node as it turns off when the wordlines fall in the
+discharge, in proportion to its own threshold. Nothing ties q to qb afterwards,
+and at tt and slow_cold the nodes leak together only over microseconds. Three
+recorded attempts (`make hold-split-attempts`, records in `doc/attempts/`) miss
+the 2 mV: the design with its clamped bitlines (20.5 to 21.7 mV at tt and
+slow_cold), every wordline at VDDA until one cycle before HOLD falls (12.9 to
+21.7 mV) and HOLD 200 ns longer (20.0 to 21.7 mV). This split acts on each cell as
+an offset of its own, of 6.8 to 7.5 mV rms at tt and slow_cold against 17 mV rms of
+trip offset, which the entropy estimate does not include.
 
-The entropy bench prints, beside the schematic estimate, the drawn-cell estimate:
-the same average with the fitted Gaussian moved by the balance bench's largest
-offset at that corner (benches/balance_offsets.toml, written by `make balance`).
-Both are estimates. In the same run the schematic cells gave 0.0984 to 0.1172 bit
-and the drawn cells 0.0986 to 0.1173 bit, because a systematic offset of 0.19 to
-0.33 mV is small against 17 mV rms of mismatch.
+The stack drives hold while the cells decide because the replicas are fed three
+and six times a row's former share (12 and 24 uA at tt), with about 0.5 pF of MIM
+on each line. With the former replicas the drives moved 5.7 mV at tt and 6.9 mV at
+fast_hot (harvests by hand, seed 1), and the larger feeds raised the energy per
+harvest from 41.2 pJ to 58.5 pJ at tt, sample 1.
+
+The entropy bench prints, beside the schematic estimate, a lower bound of the
+drawn-cell estimate: the same average with the fitted Gaussian moved away from
+zero by the balance bench's largest cell offset plus its largest neighbour shift
+at that corner (benches/balance_offsets.toml, written by `make balance`). In the
+same run the schematic cells gave 0.0958 to 0.1240 bit and the bound 0.0957 to
+0.1240 bit, each at or below its schematic figure.
+
+`make balance-check` plants +2 mV on the gates of cell xr7c7 in a copy of the
+extraction and runs the balance bench at tt. Run by hand on the layout before
+the poly ring and with the former stack bias, it read 1.9905 mV at xr7c7 and
+-0.0005 mV at both row neighbours. Run by hand on this tree (2 minutes 29 s) it
+read 1.894 mV at xr7c7 and under 0.00001 mV at both neighbours, so it misses its
+own tolerance of 0.1 mV and exits with an error. The bench then read the cells
+45.5 ns after HOLD fell instead of 35 ns, and the 5 % shortfall has not been
+traced. The miss is listed in `signoff/pending`; it scales the cell offsets of
+the balance rows by the same 5 % at most, against limits 7 times larger.
 
 The real-number model (model/entropy_array_model.sv, run with the sequencer RTL in
 Icarus) takes its parameters from short block decks at the harvest's own corner and
 sample (model/params.py). In the same run its harvest latency agreed with the
-transistors within 0.014 % to 0.031 %; this agreement holds by construction, since
-both count the sequencer's clock cycles. Its energy was 36.0 pJ against 41.2 pJ at
-tt, sample 1. Long records come from the model only; `make records SEED=7
-HARVESTS=4000` was last run with the first drawn cell (0.112 bit per cell on
-average at tt by the most-common-value estimate of NIST SP 800-90B, section
-6.3.1).
+transistors within 0.014 % to 0.038 %; this agreement holds by construction, since
+both count the sequencer's clock cycles. Its energy was 74.6 pJ against 58.5 pJ at
+tt, sample 1, and no row judges it yet. Long records come from the model only;
+`make records SEED=7 HARVESTS=4000` was last run with the first drawn cell (0.112
+bit per cell on average at tt by the most-common-value estimate of Recommendation
+for the Entropy Sources Used for Random Bit Generation, section 6.3.1).
 
-Six faults are planted as patches on a copy, and the same run caught each: the
-header's gate driver on VDDA (standby), STACK_FULL's polarity swapped at
-stack_bias (the model bench's row current), the sequencer's phase counter one bit
-too narrow (the logic bench), the tie loop stepping by the array width (kit DRC
-and the own LU.b script) and q's lower cross-coupling strap started 0.2 um further
-left than its image on the qb side (the balance bench's cell_offset, 1.79, 2.24 and 1.41 mV at tt, slow_cold and fast_hot against 1 mV).
+Seven faults are planted as patches on a copy, and the same run caught each: the
+header's gate driver on VDDA (standby, 243.7 uA), STACK_FULL's polarity swapped at
+stack_bias (the model bench's row current, 10.0 uA), the sequencer's phase counter
+one bit too narrow (the logic bench, 48 failures), the tie loop stepping by the
+array width (kit DRC and the own LU.b script), q's lower cross-coupling strap
+started 0.2 um further left than its image on the qb side (the balance bench's
+cell_offset, 1.28 to 6.54 mV against 1 mV) and the upper half of one n-well tie's
+poly ring left out (the coupling bench's neighbour_coupling, 1.35 aF against
+0.5 aF).
 
 The datasheet is doc/datasheet.rst. Its curves come from the runs of the CI run
 above through `make datasheet` (scripts/datasheet_plots.py).
@@ -225,38 +255,38 @@ of bitline split at SAE was 84 ps at tt, 146 ps at slow_cold and 52 ps at fast_h
 The harvest's wl_to_data of 5.0 ns is therefore set by the half clock cycle between
 the wordline and SAE. The 4 ns stretch needs a self-timed SAE.
 
-The remanence of the erase was measured by `make rewake` at seed 1 with the first
-drawn cell's schematic, before the redraw: 0.040 mV at tt and 0.0022 mV at
-slow_cold against 1 mV, with no forced repeats. It has not been rerun with the
-n-well on VDDC. The corner crossings (`make crossings`, doc/crossings.rst) were
-also run before the redraw.
+The remanence of the erase was measured by `make rewake` at tt, seed 1, with the
+clamped bitlines of this tree but before the stack bias and its discharge clamp
+took their final sizes: 0.0029 mV against 1 mV, no forced repeats and no cell
+whose wake depends on its previous state (16 minutes on one thread). The corner
+crossings (`make crossings`, doc/crossings.rst) were run before the redraw.
 
 The run times of the CI run are listed in the following table.
 
 | item | time |
 |---|---|
-| one harvest with its post script (six in parallel, one thread each) | 12.9 to 13.9 minutes of simulation and about 25 s of post script |
-| balance bench, tt, slow_cold and fast_hot | 2.7, 6.5 and 2.2 minutes (six, seven and six power-ups) |
-| six array_read runs | 1.4 to 3.3 minutes each (KLU) |
-| standby run | 37 s (KLU) |
-| one run of the entropy bench | about 2 minutes |
-| one run of the model bench (block decks) | about 25 seconds |
-| planted faults of the macro (3) and of the array (3) | 87 s and 19.7 minutes (the strap fault reruns the balance bench at every corner) |
-| whole `.ci/run`, wall | 32.2 minutes (1,929 s) |
-| whole `.ci/run`, CPU (user and system) | 146.3 core-minutes (8,778 s) |
+| one harvest (six in parallel, one thread each) | 9.0 to 9.7 minutes of simulation and about 18 s of post script |
+| one run of the entropy bench | 76 to 83 s |
+| the macro's rows, all runs | 12.2 minutes of wall time (spec check) |
+| the macro's planted faults (3) | 47 s |
+| the array's rows (array reads, balance and coupling benches) | 10.5 minutes of wall time |
+| the array's planted faults (4) | 10.1 minutes (the strap fault reruns the balance bench at every corner) |
+| whole `.ci/run`, wall | 21.3 minutes (1,277 s) |
+| whole `.ci/run`, CPU (user and system) | 99.5 core-minutes (5,973 s) |
 
 The whole run stays within the budget of about 150 core-minutes that keeps CI
-within 120 minutes on a machine of 2 cores. A profile of a slow_cold harvest put
-39 % of its time in factoring the matrix and 70 % of its timepoints on the 100 ps
-step limit. KLU and a 200 ps limit took that harvest from 34.8 to 14.9 minutes on
-the first drawn array with the same bits, errors, flips and latency and energy
-within 0.02 %. The array read and standby benches use KLU too.
+within 120 minutes on a machine of 2 cores. The CI run of the previous landing
+(commit 2c14fc8) took 32.2 minutes and 146.3 core-minutes. A profile of a slow_cold
+harvest put 39 % of its time in factoring the matrix and 70 % of its timepoints on
+the 100 ps step limit. KLU and a 200 ps limit took that harvest from 34.8 to 14.9
+minutes on the first drawn array with the same bits, errors, flips and latency and
+energy within 0.02 %. The array read and standby benches use KLU too.
 
 Rows that are not met are listed in `signoff/pending`, which CI prints. The entropy
 ratio is out of reach. Three recorded attempts (doc/entropy_attempts.rst, rerun by
-`make entropy-attempts` with the present cells) end between 1.002 and 1.087 against
-2, because trip offset and kT/C noise scale alike with device area and rail width.
-Each attempt's record is in `doc/attempts/`.
+`make entropy-attempts` with the present cells and bias) end between 0.992 and
+1.118 against 2, because trip offset and kT/C noise scale alike with device area
+and rail width. Each attempt's record is in `doc/attempts/`.
 
 ## 4. Setting up and running
 
@@ -285,8 +315,8 @@ min-entropy of that sample.
 make harvest SEED=7
 ```
 
-The test command draws the array, runs the Python tests and the project's own rule
-scripts on the drawn array, then `signoff run` on both configurations in `signoff/`
+The test command draws and extracts the array, runs the Python tests and the
+project's own rule scripts on the drawn array, then `signoff run` on both configurations in `signoff/`
 side by side (`entropy_array.toml` for the macro, `array_core.toml` for the drawn
 array), then prints `signoff/pending`.
 
@@ -309,7 +339,9 @@ run outside CI.
 | make access | shortest wordline-to-SAE delay that reads, at every corner |
 | make rewake CORNER=c SEED=n | remanence of the erase between two harvests |
 | make crossings | each block's shortest bench at the corner crossings, writes doc/crossings.rst |
+| make balance-check | the balance bench at tt on a copy of the extraction with +2 mV planted on the gates of cell xr7c7, its known answer |
 | make entropy-attempts | reruns the three attempts at the entropy ratio and writes their records to doc/attempts/ |
+| make hold-split-attempts | reruns the three attempts at the hold split on the extracted array and writes their records to doc/attempts/ |
 | make model CORNER=c SEED=n | the model's block decks at one corner and sample, then the model with the sequencer |
 | make records CORNER=c SEED=n HARVESTS=N | N harvests of the model to build/records/ and their SP 800-90B estimates |
 | make sequencer | the sequencer's self-checking bench and reset test around the model |

@@ -273,6 +273,8 @@ The run times of the CI run are listed in the following table.
 | the array's planted faults (4) | 10.1 minutes (the strap fault reruns the balance bench at every corner) |
 | whole `.ci/run`, wall | 21.3 minutes (1,277 s) |
 | whole `.ci/run`, CPU (user and system) | 99.5 core-minutes (5,973 s) |
+| whole `.ci/run` of commit 5b240d4 (documents and pending changed), wall | 21.9 minutes (1,314 s), with the same figures |
+| whole `.ci/run` of commit 5b240d4, CPU (user and system) | 103.8 core-minutes (6,230 s) |
 
 The whole run stays within the budget of about 150 core-minutes that keeps CI
 within 120 minutes on a machine of 2 cores. The CI run of the previous landing

@@ -245,9 +245,7 @@ def main():
         "cells":                       found["cells"],
         "capacitors":                  found["capacitors"],
     }
-    width = max(len(name) for name in figures)
-    for name, value in figures.items():
-        print(f"{name:<{width}} = {value:.6g}")
+    kit.print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -309,9 +309,7 @@ def main():
     print(NOTE)
     print(DRAWN_NOTE.format(table=BALANCE_TABLE.relative_to(kit.ROOT)))
     print("a one is Q high, p = Phi(offset / noise) with offset = V(out_left) - V(out_right)")
-    width = max(len(name) for name in figures)
-    for name, value in figures.items():
-        print(f"{name:<{width}} = {value:.6g}")
+    kit.print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -143,6 +143,13 @@ def values(log):
     return found
 
 
+def print_figures(figures):
+    """Print each figure as 'name = value', names aligned, as sign-off reads them."""
+    width = max(len(name) for name in figures)
+    for name, value in figures.items():
+        print(f"{name:<{width}} = {value:.6g}")
+
+
 def fail(message):
     print(f"error: {message}", file=sys.stderr)
     sys.exit(1)

@@ -39,10 +39,9 @@ xrn   feedn repn VSS rhigh w=0.5u l=24.33u
 xrepn repn repn VSS VSS sg13_lv_nmos w=280u l=0.13u ng=280 as=53.8p ad=53.8p ps=392u pd=392u
 * series switch; opens the replica from the line in full mode and preset
 xsn   STACK_N weak repn VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* rail switch; line to VDDA in full mode and preset, so VSSC sits firmly on VSS
-* while the cells float. 8 um takes the line and its decoupling to within a few
-* mV of VDDA in 20 ns at slow_cold. Following the replica through the preset
-* instead let VSSC drift and left up to 70 mV between q and qb at HOLD release.
+* rail switch; line to VDDA in full mode and preset. 8 um takes the line and its
+* decoupling to within a few mV of VDDA in 20 ns at slow_cold, where 2 um left
+* 1.1 uA of tail current 20 to 45 ns after STACK_FULL rose.
 xrsn  STACK_N weak VDDA VDDA sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * ------------------------------------------------------------------------------

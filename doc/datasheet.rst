@@ -49,18 +49,18 @@ about 0.8 uA and its cells decide on a swing of about 0.64 V.
 
 The pins of the macro with its sequencer are listed in the following table.
 
-=========  =========  ==============================================================
-Pin        Direction  Function
-=========  =========  ==============================================================
-CLK        in         100 MHz clock
-RST_N      in         asynchronous reset, active low
-REQ        in         harvest request, synchronised inside; a rising edge starts a harvest
-BUSY       out        high from the accepted request until the array is discharged
-DOUT[15:0] out        one row of start-up bits, row 0 first, bit c from column c
-DVALID     out        DOUT holds a new row in this cycle
-DONE       out        one-cycle pulse once the array is gated off and discharged
-VDD, VSS   supply     1.08 to 1.32 V, 0 to 85 C
-=========  =========  ==============================================================
+==========  =========  ==============================================================
+Pin         Direction  Function
+==========  =========  ==============================================================
+CLK         in         100 MHz clock
+RST_N       in         asynchronous reset, active low
+REQ         in         harvest request, synchronised inside; a rising edge starts a harvest
+BUSY        out        high from the accepted request until the array is discharged
+DOUT[15:0]  out        one row of start-up bits, row 0 first, bit c from column c
+DVALID      out        DOUT holds a new row in this cycle
+DONE        out        one-cycle pulse once the array is gated off and discharged
+VDD, VSS    supply     1.08 to 1.32 V, 0 to 85 C
+==========  =========  ==============================================================
 
 The analog macro entropy_array takes SLEEP, HOLD, PRESET, STACK_FULL, ERASE,
 BLCLAMP, PRE_N, A[3:0], WL_EN and SAE from the sequencer, all on the always-on supply,
@@ -109,9 +109,10 @@ Q0. While HOLD clamps the rails, the n-well of the row is clamped with them and
 the bitlines sit at VSS, so neither the VDDA ramp nor the bitlines move q and
 qb apart. They start apart by the charge that each access device left on its
 floating node when the wordlines fell with VDDA in the previous discharge, in
-proportion to its own threshold (at most 21.7 mV at HOLD release in the CI run,
-6.8 to 7.5 mV rms at tt and slow_cold, 1.1 to 1.2 mV rms at fast_hot, against a
-project limit of 2 mV that stays open). While the macro is gated, VSSC floats at
+proportion to its own threshold (at most 21.7 mV at HOLD release in the CI run;
+6.8 to 7.5 mV rms at tt and slow_cold and 1.1 to 1.2 mV rms at fast_hot in the
+first record of ``make hold-split-attempts``, by hand on commit 2a0e0b6; against
+a project limit of 2 mV that stays open). While the macro is gated, VSSC floats at
 about -0.1 V after the collapse of VDDA, which is below the forward conduction
 of the n+ junctions.
 

@@ -279,7 +279,8 @@ the order it was met. A failure that is still open is also in signoff/pending.
        2.85 aF.
      - A poly ring on VDDC around each tie, joined to the shields, with the
        cell 2.28 um wide. The largest coupling between cells fell to 0 aF and
-       the neighbour shift to under 0.001 mV at every corner.
+       the neighbour shift to under 0.001 mV at every corner (CI run of
+       commit 2a0e0b6).
    * - The extraction gave a dummy nMOS on VSSC a junction of 18.47 pm2 and a
        dummy pMOS on VDDC one of 10.80 pm2, about 21 fF on each starved VSSC
        rail at fast_hot.
@@ -288,20 +289,48 @@ the order it was met. A failure that is still open is also in signoff/pending.
        Metal1 as its junction.
      - The straps are gone, the dummy's own pull-up and pull-down hold q and
        qb, and the gates of its qb half sit on VDDC. The largest junction is
-       now 0.34 pm2, a row stack finger's own, and tests/test_extraction.py
-       fails on any larger one.
+       now 0.34 pm2, a row stack finger's own (make pex by hand on commit
+       2a0e0b6), and tests/test_extraction.py fails on any larger one.
    * - The stack drives VDDA - STACK_P and STACK_N moved by 5.7 mV at tt and
        6.9 mV at fast_hot between HOLD's fall and the last decision, against
        at most 5 mV (harvests by hand, seed 1).
      - HOLD's falling edge and the rising row rails couple into both lines
        through the stacks' gate overlap, and replicas four row stacks wide
        answer too slowly.
-     - Replica feeds three and six times larger (the replicas fifteen and
-       thirty row stacks wide), and about 0.5 pF of MIM from STACK_P to VDDA
-       and from STACK_N to VSS. With 1 pF on each line the bias settled in
-       87 to 107 ns at slow_cold against 100 ns, because each feed alone
-       slews its line, so the decoupling was halved and the level-down line
-       no longer waits for a preset at VDDA.
+     - Replica feeds three and six times larger (12 and 24 uA at tt) and
+       about 0.5 pF of MIM from STACK_P to VDDA and from STACK_N to VSS.
+       The CI run of commit 2a0e0b6 gave 1.80 to 2.47 mV.
+   * - With 1 pF of MIM on each stack line the bias settled in 95 ns (model
+       deck) and 107 ns (harvest) at slow_cold against 100 ns (by hand, seed
+       1), and the full-mode current of the model deck read 1.09 uA against
+       1 uA.
+     - The level-up feed alone slews STACK_P down from its preset at VDDA,
+       and the 2 um rail switch charged STACK_N and its decoupling to VDDA
+       slowly, so its tail fell inside the window of the full-mode current.
+     - 0.5 pF on each line and an 8 um rail switch: 53.8 ns and 0.218 uA at
+       worst in the CI run of commit 2a0e0b6.
+   * - With the replicas at the former row's current density, the wake row
+       current of the model deck read 2.16 uA at fast_hot, sample 1, against
+       0.3 to 2 uA (first CI run of this landing, on commit 5abbd40).
+     - The former figure of 0.357 to 1.73 uA was measured while HOLD's kick
+       still pulled the drives down; with the drives held, the row passes its
+       full share of the feed.
+     - The replicas are 17.5 and 35 row stacks wide at the same feeds, so a
+       row passes 0.69 of its share: 0.312 to 1.93 uA in the CI run of
+       commit 2a0e0b6.
+   * - The balance bench's operating point failed at slow_cold ("timestep too
+       small" at the first timepoint) once its bitlines were clamped, in one
+       of its power-ups (by hand).
+     - With the bitlines at VSS and HOLD high, q and qb have almost no
+       conductance to any node at slow_cold, and the matrix became singular.
+     - rshunt=1e12 in the balance deck, about 1 pA against the decision's tens
+       of nA.
+   * - Letting STACK_N follow its replica through the preset, instead of
+       holding it at VDDA, left 69.6 mV between q and qb at HOLD release at
+       tt (harvest by hand, seed 1).
+     - Not separated from the stronger STACK_N discharge clamp tried at the
+       same time, which was the larger cause (next row above).
+     - The preset of STACK_N was kept.
    * - All 16 cells of a row seemed to decide within 2 ps of each other, when
        the row's rails charged.
      - A decision was timed against the row's swing at STACK_FULL, which the
@@ -309,4 +338,5 @@ the order it was met. A failure that is still open is also in signoff/pending.
      - A cell has decided at the first time \|q - qb\| reaches 0.9 of its own
        row's VDDC - VSSC at that moment (the last upward crossing before
        STACK_FULL). Decisions in a row now spread about as widely as their
-       separations.
+       separations (43.5 to 46.1 against 45.5 to 47.1 ns at tt in the CI run
+       of commit 2a0e0b6).

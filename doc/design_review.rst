@@ -507,10 +507,9 @@ first.
        judged the stack drives while the cells decide.
      - Own row bias_during_decision on VDDA - STACK_P and STACK_N - VSS from
        HOLD's fall to the last decision. The replicas are fed three and six
-       times as much (fifteen and thirty row stacks wide), the lines are
+       times as much (17.5 and 35 row stacks wide), and the lines are
        decoupled with about 0.5 pF of MIM each (STACK_P to VDDA, STACK_N to
-       VSS), and the level-down line follows its replica from the start of
-       the wake instead of from a preset at VDDA. decide_after_settle keeps its definition and
+       VSS). decide_after_settle keeps its definition and
        says that it is measured while HOLD clamps the rails.
      - With four-stack replicas 5.7 mV at tt and 6.9 mV at fast_hot (by hand,
        seed 1); now 1.80 to 2.47 mV over every corner and sample in the CI run of commit 2a0e0b6. tests/test_harvest_measures.py gives the measure a

@@ -185,12 +185,14 @@ replica diodes in weak inversion. The 0.03 uA point misses the 100 ns allowed
 by the harvest, and the 0.1 uA point meets it by 6 ns.
 
 The table was made with replicas four row stacks wide. The replicas are now
-fifteen row stacks wide on the level-down side and thirty on the level-up side,
-fed three and six times as much, so that the stack drives hold while the cells
-decide. ``make entropy-attempts`` therefore sets the level-down feed to 22.9,
-76.2, 229 and 762 um for the four points, scaled from the present feed of
-24.33 um and its row current of 0.94 uA at tt, and the level-up feed to half of
-that. The records give the row current that each point reached.
+17.5 row stacks wide on the level-down side and 35 on the level-up side, fed
+three and six times as much, so that the stack drives hold while the cells
+decide. ``make entropy-attempts`` sets the level-down feed to 22.9, 76.2, 229
+and 762 um for the four points and the level-up feed to half of that. These
+lengths were scaled from the feed of 24.33 um with replicas 15 and 30 row stacks
+wide, where the model deck's row current was 0.94 uA at tt, so with the present
+replicas each point runs at about 0.89 of the current its name gives. The
+records give the row current of the entropy bench that each point reached.
 
 Each point was run from the project root by the command below, with POINT as
 in the table.

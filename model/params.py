@@ -360,9 +360,7 @@ def main():
     figures = parameters(header, netlist, vdd, folder)
     write(figures, folder / "params.txt", source)
     print(f"model parameters ({source}), written to {folder / 'params.txt'}")
-    width = max(len(name) for name in figures)
-    for name, value in figures.items():
-        print(f"{name:<{width}} = {value:.6g}")
+    kit.print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -114,6 +114,11 @@ def table(rows):
     heads = ["Attempt", "Point", "Corner", "Seed"] + [head for _, head, _ in COLUMNS]
     body = [[attempt, point, corner, str(seed)] + [form.format(found[name]) for name, _, form in COLUMNS]
             for (attempt, point, corner, seed, _), found in rows]
+    return aligned(heads, body)
+
+
+def aligned(heads, body):
+    """A plain-text table, columns right-aligned, a rule under the heads."""
     widths = [max(len(row[index]) for row in [heads] + body) for index in range(len(heads))]
     lines = ["  ".join(cell.rjust(width) for cell, width in zip(row, widths)) for row in [heads] + body]
     return "\n".join([lines[0], "-" * len(lines[0])] + lines[1:])

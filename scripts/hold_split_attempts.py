@@ -21,6 +21,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "benches"))
+import entropy_attempts  # noqa: E402
 import gen_harvest  # noqa: E402
 import kit  # noqa: E402
 import run_deck  # noqa: E402
@@ -148,9 +149,7 @@ def table(rows):
     heads = ["Attempt", "Corner", "Seed", "rms mV", "largest mV", "cell", "cells over 2 mV"]
     body = [[attempt, corner, str(seed), f"{found['rms']:.2f}", f"{found['max']:.2f}", found["cell"],
              str(found["over"])] for (attempt, corner, seed, _, _), found in rows]
-    widths = [max(len(row[index]) for row in [heads] + body) for index in range(len(heads))]
-    lines = ["  ".join(cell.rjust(width) for cell, width in zip(row, widths)) for row in [heads] + body]
-    return "\n".join([lines[0], "-" * len(lines[0])] + lines[1:])
+    return entropy_attempts.aligned(heads, body)
 
 
 def main():

@@ -38,7 +38,7 @@ subcircuit in `circuits/`.
 | ns_half, ns_cell | noise-sensitive cell, two cross-coupled halves on the row rails VDDC and VSSC |
 | plain_half, plain_cell | plain 6T comparison cell of equal area, same channel lengths |
 | row_stack | level-up pMOS 4/0.13, level-down nMOS 16/0.13, hold clamp of VDDC |
-| stack_bias | diode replicas fifteen and thirty row stacks wide, series and rail switches, preset, MIM on both lines |
+| stack_bias | diode replicas 17.5 and 35 row stacks wide, series and rail switches, preset, MIM on both lines |
 | sleep_header | 40 um thick-oxide header, always-on driver, 5 pF MIM decap, discharge clamps |
 | precharge | precharge and equaliser pMOS, clamps of both bitlines on BLCLAMP |
 | row_decoder | NAND predecoders and NOR3 with WL_EN inverted on VDDA |
@@ -195,7 +195,8 @@ It is no longer set by the bitlines but by the charge that each access device
 leaves on its floating node as it turns off when the wordlines fall in the
 discharge, in proportion to its own threshold. Nothing ties q to qb afterwards,
 and at tt and slow_cold the nodes leak together only over microseconds. Three
-recorded attempts (`make hold-split-attempts`, records in `doc/attempts/`) miss
+recorded attempts (`make hold-split-attempts` by hand on the tree of commit
+2a0e0b6, records in `doc/attempts/`) miss
 the 2 mV: the design with its clamped bitlines (20.5 to 21.7 mV at tt and
 slow_cold), every wordline at VDDA until one cycle before HOLD falls (12.9 to
 21.7 mV) and HOLD 200 ns longer (20.0 to 21.7 mV). This split acts on each cell as
@@ -286,7 +287,7 @@ energy within 0.02 %. The array read and standby benches use KLU too.
 
 Rows that are not met are listed in `signoff/pending`, which CI prints. The entropy
 ratio is out of reach. Three recorded attempts (doc/entropy_attempts.rst, rerun by
-`make entropy-attempts` with the present cells and bias) end between 0.992 and
+`make entropy-attempts` by hand on the tree of commit 2a0e0b6) end between 0.992 and
 1.118 against 2, because trip offset and kT/C noise scale alike with device area
 and rail width. Each attempt's record is in `doc/attempts/`.
 

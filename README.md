@@ -276,6 +276,8 @@ The run times of the CI run are listed in the following table.
 | whole `.ci/run`, CPU (user and system) | 99.5 core-minutes (5,973 s) |
 | whole `.ci/run` of commit 5b240d4 (documents and pending changed), wall | 21.9 minutes (1,314 s), with the same figures |
 | whole `.ci/run` of commit 5b240d4, CPU (user and system) | 103.8 core-minutes (6,230 s) |
+| whole `.ci/run` of commit 9b319df (documents, figure printing and table layout changed), wall | 22.4 minutes (1,342 s), with the same figures |
+| whole `.ci/run` of commit 9b319df, CPU (user and system) | 102.3 core-minutes (6,136 s) |
 
 The whole run stays within the budget of about 150 core-minutes that keeps CI
 within 120 minutes on a machine of 2 cores. The CI run of the previous landing

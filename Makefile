@@ -12,7 +12,7 @@ HARVESTS ?= 4000
 
 .PHONY: all netlists rtl check-seed typ corners mc harvest entropy standby layout pex model records \
         datasheet test signoff pending clean rules access entropy-attempts crossings rewake balance \
-        flow sequencer balance-check hold-split-attempts
+        flow sequencer balance-check hold-split-attempts sense-offset
 
 all: netlists rtl
 
@@ -87,6 +87,14 @@ mc: check-seed
 	for seed in 1 2 3 4; do \
 	    $(MAKE) --no-print-directory entropy CORNER=$(CORNER) SEED=$$seed || exit 1; \
 	done
+
+# offset sigma of the sense amplifier, 32 amplifiers at each corner and two samples
+sense-offset:
+	for corner in $(CORNERS); do for seed in 1 2; do \
+	    $(PYTHON) benches/run_deck.py benches/sense_amp.sp --corner $$corner --seed $$seed \
+	        --out $(RUNS)/sense_offset/$${corner}_$$seed | grep -E '^offset_(mean|sigma)_mv' \
+	        | sed "s/^/$$corner sample $$seed: /" || exit 1; \
+	done; done
 
 # shortest wordline-to-SAE delay that reads, and a forced pulse on the next row
 access:

@@ -21,9 +21,9 @@ import kit  # noqa: E402
 from run_deck import prepared  # noqa: E402
 
 DECK = kit.ROOT / "benches" / "read_column.sp"
-# the sense amplifier's budget input; about 6.5 sigma of its input pair's
-# offset (1/0.13 um, 3.9 mV um Pelgrom coefficient)
-MIN_SPLIT_MV = 100
+# five offset sigmas of the sense amplifier, from the mismatch run of
+# benches/sense_amp.sp (35.1 to 46.4 mV over the corners)
+MIN_SPLIT_MV = 232
 NEEDED = ("errors", "flips", "wl_to_sae_ps", "wl_to_q_ps", "split_mv", "wl4_peak")
 
 

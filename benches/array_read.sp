@@ -5,6 +5,8 @@ array_read: two opposite rows of the extracted array_core read through schematic
 .include ../circuits/precharge.spice
 .include ../circuits/wl_driver.spice
 .include ../circuits/sense_amp.spice
+.include ../circuits/row_decoder.spice
+.include ../circuits/sae_timer.spice
 .include sg13g2_stdcell.spice
 
 .param vdd=1.2
@@ -23,20 +25,30 @@ vvss    vss 0 0
 * ------------------------------------------------------------------------------
 * Controls through kit buffers
 * ------------------------------------------------------------------------------
-* Row 5 is read first, then row 10, 12 ns later. SAE rises 5 ns after each
-* wordline select, and PRE_N returns low once SAE has fallen.
+* Row 5 is read first, then row 10, 12 ns later, in the product's read mode:
+* WL_EN through the row decoder and the sense enable self-timed. The address
+* moves 3 ns after WL_EN falls. The sequencer's half-cycle SAE still toggles and
+* must be ignored. PRE_N returns low once the reads have latched.
 vpre    pre_n_in 0 pwl(0 0 2n 0 2.1n {vdd} 10n {vdd} 10.1n 0 14n 0 14.1n {vdd} 22n {vdd} 22.1n 0)
-vsel5   sel5_in  0 pwl(0 0 2.5n 0 2.6n {vdd} 8.5n {vdd} 8.6n 0)
-vsel10  sel10_in 0 pwl(0 0 14.5n 0 14.6n {vdd} 20.5n {vdd} 20.6n 0)
+vwlen   wl_en_in 0 pwl(0 0 2.5n 0 2.6n {vdd} 8.5n {vdd} 8.6n 0 14.5n 0 14.6n {vdd} 20.5n {vdd} 20.6n 0)
+va0     a0_in    0 pwl(0 {vdd} 11.5n {vdd} 11.6n 0)
+va1     a1_in    0 pwl(0 0 11.5n 0 11.6n {vdd})
+va2     a2_in    0 pwl(0 {vdd} 11.5n {vdd} 11.6n 0)
+va3     a3_in    0 pwl(0 0 11.5n 0 11.6n {vdd})
 vsae    sae_in   0 pwl(0 0 7.5n 0 7.6n {vdd} 9.5n {vdd} 9.6n 0 19.5n 0 19.6n {vdd} 21.5n {vdd} 21.6n 0)
+vmode   mode_in  0 0
 verase  erase_in 0 0
 vstackp stack_p_in 0 0
 vstackn stack_n_in 0 {vdd}
 vhold   hold_in  0 0
 xbpre    pre_n   pre_n_in   vdd vss sg13g2_buf_8
 xbsae    sae     sae_in     vdd vss sg13g2_buf_8
-xbsel5   sel5    sel5_in    vdd vss sg13g2_buf_1
-xbsel10  sel10   sel10_in   vdd vss sg13g2_buf_1
+xbwlen   wl_en   wl_en_in   vdd vss sg13g2_buf_2
+xba0     a0      a0_in      vdd vss sg13g2_buf_1
+xba1     a1      a1_in      vdd vss sg13g2_buf_1
+xba2     a2      a2_in      vdd vss sg13g2_buf_1
+xba3     a3      a3_in      vdd vss sg13g2_buf_1
+xbmode   sae_clocked mode_in vdd vss sg13g2_buf_1
 xberase  erase   erase_in   vdd vss sg13g2_buf_4
 xbstackp stack_p stack_p_in vdd vss sg13g2_buf_4
 xbstackn stack_n stack_n_in vdd vss sg13g2_buf_4
@@ -51,75 +63,78 @@ xdut bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + stack_p stack_n hold vdda vss array_core
 
 * ------------------------------------------------------------------------------
-* Wordline drivers
+* Row select, wordline drivers and sense enable
 * ------------------------------------------------------------------------------
-xwl0  vss   erase wl0  vdda vss wl_driver
-xwl1  vss   erase wl1  vdda vss wl_driver
-xwl2  vss   erase wl2  vdda vss wl_driver
-xwl3  vss   erase wl3  vdda vss wl_driver
-xwl4  vss   erase wl4  vdda vss wl_driver
+xdec a0 a1 a2 a3 wl_en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11
++    sel12 sel13 sel14 sel15 vdda vss row_decoder
+xtimer wl_en sae sae_clocked sae_t vdda vss sae_timer
+xwl0  sel0  erase wl0  vdda vss wl_driver
+xwl1  sel1  erase wl1  vdda vss wl_driver
+xwl2  sel2  erase wl2  vdda vss wl_driver
+xwl3  sel3  erase wl3  vdda vss wl_driver
+xwl4  sel4  erase wl4  vdda vss wl_driver
 xwl5  sel5  erase wl5  vdda vss wl_driver
-xwl6  vss   erase wl6  vdda vss wl_driver
-xwl7  vss   erase wl7  vdda vss wl_driver
-xwl8  vss   erase wl8  vdda vss wl_driver
-xwl9  vss   erase wl9  vdda vss wl_driver
+xwl6  sel6  erase wl6  vdda vss wl_driver
+xwl7  sel7  erase wl7  vdda vss wl_driver
+xwl8  sel8  erase wl8  vdda vss wl_driver
+xwl9  sel9  erase wl9  vdda vss wl_driver
 xwl10 sel10 erase wl10 vdda vss wl_driver
-xwl11 vss   erase wl11 vdda vss wl_driver
-xwl12 vss   erase wl12 vdda vss wl_driver
-xwl13 vss   erase wl13 vdda vss wl_driver
-xwl14 vss   erase wl14 vdda vss wl_driver
-xwl15 vss   erase wl15 vdda vss wl_driver
+xwl11 sel11 erase wl11 vdda vss wl_driver
+xwl12 sel12 erase wl12 vdda vss wl_driver
+xwl13 sel13 erase wl13 vdda vss wl_driver
+xwl14 sel14 erase wl14 vdda vss wl_driver
+xwl15 sel15 erase wl15 vdda vss wl_driver
 
 * ------------------------------------------------------------------------------
 * Columns
 * ------------------------------------------------------------------------------
 xpre0  bl0  blb0  pre_n erase vdda vss precharge
-xsa0   bl0  blb0  sae q0  vdda vss sense_amp
+xsa0   bl0  blb0  sae_t q0  vdda vss sense_amp
 xq0    q_load0  q0  vdd vss sg13g2_buf_1
 xpre1  bl1  blb1  pre_n erase vdda vss precharge
-xsa1   bl1  blb1  sae q1  vdda vss sense_amp
+xsa1   bl1  blb1  sae_t q1  vdda vss sense_amp
 xq1    q_load1  q1  vdd vss sg13g2_buf_1
 xpre2  bl2  blb2  pre_n erase vdda vss precharge
-xsa2   bl2  blb2  sae q2  vdda vss sense_amp
+xsa2   bl2  blb2  sae_t q2  vdda vss sense_amp
 xq2    q_load2  q2  vdd vss sg13g2_buf_1
 xpre3  bl3  blb3  pre_n erase vdda vss precharge
-xsa3   bl3  blb3  sae q3  vdda vss sense_amp
+xsa3   bl3  blb3  sae_t q3  vdda vss sense_amp
 xq3    q_load3  q3  vdd vss sg13g2_buf_1
 xpre4  bl4  blb4  pre_n erase vdda vss precharge
-xsa4   bl4  blb4  sae q4  vdda vss sense_amp
+xsa4   bl4  blb4  sae_t q4  vdda vss sense_amp
 xq4    q_load4  q4  vdd vss sg13g2_buf_1
 xpre5  bl5  blb5  pre_n erase vdda vss precharge
-xsa5   bl5  blb5  sae q5  vdda vss sense_amp
+xsa5   bl5  blb5  sae_t q5  vdda vss sense_amp
 xq5    q_load5  q5  vdd vss sg13g2_buf_1
 xpre6  bl6  blb6  pre_n erase vdda vss precharge
-xsa6   bl6  blb6  sae q6  vdda vss sense_amp
+xsa6   bl6  blb6  sae_t q6  vdda vss sense_amp
 xq6    q_load6  q6  vdd vss sg13g2_buf_1
 xpre7  bl7  blb7  pre_n erase vdda vss precharge
-xsa7   bl7  blb7  sae q7  vdda vss sense_amp
+xsa7   bl7  blb7  sae_t q7  vdda vss sense_amp
 xq7    q_load7  q7  vdd vss sg13g2_buf_1
 xpre8  bl8  blb8  pre_n erase vdda vss precharge
-xsa8   bl8  blb8  sae q8  vdda vss sense_amp
+xsa8   bl8  blb8  sae_t q8  vdda vss sense_amp
 xq8    q_load8  q8  vdd vss sg13g2_buf_1
 xpre9  bl9  blb9  pre_n erase vdda vss precharge
-xsa9   bl9  blb9  sae q9  vdda vss sense_amp
+xsa9   bl9  blb9  sae_t q9  vdda vss sense_amp
 xq9    q_load9  q9  vdd vss sg13g2_buf_1
 xpre10 bl10 blb10 pre_n erase vdda vss precharge
-xsa10  bl10 blb10 sae q10 vdda vss sense_amp
+xsa10  bl10 blb10 sae_t q10 vdda vss sense_amp
 xq10   q_load10 q10 vdd vss sg13g2_buf_1
 xpre11 bl11 blb11 pre_n erase vdda vss precharge
-xsa11  bl11 blb11 sae q11 vdda vss sense_amp
+xsa11  bl11 blb11 sae_t q11 vdda vss sense_amp
 xq11   q_load11 q11 vdd vss sg13g2_buf_1
 xpre12 bl12 blb12 pre_n erase vdda vss precharge
-xsa12  bl12 blb12 sae q12 vdda vss sense_amp
+xsa12  bl12 blb12 sae_t q12 vdda vss sense_amp
 xq12   q_load12 q12 vdd vss sg13g2_buf_1
 xpre13 bl13 blb13 pre_n erase vdda vss precharge
-xsa13  bl13 blb13 sae q13 vdda vss sense_amp
+xsa13  bl13 blb13 sae_t q13 vdda vss sense_amp
 xq13   q_load13 q13 vdd vss sg13g2_buf_1
 xpre14 bl14 blb14 pre_n erase vdda vss precharge
-xsa14  bl14 blb14 sae q14 vdda vss sense_amp
+xsa14  bl14 blb14 sae_t q14 vdda vss sense_amp
 xq14   q_load14 q14 vdd vss sg13g2_buf_1
 xpre15 bl15 blb15 pre_n erase vdda vss precharge
-xsa15  bl15 blb15 sae q15 vdda vss sense_amp
+xsa15  bl15 blb15 sae_t q15 vdda vss sense_amp
 xq15   q_load15 q15 vdd vss sg13g2_buf_1
 
 * ------------------------------------------------------------------------------
@@ -497,10 +512,20 @@ bsplit10 split10 0 v = min((v(bl0)-v(blb0)), min(-(v(bl1)-v(blb1)), min((v(bl2)-
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
-* splits just before each SAE rise, latched bits after each SAE fall
-.meas tran split_first  find v(split5)  at=7.5n
-.meas tran split_second find v(split10) at=19.5n
+* splits at each rise of the sense enable, latched bits after each read
+.meas tran split_first  find v(split5)  when v(sae_t)='vdd/2' rise=1
+.meas tran split_second find v(split10) when v(sae_t)='vdd/2' rise=2
 .meas tran min_split_mv param='1000*min(split_first, split_second)'
+
+* wordline to sense enable, and to the slower latched column 0 of both reads
+.meas tran t_wl5    when v(wl5)='vdd/2'   rise=1
+.meas tran t_wl10   when v(wl10)='vdd/2'  rise=1
+.meas tran t_sae5   when v(sae_t)='vdd/2' rise=1
+.meas tran t_sae10  when v(sae_t)='vdd/2' rise=2
+.meas tran t_q5     when v(q0)='vdd/2'    fall=1
+.meas tran t_q10    when v(q0)='vdd/2'    rise=1 td=14n
+.meas tran wl_to_sae_ps  param='1e12*max(t_sae5 - t_wl5, t_sae10 - t_wl10)'
+.meas tran wl_to_data_ps param='1e12*max(t_q5 - t_wl5, t_q10 - t_wl10)'
 .meas tran q0_row5 find v(q0) at=9.9n
 .meas tran q1_row5 find v(q1) at=9.9n
 .meas tran q2_row5 find v(q2) at=9.9n
@@ -545,7 +570,7 @@ bsplit10 split10 0 v = min((v(bl0)-v(blb0)), min(-(v(bl1)-v(blb1)), min((v(bl2)-
 .meas tran errors param='wrong_row5 + wrong_row10 + flipped'
 
 * SAE to Q of column 0 in the first read
-.meas tran sae_to_q trig v(sae) val='vdd/2' rise=1 targ v(q0) val='vdd/2' fall=1
+.meas tran sae_to_q trig v(sae_t) val='vdd/2' rise=1 targ v(q0) val='vdd/2' fall=1
 .meas tran sae_to_q_ps param='1e12*sae_to_q'
 
 .end

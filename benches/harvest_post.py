@@ -63,6 +63,7 @@ class Records:
     rows: dict = field(default_factory=dict)
     words: dict = field(default_factory=dict)
     splits: dict = field(default_factory=dict)
+    enables: dict = field(default_factory=dict)
     cells: dict = field(default_factory=dict)
 
 
@@ -105,6 +106,9 @@ def read(text):
         elif kind == "word":
             values = _numbers(rest, 1 + COLUMNS, number)
             records.words[int(values[0])] = values[1:]
+        elif kind == "sae":
+            values = _numbers(rest, 2, number)
+            records.enables[int(values[0])] = values[1]
         elif kind == "split":
             values = _numbers(rest, 1 + COLUMNS, number)
             records.splits[int(values[0])] = values[1:]
@@ -118,6 +122,7 @@ def read(text):
     missing += [name for name in ("vdd", "charge", "vdda_min") if not math.isfinite(getattr(records, name))]
     missing += [f"row {row}" for row in range(ROWS) if row not in records.rows]
     missing += [f"split {row}" for row in range(ROWS) if row not in records.splits]
+    missing += [f"sae {row}" for row in range(ROWS) if row not in records.enables]
     missing += [f"cell {row} {column}" for row in range(ROWS) for column in range(COLUMNS) if (row, column) not in records.cells]
     for name in ("bias", "drive"):
         if not getattr(records, name):
@@ -165,6 +170,7 @@ def figures(records):
         raise RecordError(f"the drive window ends at {last_decision:.6g} s, not at the last decision "
                           f"{max(decisions):.6g} s")
     row_spreads = [spreads(records, row) for row in range(ROWS)]
+    enable_delays = [records.enables[row] - records.rows[row].wordline for row in range(ROWS)]
 
     return {
         "bit_errors": bit_errors,
@@ -178,6 +184,8 @@ def figures(records):
         "enable_to_data_ns": (last_data - events["t_req"]) * 1e9,
         "energy_pj": vdd * records.charge * 1e12,
         "bitline_split_min_mv": min(abs(value) for split in records.splits.values() for value in split) * 1e3,
+        "wl_to_sae_min_ns": min(enable_delays) * 1e9,
+        "wl_to_sae_max_ns": max(enable_delays) * 1e9,
         "vdda_at_wl_min_v": min(row.vdda_at_wordline for row in records.rows.values()),
         "vdda_dip_mv": (vdd - records.vdda_min) * 1e3,
         "vssc_bounce_mv": max(row.vssc_peak for row in records.rows.values()) * 1e3,
@@ -267,6 +275,8 @@ def main():
               f"and last decision {(max(cell.decision for cell in cells) - records.events['t_hold']) * 1e9:.1f} ns after HOLD falls, "
               f"spread of separations {separation_spread * 1e9:.1f} ns and of decisions {decision_spread * 1e9:.1f} ns, "
               f"VDDA at wordline rise {line.vdda_at_wordline:.4f} V, "
+              f"wordline to SAE {(records.enables[row] - line.wordline) * 1e9:.3f} ns, "
+              f"smallest bitline split at SAE {min(abs(value) for value in records.splits[row]) * 1e3:.1f} mV, "
               f"wordline to data {(max(cell.data for cell in cells) - line.wordline) * 1e9:.3f} ns")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")

@@ -6,12 +6,14 @@ read_column: one column of 16 noise-sensitive cells, precharge, drivers, sense a
 .include ../circuits/precharge.spice
 .include ../circuits/wl_driver.spice
 .include ../circuits/sense_amp.spice
+.include ../circuits/sae_timer.spice
 .include sg13g2_stdcell.spice
 
 .param vdd=1.2
-* SAE rises sae_delay after the select of each row. A pulse of pulse_width on
-* row 4's select, as WL_EN falls after the row 3 read, is off unless pulse_on=1.
-.param sae_delay=5n pulse_on=0 pulse_width=150p
+* The sense enable runs in the clocked test mode unless clocked=0, and SAE
+* rises sae_delay after the select of each row. A pulse of pulse_width on row
+* 4's select, as WL_EN falls after the row 3 read, is off unless pulse_on=1.
+.param sae_delay=5n pulse_on=0 pulse_width=150p clocked=1
 .option method=gear reltol=1e-4
 
 * ------------------------------------------------------------------------------
@@ -34,12 +36,16 @@ vsae   sae_in   0 pwl(0 0 {2.5n+sae_delay} 0 {2.6n+sae_delay} {vdd} 9.5n {vdd} 9
 +                  {14.5n+sae_delay} 0 {14.6n+sae_delay} {vdd} 21.5n {vdd} 21.6n 0)
 vsel4  sel4_in  0 pwl(0 0 8.6n 0 8.62n {pulse_on*vdd} {8.62n+pulse_width} {pulse_on*vdd} {8.64n+pulse_width} 0)
 verase erase_in 0 pwl(0 0 33.5n 0 33.6n {vdd})
+vwlen  wl_en_in 0 pwl(0 0 2.5n 0 2.6n {vdd} 8.5n {vdd} 8.6n 0 14.5n 0 14.6n {vdd} 20.5n {vdd} 20.6n 0)
+vmode  mode_in  0 {clocked*vdd}
 xbpre   pre_n pre_n_in vdd vss sg13g2_buf_1
 xbsel3  sel3  sel3_in  vdd vss sg13g2_buf_1
 xbsel4  sel4  sel4_in  vdd vss sg13g2_buf_1
 xbsel10 sel10 sel10_in vdd vss sg13g2_buf_1
 xbsae   sae   sae_in   vdd vss sg13g2_buf_1
 xberase erase erase_in vdd vss sg13g2_buf_1
+xbwlen  wl_en wl_en_in vdd vss sg13g2_buf_1
+xbmode  sae_clocked mode_in vdd vss sg13g2_buf_1
 
 * ------------------------------------------------------------------------------
 * Column
@@ -100,7 +106,8 @@ cbl  bl  0 20f
 cblb blb 0 20f
 
 xpre bl blb pre_n erase vdda vss precharge
-xsa  bl blb sae q vdda vss sense_amp
+xtimer wl_en sae sae_clocked sae_t vdda vss sae_timer
+xsa  bl blb sae_t q vdda vss sense_amp
 xq   q_load q vdd vss sg13g2_buf_1
 
 * ------------------------------------------------------------------------------
@@ -147,11 +154,11 @@ bflips flipped 0 v =
 * wordline to SAE and the bitline split that SAE sees
 .meas tran t_wl3   when v(wl3)='vdd/2'  rise=1
 .meas tran t_wl10  when v(wl10)='vdd/2' rise=1
-.meas tran t_sae3  when v(sae)='vdd/2'  rise=1
-.meas tran t_sae10 when v(sae)='vdd/2'  rise=2
+.meas tran t_sae3  when v(sae_t)='vdd/2'  rise=1
+.meas tran t_sae10 when v(sae_t)='vdd/2'  rise=2
 .meas tran wl_to_sae_ps param='1e12*min(t_sae3 - t_wl3, t_sae10 - t_wl10)'
-.meas tran split_one  find par('v(bl)-v(blb)') when v(sae)='vdd/2' rise=1
-.meas tran split_zero find par('v(bl)-v(blb)') when v(sae)='vdd/2' rise=2
+.meas tran split_one  find par('v(bl)-v(blb)') when v(sae_t)='vdd/2' rise=1
+.meas tran split_zero find par('v(bl)-v(blb)') when v(sae_t)='vdd/2' rise=2
 .meas tran split_mv param='1000*min(split_one, -split_zero)'
 
 * row 4's wordline above half supply, with pulse_on=1

@@ -10,14 +10,15 @@ module sequencer_reset_tb;
     localparam int  IDLE_CYCLES   = 10;
     localparam int  HARVEST_LIMIT = 300;     // cycles from REQ to DONE
     localparam int  AFTER_DONE    = 5;
-    localparam int  OUTPUT_BITS   = 32;
+    localparam int  OUTPUT_BITS   = 33;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
     logic        req = 1'b0;
     logic [15:0] q, dout;
     logic [3:0]  addr;
-    logic        dvalid, done, busy, sleep, hold, preset, stack_full, erase, blclamp, pre_n, wl_en, sae;
+    logic        dvalid, done, busy, sleep, hold, preset, stack_full, erase, blclamp, pre_n, wl_en, sae, sae_clocked;
+    logic        test_clocked_sae = 1'b0;
     logic [OUTPUT_BITS-1:0] outputs;
 
     int unknown_outputs = 0;
@@ -29,20 +30,22 @@ module sequencer_reset_tb;
     harvest_sequencer u_seq (.*);
 
     entropy_array_model u_macro (
-        .SLEEP      (sleep),
-        .HOLD       (hold),
-        .PRESET     (preset),
-        .STACK_FULL (stack_full),
-        .ERASE      (erase),
-        .BLCLAMP    (blclamp),
-        .PRE_N      (pre_n),
-        .A          (addr),
-        .WL_EN      (wl_en),
-        .SAE        (sae),
-        .Q          (q)
+        .SLEEP       (sleep),
+        .HOLD        (hold),
+        .PRESET      (preset),
+        .STACK_FULL  (stack_full),
+        .ERASE       (erase),
+        .BLCLAMP     (blclamp),
+        .PRE_N       (pre_n),
+        .A           (addr),
+        .WL_EN       (wl_en),
+        .SAE         (sae),
+        .SAE_CLOCKED (sae_clocked),
+        .Q           (q)
     );
 
-    assign outputs = {dout, dvalid, done, busy, sleep, hold, preset, stack_full, erase, blclamp, pre_n, addr, wl_en, sae};
+    assign outputs = {dout, dvalid, done, busy, sleep, hold, preset, stack_full, erase, blclamp, pre_n, addr, wl_en, sae,
+                      sae_clocked};
 
     // every output bit, a quarter and three quarters into the cycle
     task automatic sample_cycle();

@@ -60,7 +60,9 @@ module sequencer_tb;
     logic        req = 1'b0;
     logic [15:0] q, dout;
     logic [3:0]  addr;
-    logic        dvalid, done, busy, sleep, hold, preset, stack_full, erase, blclamp, pre_n, wl_en, sae;
+    logic        dvalid, done, busy, sleep, hold, preset, stack_full, erase, blclamp, pre_n, wl_en, sae, sae_clocked;
+    logic        test_clocked_sae = 1'b0;
+    bit          clocked_mode     = 1'b0;     // the read mode every check expects
     controls_t   observed;
 
     int failures      = 0;
@@ -74,17 +76,18 @@ module sequencer_tb;
     harvest_sequencer u_seq (.*);
 
     entropy_array_model u_macro (
-        .SLEEP      (sleep),
-        .HOLD       (hold),
-        .PRESET     (preset),
-        .STACK_FULL (stack_full),
-        .ERASE      (erase),
-        .BLCLAMP    (blclamp),
-        .PRE_N      (pre_n),
-        .A          (addr),
-        .WL_EN      (wl_en),
-        .SAE        (sae),
-        .Q          (q)
+        .SLEEP       (sleep),
+        .HOLD        (hold),
+        .PRESET      (preset),
+        .STACK_FULL  (stack_full),
+        .ERASE       (erase),
+        .BLCLAMP     (blclamp),
+        .PRE_N       (pre_n),
+        .A           (addr),
+        .WL_EN       (wl_en),
+        .SAE         (sae),
+        .SAE_CLOCKED (sae_clocked),
+        .Q           (q)
     );
 
     assign observed = {busy, sleep, hold, preset, stack_full, erase, blclamp, pre_n, wl_en, sae, dvalid, done, addr};
@@ -103,7 +106,8 @@ module sequencer_tb;
     always @(posedge clk) rise_time = $realtime;
     always @(negedge clk) fall_time = $realtime;
 
-    always @(busy or sleep or hold or preset or stack_full or erase or blclamp or pre_n or wl_en or dvalid or done or dout)
+    always @(busy or sleep or hold or preset or stack_full or erase or blclamp or pre_n or wl_en or dvalid or done or dout
+             or sae_clocked)
         if (rst_n === 1'b1 && $realtime != rise_time) fail("an output of a rising-edge flop changed off the rising edge");
 
     always @(addr)
@@ -114,6 +118,10 @@ module sequencer_tb;
 
     always @(negedge sae)
         if (rst_n === 1'b1 && $realtime != rise_time) fail("SAE fell off the rising edge");
+
+    // the read mode is taken in idle only
+    always @(sae_clocked)
+        if (rst_n === 1'b1 && busy === 1'b1) fail("SAE_CLOCKED changed during a harvest");
 
     // ---- bitline clamp against precharge ------------------------------------
     // Both on would short VDDA to VSS through every column. Checked 1 ps after
@@ -234,6 +242,8 @@ module sequencer_tb;
         if (!ok) return;
         checks++;
         text = differences(expected, observed);
+        if (sae_clocked !== clocked_mode)
+            text = {text, $sformatf(" sae_clocked %b (got %b)", clocked_mode, sae_clocked)};
         if (row >= 0) begin
             if ($isunknown(dout) || dout !== u_macro.cell_word[row] || u_macro.decided[row] !== 16'hFFFF)
                 text = {text, $sformatf(" dout %h, the model's row %0d (got %h, decided %h)",
@@ -480,6 +490,25 @@ module sequencer_tb;
         repeat (4) @(posedge clk);
         whole_harvest("second harvest", ok);
         if (ok) check_idle("second harvest, REQ held high", 100);
+
+        // the test read mode, whose input moves during the read and must not act
+        recover("clocked harvest");
+        req = 1'b0;
+        test_clocked_sae = 1'b1;
+        repeat (3) @(posedge clk);
+        clocked_mode = 1'b1;
+        fork
+            whole_harvest("clocked harvest", ok);
+            begin
+                repeat (SYNC_EDGES + READ_AT + 4) @(posedge clk);
+                #2 test_clocked_sae = 1'b0;
+                repeat (3) @(posedge clk);
+                #2 test_clocked_sae = 1'b1;
+            end
+        join
+        test_clocked_sae = 1'b0;
+        repeat (3) @(posedge clk);
+        clocked_mode = 1'b0;
 
         // reset in every phase
         reset_in("reset in the synchroniser", -1);

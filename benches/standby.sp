@@ -37,6 +37,7 @@ va2      a2_in       0 pwl(0 0)
 va3      a3_in       0 pwl(0 0)
 vwl_en   wl_en_in    0 pwl(0 0)
 vsae     sae_in      0 pwl(0 0)
+vmode    mode_in     0 pwl(0 0)
 
 xbsleep  sleep       sleep_in    vdd_buffers vss sg13g2_buf_2
 xbhold   hold        hold_in     vdd_buffers vss sg13g2_buf_2
@@ -51,11 +52,12 @@ xba2     a2          a2_in       vdd_buffers vss sg13g2_buf_2
 xba3     a3          a3_in       vdd_buffers vss sg13g2_buf_2
 xbwl_en  wl_en       wl_en_in    vdd_buffers vss sg13g2_buf_2
 xbsae    sae         sae_in      vdd_buffers vss sg13g2_buf_2
+xbmode   sae_clocked mode_in     vdd_buffers vss sg13g2_buf_2
 
 * ------------------------------------------------------------------------------
 * Macro, output wire loads and always-on receivers
 * ------------------------------------------------------------------------------
-xdut sleep hold preset stack_full erase blclamp pre_n a0 a1 a2 a3 wl_en sae
+xdut sleep hold preset stack_full erase blclamp pre_n a0 a1 a2 a3 wl_en sae sae_clocked
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + vdd_macro vss entropy_array
 

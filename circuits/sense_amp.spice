@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 * Q is 1 when BL is above BLB at the decision, and holds after SAE falls.
 * The reset pMOS pull all four inner nodes to VDDA while SAE is low, which
-* leaves both latch inputs high (hold).
+* leaves both latch inputs low (hold).
 .subckt sense_amp BL BLB SAE Q VDDA VSS
 
 * ------------------------------------------------------------------------------
@@ -38,24 +38,35 @@ xrobl   out_bl    SAE       VDDA      VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p
 xroblb  out_blb   SAE       VDDA      VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * ------------------------------------------------------------------------------
-* NAND SR latch
+* Output latch
 * ------------------------------------------------------------------------------
-* out_bl low sets Q, out_blb low clears it
-* series nMOS at 0.6 um for a balanced edge into one kit buffer
-xqn1    Q         out_bl    q_stack   VSS  sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* The inverters give both amplifier outputs the same load whatever the latch
+* holds. Driving the latch gates directly loaded the output on the side of the
+* held state more (a formed channel), which acted as about 60 mV of hysteresis.
+xisn    set       out_bl    VSS       VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * same
-xqn2    q_stack   qb        VSS       VSS  sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* minimum logic pull-up
-xqp1    Q         out_bl    VDDA      VDDA sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xisp    set       out_bl    VDDA      VDDA sg13_lv_pmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* same as the set side
+xirn    reset     out_blb   VSS       VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * same
-xqp2    Q         qb        VDDA      VDDA sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xirp    reset     out_blb   VDDA      VDDA sg13_lv_pmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* NOR SR latch, set high drives Q high
+* minimum nMOS
+xqn1    Q         reset     VSS       VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* same
+xqn2    Q         qb        VSS       VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* two in series at 0.9 um for a balanced edge into one kit buffer
+xqp1    q_stack   reset     VDDA      VDDA sg13_lv_pmos w=0.9u  l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+* same
+xqp2    Q         qb        q_stack   VDDA sg13_lv_pmos w=0.9u  l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
 
 * mirror of the Q gate
-xqbn1   qb        out_blb   qb_stack  VSS  sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xqbn1   qb        set       VSS       VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * same
-xqbn2   qb_stack  Q         VSS       VSS  sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xqbn2   qb        Q         VSS       VSS  sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * same
-xqbp1   qb        out_blb   VDDA      VDDA sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xqbp1   qb_stack  set       VDDA      VDDA sg13_lv_pmos w=0.9u  l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
 * same
-xqbp2   qb        Q         VDDA      VDDA sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xqbp2   qb        Q         qb_stack  VDDA sg13_lv_pmos w=0.9u  l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
 .ends sense_amp

@@ -15,14 +15,15 @@ module entropy_array_model (
     input  logic [3:0]  A,
     input  logic        WL_EN,
     input  logic        SAE,
+    input  logic        SAE_CLOCKED,
     output logic [15:0] Q
 );
 
     localparam int  ROWS      = 16;
     localparam int  COLUMNS   = 16;
     localparam int  CELLS     = ROWS * COLUMNS;
-    localparam int  REQUIRED  = 20;        // keys every file must give
-    localparam int  KEYS      = 21;        // and the optional bias_step_mv
+    localparam int  REQUIRED  = 21;        // keys every file must give
+    localparam int  KEYS      = 22;        // and the optional bias_step_mv
     localparam int  SLOTS     = 4096;      // 1 ns decision slots after the decision start
     localparam real SETTLED_V = 0.005;     // bias settled within 5 mV
     localparam real QUIET_V   = 1.0e-3;    // the 1 ns loop stops 1 mV from the end value
@@ -31,7 +32,7 @@ module entropy_array_model (
     // ---- parameters ---------------------------------------------------------
     real vdd_v, vdda_tau_ns, vdda_fall_tau_ns, bias_tau_ns, stack_n_v, stack_p_v;
     real row_current_ua, bias_current_ua, full_current_ua, regen_tau_ns, swing_v;
-    real offset_mean_mv, offset_sigma_mv, noise_mv, wl_delay_ns, sae_to_q_ns;
+    real offset_mean_mv, offset_sigma_mv, noise_mv, wl_delay_ns, sae_to_q_ns, sae_delay_ns;
     real read_charge_pc, vdda_cap_pf, leak_ua, standby_na, bias_step_mv;
     int  seed;
     bit  ready = 1'b0;
@@ -104,7 +105,8 @@ module entropy_array_model (
             17: return "vdda_cap_pf";
             18: return "leak_ua";
             19: return "standby_na";
-            20: return "bias_step_mv";
+            20: return "sae_delay_ns";
+            21: return "bias_step_mv";
             default: return "";
         endcase
     endfunction
@@ -202,7 +204,8 @@ module entropy_array_model (
         vdda_cap_pf      = values[17];
         leak_ua          = values[18];
         standby_na       = values[19];
-        bias_step_mv     = seen[20] ? values[20] : -1.0;
+        sae_delay_ns     = values[20];
+        bias_step_mv     = seen[21] ? values[21] : -1.0;
 
         // these divide
         require_above_zero(path, "vdd_v", vdd_v);
@@ -547,7 +550,14 @@ module entropy_array_model (
         if (ready) wordline_changed();
 
     always @(posedge SAE)
-        if (ready && SAE === 1'b1 && awake) sense();
+        if (ready && SAE === 1'b1 && awake && SAE_CLOCKED === 1'b1) sense();
+
+    // self-timed sense enable, sae_delay_ns after WL_EN rises; WL_EN falling first cancels it
+    always @(posedge WL_EN)
+        if (ready && SAE_CLOCKED === 1'b0) begin
+            #(sae_delay_ns);
+            if (WL_EN === 1'b1 && awake && SAE_CLOCKED === 1'b0) sense();
+        end
 
     // an edge ends the sleep early, through disable analog_sleep
     always begin

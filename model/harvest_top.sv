@@ -17,7 +17,12 @@ module harvest_top;
     logic        req = 1'b0;
     logic [15:0] q, dout;
     logic [3:0]  addr;
-    logic        dvalid, done, busy, sleep, hold, preset, stack_full, erase, blclamp, pre_n, wl_en, sae;
+    logic        dvalid, done, busy, sleep, hold, preset, stack_full, erase, blclamp, pre_n, wl_en, sae, sae_clocked;
+
+    // the product reads with the self-timed sense enable; +clocked selects the test mode
+    logic        test_clocked_sae = 1'b0;
+
+    initial test_clocked_sae = $test$plusargs("clocked");
 
     always #5 clk = ~clk;
 
@@ -25,17 +30,18 @@ module harvest_top;
     harvest_sequencer u_seq (.*);
 
     entropy_array_model u_macro (
-        .SLEEP      (sleep),
-        .HOLD       (hold),
-        .PRESET     (preset),
-        .STACK_FULL (stack_full),
-        .ERASE      (erase),
-        .BLCLAMP    (blclamp),
-        .PRE_N      (pre_n),
-        .A          (addr),
-        .WL_EN      (wl_en),
-        .SAE        (sae),
-        .Q          (q)
+        .SLEEP       (sleep),
+        .HOLD        (hold),
+        .PRESET      (preset),
+        .STACK_FULL  (stack_full),
+        .ERASE       (erase),
+        .BLCLAMP     (blclamp),
+        .PRE_N       (pre_n),
+        .A           (addr),
+        .WL_EN       (wl_en),
+        .SAE         (sae),
+        .SAE_CLOCKED (sae_clocked),
+        .Q           (q)
     );
 
     real done_charge;

@@ -282,11 +282,11 @@ def offset_figures(values):
 KEYS = ("vdd_v", "vdda_tau_ns", "vdda_fall_tau_ns", "bias_tau_ns", "bias_step_mv", "stack_n_v", "stack_p_v",
         "row_current_ua", "bias_current_ua", "full_current_ua", "regen_tau_ns", "swing_v",
         "offset_mean_mv", "offset_sigma_mv", "noise_mv", "wl_delay_ns", "sae_to_q_ns",
-        "read_charge_pc", "vdda_cap_pf", "leak_ua", "standby_na")
+        "read_charge_pc", "vdda_cap_pf", "leak_ua", "standby_na", "sae_delay_ns")
 
 
 POSITIVE = ("vdd_v", "vdda_tau_ns", "vdda_fall_tau_ns", "bias_tau_ns", "regen_tau_ns", "swing_v", "vdda_cap_pf",
-            "offset_sigma_mv", "noise_mv", "wl_delay_ns", "sae_to_q_ns", "read_charge_pc")
+            "offset_sigma_mv", "noise_mv", "wl_delay_ns", "sae_to_q_ns", "read_charge_pc", "sae_delay_ns")
 
 
 def parameters(header, netlist, vdd, folder):
@@ -303,7 +303,8 @@ def parameters(header, netlist, vdd, folder):
     # The macro reads 16 columns a row on one wordline.
     wordline = em.figure(read, "wordline_charge_pc")
     column = em.figure(read, "read_charge_pc") - wordline
-    figures.update({"wl_delay_ns": em.figure(read, "sel_to_wl_ps") / 1e3,
+    figures.update({"wl_delay_ns": em.figure(read, "wl_en_to_wl_ps") / 1e3,
+                    "sae_delay_ns": em.figure(read, "wl_en_to_sae_ps") / 1e3,
                     "sae_to_q_ns": em.figure(read, "sae_to_q_ps") / 1e3,
                     "read_charge_pc": COLUMNS * column + wordline})
 

@@ -35,13 +35,15 @@ def compiled(folder):
     return target
 
 
-def run(params, seed, folder, harvests=1, records=None):
-    """Figures of the first harvest, as the harness prints them."""
+def run(params, seed, folder, harvests=1, records=None, clocked=False):
+    """Figures of the first harvest, as the harness prints them; clocked selects the test read mode."""
     params = Path(params).resolve()
     if not params.is_file():
         raise ModelError(f"no model parameters at {params}")
     program = compiled(Path(folder))
     command = ["vvp", "-n", str(program), f"+params={params}", f"+seed={seed}", f"+harvests={harvests}"]
+    if clocked:
+        command.append("+clocked")
     if records:
         Path(records).parent.mkdir(parents=True, exist_ok=True)
         command.append(f"+records={Path(records).resolve()}")
@@ -65,13 +67,14 @@ def main():
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--harvests", type=int, default=1)
     parser.add_argument("--records")
+    parser.add_argument("--clocked", action="store_true", help="read with the clocked half-cycle sense enable")
     parser.add_argument("--out", default="build/model/run")
     arguments = parser.parse_args()
     if arguments.seed < 1 or arguments.harvests < 1:
         sys.exit("error: seed and harvests are whole numbers of 1 or more")
     try:
         figures = run(arguments.params, arguments.seed, Path(arguments.out).resolve(), arguments.harvests,
-                      arguments.records)
+                      arguments.records, arguments.clocked)
     except ModelError as error:
         sys.exit(f"error: {error}")
     print("model figures (real-number model with the sequencer RTL, first harvest)")

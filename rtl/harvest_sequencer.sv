@@ -6,7 +6,9 @@
 // Every output but sae and addr comes from a posedge register, so the macro's
 // controls change once per clock edge and never glitch. addr is a negedge
 // register; sae is a negedge register gated by wl_en, so it rises at the
-// falling edge and falls with wl_en at the rising edge.
+// falling edge and falls with wl_en at the rising edge. The macro senses on sae
+// only when sae_clocked is high, and otherwise times its own sense enable from
+// wl_en.
 // Parameters are counts of clock cycles.
 // -----------------------------------------------------------------------------
 
@@ -26,6 +28,7 @@ module harvest_sequencer #(
     input  logic        rst_n,
     input  logic        req,
     input  logic [15:0] q,
+    input  logic        test_clocked_sae,
     output logic [15:0] dout,
     output logic        dvalid,
     output logic        done,
@@ -39,7 +42,8 @@ module harvest_sequencer #(
     output logic        pre_n,
     output logic [3:0]  addr,
     output logic        wl_en,
-    output logic        sae
+    output logic        sae,
+    output logic        sae_clocked
 );
 
     typedef enum logic [3:0] {
@@ -162,6 +166,7 @@ module harvest_sequencer #(
             done        <= 1'b0;
             dvalid      <= 1'b0;
             dout        <= '0;
+            sae_clocked <= 1'b0;
         end else begin
             state       <= state_d;
             cnt         <= cnt_d;
@@ -173,6 +178,8 @@ module harvest_sequencer #(
             // q is gated by the always-on enable (low while sleep is high)
             dvalid      <= capture;
             dout        <= capture ? (q & {16{~sleep}}) : '0;
+            // the read mode is taken only while idle, so a harvest never changes it
+            if (state == S_IDLE) sae_clocked <= test_clocked_sae;
         end
 
     // ---- negedge registers: addr and the rising edge of sae ------------------

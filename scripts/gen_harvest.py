@@ -24,15 +24,16 @@ MAX_STEP_PS = 200
 WELL_WIDTH_UM = 0.92
 WELL_LENGTH_UM = 41.04
 
-CONTROLS = ["sleep", "hold", "preset", "stack_full", "erase", "blclamp", "pre_n", "a0", "a1", "a2", "a3", "wl_en", "sae"]
+CONTROLS = ["sleep", "hold", "preset", "stack_full", "erase", "blclamp", "pre_n", "a0", "a1", "a2", "a3", "wl_en", "sae",
+            "sae_clocked"]
 # lines that load all 16 columns get the larger buffer
 STRONG = {"pre_n": "sg13g2_buf_8", "sae": "sg13g2_buf_8", "erase": "sg13g2_buf_8", "blclamp": "sg13g2_buf_8",
           "hold": "sg13g2_buf_4"}
-IDLE_HIGH = ["sleep", "hold", "blclamp", "pre_n", "busy"]
-MONITORS = ["dvalid", "done", "busy"] + [f"d{bit}" for bit in range(COLUMNS)]
+IDLE_HIGH = ["sleep", "hold", "blclamp", "pre_n"]
+MONITORS = ["dvalid", "done"] + [f"d{bit}" for bit in range(COLUMNS)]
 PLOT_ROW = 3
 SEQUENCER_OUT = ([f"d{bit}" for bit in reversed(range(COLUMNS))]
-                 + ["dvalid", "done", "busy", "sleep", "hold", "preset", "stack_full", "erase", "blclamp", "pre_n",
+                 + ["dvalid", "done", "sae_clocked", "sleep", "hold", "preset", "stack_full", "erase", "blclamp", "pre_n",
                     "a3", "a2", "a1", "a0", "wl_en", "sae"])
 
 
@@ -95,6 +96,8 @@ def netlist(skip_erase=False):
         "rsupply vdd_source vdd 0.2",
         "* macro supply current, sequencer and buffers excluded",
         "vmacro  vdd vdd_macro 0",
+        "* the product's read mode, self-timed sense enable",
+        "vmode   mode_a 0 0",
         "vrst    rst_a 0 pwl(0 0 20n 0 20.1n {vdd})",
         f"vreq    req_a 0 pwl(0 0 {REQ_NS}n 0 {REQ_NS}.1n {{vdd}})",
         "rreq    req_a req_pin 100",
@@ -109,10 +112,10 @@ def netlist(skip_erase=False):
         lines.append(f"xqbuf{column} qa{column} q{column} vdd 0 sg13g2_buf_1")
     inputs = " ".join(f"qa{column}" for column in reversed(range(COLUMNS)))
     lines += [
-        f"abridge_in [{inputs} req_pin rst_a]",
-        f"+ [{' '.join(f'qd{column}' for column in reversed(range(COLUMNS)))} req rst_n] adc_logic",
+        f"abridge_in [mode_a {inputs} req_pin rst_a]",
+        f"+ [mode {' '.join(f'qd{column}' for column in reversed(range(COLUMNS)))} req rst_n] adc_logic",
         ".model adc_logic adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p)",
-        f"asequencer [{' '.join(f'qd{column}' for column in reversed(range(COLUMNS)))} req rst_n]",
+        f"asequencer [mode {' '.join(f'qd{column}' for column in reversed(range(COLUMNS)))} req rst_n]",
         f"+ [{' '.join(SEQUENCER_OUT)}] sequencer",
         '.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/harvest_cosim.vvp"] delay=10p',
         "",
@@ -165,7 +168,7 @@ def netlist(skip_erase=False):
 
 
 def _saved():
-    nodes = ["vdd", "req_pin", "i(vmacro)", "xdut.vdda", "xdut.stack_p", "xdut.stack_n"]
+    nodes = ["vdd", "req_pin", "i(vmacro)", "xdut.vdda", "xdut.stack_p", "xdut.stack_n", "xdut.sae_int"]
     nodes += [f"{name}_m" for name in CONTROLS] + [f"{name}_d" for name in MONITORS]
     nodes += [f"q{column}" for column in range(COLUMNS)]
     nodes += [f"xdut.wl{row}" for row in range(ROWS)]
@@ -228,7 +231,7 @@ def _measures():
         "let rail = v(vdd)[0]",
         "echo \"vdd $&rail\" > harvest_data.txt",
         "",
-        "* bitline splits, sampled at each SAE rise",
+        "* bitline splits, sampled at each rise of the sense enable inside the macro",
         *[f"let split{column} = v(xdut.bl{column}) - v(xdut.blb{column})" for column in range(COLUMNS)],
         "",
         "* sequence events",
@@ -285,7 +288,8 @@ def _measures():
             f"meas tran swing{row} find rail{row} at=$&t_full",
             f"echo \"row {row} $&t_wl{row} $&t_cap{row} $&t_valid{row} $&vdda_wl{row} $&wl_wake{row} $&vssc_max{row} $&swing{row}\" >> harvest_data.txt",
             f"let word_at = t_valid{row} + 5n",
-            f"meas tran t_sae{row} when v(sae_m)=$&half rise={row + 1} td=$&t_full",
+            f"meas tran t_sae{row} when v(xdut.sae_int)=$&half rise={row + 1} td=$&t_full",
+            f"echo \"sae {row} $&t_sae{row}\" >> harvest_data.txt",
         ]
         for column in range(COLUMNS):
             out.append(f"meas tran s{row}_{column} find split{column} at=$&t_sae{row}")

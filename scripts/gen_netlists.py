@@ -66,12 +66,13 @@ def entropy_array():
         ".include array_core.spice",
         ".include precharge.spice",
         ".include sense_amp.spice",
+        ".include sae_timer.spice",
         ".include row_decoder.spice",
         ".include wl_driver.spice",
         ".include wl_clamp.spice",
         ".include q_clamp.spice",
         "",
-        ".subckt entropy_array SLEEP HOLD PRESET STACK_FULL ERASE BLCLAMP PRE_N A0 A1 A2 A3 WL_EN SAE",
+        ".subckt entropy_array SLEEP HOLD PRESET STACK_FULL ERASE BLCLAMP PRE_N A0 A1 A2 A3 WL_EN SAE SAE_CLOCKED",
         f"+ {outputs}",
         "+ VDD VSS",
         "",
@@ -89,12 +90,14 @@ def entropy_array():
         f"xdecoder A0 A1 A2 A3 WL_EN {selects} VDDA VSS row_decoder",
     ]
     lines += [f"xdriver{r} sel{r} ERASE wl{r} VDDA VSS wl_driver" for r in range(ROWS)]
+    lines += ["", "* sense enable, self-timed unless SAE_CLOCKED",
+              "xsaetimer WL_EN SAE SAE_CLOCKED sae_int VDDA VSS sae_timer"]
     lines += ["", "* wordlines held low through the VDDA ramp, from the always-on domain",
               f"xwlclamp {wordlines}", "+ HOLD ERASE VDD VSS wl_clamp"]
     lines += ["", "* columns"]
     for column in range(COLUMNS):
         lines += [f"xprecharge{column} bl{column} blb{column} PRE_N BLCLAMP VDDA VSS precharge",
-                  f"xsense{column} bl{column} blb{column} SAE Q{column} VDDA VSS sense_amp",
+                  f"xsense{column} bl{column} blb{column} sae_int Q{column} VDDA VSS sense_amp",
                   f"xqclamp{column} Q{column} SLEEP VSS q_clamp"]
     lines += [".ends entropy_array", ""]
     return "\n".join(lines)

@@ -36,7 +36,8 @@ END = RELEASE + 4
 HELD_AT = EPREP * CYCLE - 1
 END_AT = END * CYCLE - 1
 
-CONTROLS = ("sleep", "hold", "preset", "full", "erase", "blclamp", "pre_n", "a0", "a1", "a2", "a3", "wl_en", "sae")
+CONTROLS = ("sleep", "hold", "preset", "full", "erase", "blclamp", "pre_n", "a0", "a1", "a2", "a3", "wl_en", "sae",
+            "sae_clocked")
 BUFFERED = {"full": "stack_full"}
 # same drive as the harvest bench gives the lines that load every column
 STRONG = {"pre_n": "sg13g2_buf_8", "sae": "sg13g2_buf_8", "erase": "sg13g2_buf_8", "blclamp": "sg13g2_buf_8",
@@ -141,12 +142,19 @@ def initial_state():
                   (f"xdut.xwlclamp.mid{row}", "0")]
     nodes.append(("xdut.xwlclamp.erase_n", "vdd"))
 
+    # sense-enable timer idle in the self-timed mode, its replica bitline precharged
+    timer = {"wl_en_n": AWAKE, "sel": "0", "rwl": "0", "rbl": AWAKE, "ready": "0", "clocked_n": AWAKE,
+             "clocked": AWAKE, "timed": AWAKE, "enable": "0", "enable_n": AWAKE}
+    nodes += [(f"xdut.xsaetimer.{node}", level) for node, level in timer.items()]
+    nodes.append(("xdut.sae_int", "0"))
+
     # columns precharged, sense amplifiers in reset with Q low
     for column in range(COLUMNS):
         sense = f"xdut.xsense{column}"
         nodes += [(f"xdut.bl{column}", AWAKE), (f"xdut.blb{column}", AWAKE), (f"q{column}", "0")]
-        nodes += [(f"{sense}.{node}", AWAKE) for node in ("drain_bl", "drain_blb", "out_bl", "out_blb", "qb", "qb_stack")]
-        nodes += [(f"{sense}.{node}", "0") for node in ("tail", "q_stack")]
+        nodes += [(f"{sense}.{node}", AWAKE)
+                  for node in ("drain_bl", "drain_blb", "out_bl", "out_blb", "qb", "q_stack", "qb_stack")]
+        nodes += [(f"{sense}.{node}", "0") for node in ("tail", "set", "reset")]
 
     # cells as forced; all at VSS in the power-up run
     for row, column, cell in cells():
@@ -165,7 +173,7 @@ def netlist():
               for name in CONTROLS]
     outputs = " ".join(f"q{column}" for column in range(COLUMNS))
     lines += [""] + rule("Macro and output wire loads")
-    lines += ["xdut sleep hold preset stack_full erase blclamp pre_n a0 a1 a2 a3 wl_en sae",
+    lines += ["xdut sleep hold preset stack_full erase blclamp pre_n a0 a1 a2 a3 wl_en sae sae_clocked",
               f"+ {outputs}", "+ vdd vss entropy_array", ""]
     lines += [f"cq{column:<3} q{column} 0 5f" for column in range(COLUMNS)]
 

@@ -48,6 +48,8 @@ def records(data_delay=None, changes=None, drop=(), splits=None, states=None, dr
             for column, value in (splits or {}).get(row, {}).items():
                 split[column] = value
             lines.append(f"split {row} " + " ".join(str(value) for value in split))
+        if ("sae", row) not in drop:
+            lines.append(f"sae {row} {wordline + 0.8e-9 + row * 1e-12}")
         for column in range(16):
             first = states[(row, column)] * 1.19
             cell = {"first": first, "last": first, "latched": VDD if first > 0 else 0.0,
@@ -74,6 +76,8 @@ def test_clean_harvest():
     assert values["read_flips"] == 0
     assert values["energy_pj"] == pytest.approx(60.0)
     assert values["wl_to_data_ns"] == pytest.approx(5.2)
+    assert values["wl_to_sae_min_ns"] == pytest.approx(0.8)
+    assert values["wl_to_sae_max_ns"] == pytest.approx(0.815)
     last_data = T_READ + 15 * 20e-9 + 0.3e-9 + 5.2e-9
     assert values["enable_to_data_ns"] == pytest.approx((last_data - T_REQ) * 1e9)
     assert values["vdda_dip_mv"] == pytest.approx(50.0)
@@ -232,7 +236,7 @@ def test_cell_record_without_its_hold_split_fails(damage):
         figures("\n".join(lines) + "\n")
 
 
-@pytest.mark.parametrize("damage", ["garbled", "missing_event", "missing_cell", "missing_split", "unknown"])
+@pytest.mark.parametrize("damage", ["garbled", "missing_event", "missing_cell", "missing_split", "missing_sae", "unknown"])
 def test_damaged_records_fail(damage):
     text, _ = records()
     if damage == "garbled":
@@ -241,6 +245,8 @@ def test_damaged_records_fail(damage):
         text, _ = records(drop=("t_full",))
     elif damage == "missing_split":
         text, _ = records(drop=(("split", 8),))
+    elif damage == "missing_sae":
+        text, _ = records(drop=(("sae", 3),))
     elif damage == "missing_cell":
         text = "\n".join(line for line in text.splitlines() if not line.startswith("cell 9 9 "))
     else:

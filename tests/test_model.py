@@ -21,7 +21,7 @@ TYPICAL = {
     "stack_n_v": 0.45, "stack_p_v": 0.70, "row_current_ua": 0.8, "bias_current_ua": 3,
     "full_current_ua": 0.3, "regen_tau_ns": 20, "swing_v": 0.7, "offset_mean_mv": 0,
     "offset_sigma_mv": 12, "noise_mv": 1.0, "wl_delay_ns": 0.3, "sae_to_q_ns": 0.4,
-    "read_charge_pc": 0.8, "vdda_cap_pf": 6.4, "leak_ua": 0.5, "standby_na": 13,
+    "read_charge_pc": 0.8, "vdda_cap_pf": 6.4, "leak_ua": 0.5, "standby_na": 13, "sae_delay_ns": 0.9,
 }
 # unequal delays and a slow discharge, so a swapped delay or a lost term shows
 DISTINCT = dict(TYPICAL, vdda_fall_tau_ns=100, sae_to_q_ns=0.7, standby_na=500)
@@ -45,7 +45,7 @@ module vdda_tb;
 
     entropy_array_model u (.SLEEP(sleep), .HOLD(hold), .PRESET(preset), .STACK_FULL(stack_full),
                            .ERASE(erase), .BLCLAMP(blclamp), .PRE_N(pre_n), .A(a), .WL_EN(wl_en),
-                           .SAE(sae), .Q(q));
+                           .SAE(sae), .SAE_CLOCKED(1'b1), .Q(q));
 
     initial begin
         #100   sleep = 1'b0;
@@ -160,13 +160,16 @@ def hand_bias_settle_ns(p):
 
 # ---- tests ----------------------------------------------------------------------------
 
-def test_latency_and_read_delays(harness):
+@pytest.mark.parametrize("mode", ["self_timed", "clocked"])
+def test_latency_and_read_delays(harness, mode):
     p = DISTINCT
-    found = figures(run(harness, write_params("distinct.txt", p)).stdout)
+    clocked = mode == "clocked"
+    found = figures(run(harness, write_params("distinct.txt", p), *(["+clocked"] if clocked else [])).stdout)
     assert set(found) == {"latency_ns", "energy_pj", "standby_na", "bias_settle_ns", "wl_to_data_ns", "harvests"}
-    last_sae = times()["read"] + 2 * PERIOD * (ROWS - 1) + PERIOD / 2
+    sae_delay = PERIOD / 2 if clocked else p["sae_delay_ns"]
+    last_sae = times()["read"] + 2 * PERIOD * (ROWS - 1) + sae_delay
     assert found["latency_ns"] == pytest.approx(last_sae + p["sae_to_q_ns"] - REQ, abs=0.01)
-    assert found["wl_to_data_ns"] == pytest.approx(PERIOD / 2 - p["wl_delay_ns"] + p["sae_to_q_ns"], abs=0.002)
+    assert found["wl_to_data_ns"] == pytest.approx(sae_delay - p["wl_delay_ns"] + p["sae_to_q_ns"], abs=0.002)
     assert found["standby_na"] == pytest.approx(p["standby_na"], rel=1e-4)
     assert found["harvests"] == 1
 

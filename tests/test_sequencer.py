@@ -68,6 +68,7 @@ module tb_sequencer;
     logic [15:0] q, q_lat, dout;
     logic [3:0]  addr;
     logic        dvalid, done, busy, sleep, hold, preset, stack_full, erase, blclamp, pre_n, wl_en, sae;
+    logic        test_clocked_sae = 1'b1, sae_clocked;   // the half-cycle SAE, which this model senses on
     logic [15:0] pattern [0:15];
     string       trace_file, pattern_file;
     integer      fd;
@@ -583,7 +584,7 @@ def test_cosim_smoke():
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
     found = dict(re.findall(r"^(\w+) = (\S+)$", run.stdout, re.M))
     ns = {k: float(v) * 1e9 for k, v in found.items()}
-    assert set(ns) == {"sleep_fall", "stack_full_rise", "wl_en_rise", "done_rise", "busy_fall"}, \
+    assert set(ns) == {"sleep_fall", "stack_full_rise", "wl_en_rise", "done_rise", "sae_clocked_max"}, \
         run.stdout[-2000:]
     p = DEFAULTS
     to_release = (p["START_CYCLES"] + p["WAKE_CYCLES"]) * 10
@@ -592,5 +593,5 @@ def test_cosim_smoke():
     assert 400 < ns["sleep_fall"] < 440                      # req at 400 ns, 3 edges later
     assert ns["stack_full_rise"] - ns["sleep_fall"] == pytest.approx(to_release, abs=0.01)
     assert ns["wl_en_rise"] - ns["stack_full_rise"] == pytest.approx(p["RELEASE_CYCLES"] * 10, abs=0.01)
-    assert ns["busy_fall"] - ns["sleep_fall"] == pytest.approx(total, abs=0.01)
-    assert ns["done_rise"] == pytest.approx(ns["busy_fall"], abs=0.01)
+    assert ns["done_rise"] - ns["sleep_fall"] == pytest.approx(total, abs=0.01)
+    assert ns["sae_clocked_max"] < 0.1     # mode input low: the self-timed read throughout

@@ -9,7 +9,7 @@ module vdda_tb;
 
     entropy_array_model u (.SLEEP(sleep), .HOLD(hold), .PRESET(preset), .STACK_FULL(stack_full),
                            .ERASE(erase), .BLCLAMP(blclamp), .PRE_N(pre_n), .A(a), .WL_EN(wl_en),
-                           .SAE(sae), .Q(q));
+                           .SAE(sae), .SAE_CLOCKED(1'b1), .Q(q));
 
     initial begin
         #100   sleep = 1'b0;

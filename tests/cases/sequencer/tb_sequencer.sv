@@ -14,6 +14,7 @@ module tb_sequencer;
     logic [15:0] q, q_lat, dout;
     logic [3:0]  addr;
     logic        dvalid, done, busy, sleep, hold, preset, stack_full, erase, blclamp, pre_n, wl_en, sae;
+    logic        test_clocked_sae = 1'b1, sae_clocked;   // the half-cycle SAE, which this model senses on
     logic [15:0] pattern [0:15];
     string       trace_file, pattern_file;
     integer      fd;

@@ -99,7 +99,6 @@ layout:
 	rm -f build/layout/array_core.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/array_core.tcl </dev/null
 	@test -s build/layout/array_core.gds || { echo "error: make layout: magic wrote no build/layout/array_core.gds" >&2; exit 1; }
-	$(PYTHON) scripts/plot_layout.py build/layout/array_core.gds doc/array_core_layout.png
 
 pex: layout
 	signoff extract signoff/array_core.toml array_core
@@ -134,7 +133,8 @@ model: check-seed
 	$(PYTHON) model/run_model.py --params build/model/$(CORNER)_$(SEED)/params.txt --seed $(SEED) \
 	    --out build/model/$(CORNER)_$(SEED)/icarus
 
-# HARVESTS harvests of the model, written to build/records/, and their SP 800-90B estimates
+# HARVESTS harvests of the model, written to build/records/, and their estimates after
+# Recommendation for the Entropy Sources Used for Random Bit Generation, section 6.3.1
 records: check-seed
 	$(PYTHON) model/params.py --corner $(CORNER) --seed $(SEED) --out build/model/$(CORNER)_$(SEED)
 	$(PYTHON) model/run_model.py --params build/model/$(CORNER)_$(SEED)/params.txt --seed $(SEED) \
@@ -154,9 +154,21 @@ sequencer:
 flow:
 	$(PYTHON) flow/run_flow.py
 
-# curves of doc/datasheet.rst from the sign-off runs of this tree (make test or make signoff first)
-datasheet: layout
-	$(PYTHON) scripts/datasheet_plots.py --runs build/signoff/entropy_array --out doc
+# ------------------------------------------------------------------------------
+# Pictures of the documents
+# ------------------------------------------------------------------------------
+# Only this target writes doc/*.png. Every picture comes from one finished run of
+# signoff/entropy_array.toml and names it in its footer, for example
+#   make datasheet RUN_NAME="CI run of commit 2a0e0b6" RUN_DIR=build/ci_run/entropy_array
+RUN_NAME ?=
+RUN_DIR  ?= build/signoff/entropy_array
+FLOW_GDS  = $(RUN_DIR)/spec/flow/tt/results/ihp-sg13g2/harvest_sequencer/base/6_final.gds
+
+datasheet:
+	@test -n "$(strip $(RUN_NAME))" || { echo "error: make datasheet: RUN_NAME must name the run, for example RUN_NAME=\"CI run of commit 2a0e0b6\"" >&2; exit 2; }
+	$(PYTHON) scripts/datasheet_plots.py --runs $(RUN_DIR) --run "$(RUN_NAME)" --out doc
+	$(PYTHON) scripts/plot_layout.py $(RUN_DIR)/cells/array_core/flat.gds doc/array_core_layout.png --run "$(RUN_NAME)"
+	$(PYTHON) scripts/plot_layout.py $(FLOW_GDS) doc/sequencer_layout.png --run "$(RUN_NAME)"
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -16,9 +16,6 @@ ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 DESIGN = "harvest_sequencer"
 PLATFORM = "ihp-sg13g2"
-PICTURE = ROOT / "doc" / "sequencer_layout.png"
-PICTURE_WIDTH = 700
-PICTURE_LIMIT = 200_000
 LIBERTY = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
@@ -158,14 +155,6 @@ def route_violations(reports, logs):
     return counted
 
 
-def picture(gds, work):
-    run([sys.executable, str(ROOT / "scripts" / "plot_layout.py"), str(gds), str(PICTURE),
-         "--width", str(PICTURE_WIDTH)], work / "plot_layout.log", ROOT)
-    size = existing(PICTURE).stat().st_size
-    if size > PICTURE_LIMIT:
-        raise FlowError(f"{PICTURE} is {size} bytes, more than {PICTURE_LIMIT}")
-
-
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
@@ -184,7 +173,6 @@ def main():
     slack = {corner: corner_slack(work, results, corner, flow_home / "platforms" / PLATFORM / "lib")
              for corner in LIBERTY}
     violations = route_violations(reports, logs)
-    picture(results / "6_final.gds", work)
 
     print(f"slack_slow_ns = {slack['slow']:.4f}")
     print(f"slack_fast_ns = {slack['fast']:.4f}")

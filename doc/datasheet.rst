@@ -15,11 +15,17 @@ SystemVerilog on the always-on supply.
 Features:
 
 - 256 raw start-up bits per harvest, shifted out as 16 words of 16 bits
-- about 850 ns from request to the last latched bit at 100 MHz
-- 36 pJ per harvest at tt and 1.2 V, 13 nA gated standby at fast_hot
+- estimated min-entropy of 0.0958 to 0.1240 bit per cell over every corner and
+  sample (schematic cells), with a drawn-cell lower bound of 0.0957 to 0.1240 bit
+- 950.6 ns at most from enable to the last latched bit at 100 MHz
+- 58.7 pJ at most per harvest at tt and 1.2 V, 13.7 nA gated standby at fast_hot
 - erase before every gate-off, so no harvest sees the bits of the one before
 - drawn cell array (Magic, kit device generators), DRC clean and LVS matched
 - real-number SystemVerilog model with parameters from block simulations
+
+The figures of this list come from the CI run of commit 2a0e0b6 and are given
+with their levels in section 6. Every entropy figure is an estimate from
+fixed-seed mismatch and ``.noise`` (section 7).
 
 2. Block Diagram
 ----------------
@@ -32,17 +38,17 @@ always-on driver and the always-on clamps.
 
     VDD (always on) --+----------------------- harvest_sequencer --- DOUT[15:0] DVALID DONE BUSY
                       |                          ^ CLK RST_N REQ  | SLEEP HOLD PRESET STACK_FULL
-       sleep_header (hv pMOS, decap, clamps)     | Q[15:0]        | ERASE PRE_N ADDR[3:0] WL_EN SAE
+       sleep_header (hv pMOS, decap, clamps)     | Q[15:0]        | ERASE BLCLAMP PRE_N ADDR[3:0] WL_EN SAE
                       | VDDA (gated)             |                v
       stack_bias -- STACK_P, STACK_N ------> array_core: 16 rows x (16 ns_cell + row_stack)
       row_decoder -> wl_driver -> WL[15:0] ->      | BL[15:0] BLB[15:0]
-                                  precharge (x16) -> sense_amp (x16) -> Q[15:0] (q_clamp)
+                        precharge + bitline clamps (x16) -> sense_amp (x16) -> Q[15:0] (q_clamp)
 
 Each cell's cross-coupled pair takes its pull-up source from the row rail
 VDDC[r] and its pull-down source from VSSC[r]. One level-up sg13_lv_pmos
 (4/0.13 um) and one level-down sg13_lv_nmos (16/0.13 um) per row feed those
 rails. During the wake the stack gates sit at a replica bias, so each row passes
-about 0.8 uA and its cells decide on a swing of about 0.64 V.
+0.3 to 2 uA and its cells decide across narrowed rails (section 6).
 
 3. Pins
 -------
@@ -59,19 +65,49 @@ BUSY        out        high from the accepted request until the array is dischar
 DOUT[15:0]  out        one row of start-up bits, row 0 first, bit c from column c
 DVALID      out        DOUT holds a new row in this cycle
 DONE        out        one-cycle pulse once the array is gated off and discharged
-VDD, VSS    supply     1.08 to 1.32 V, 0 to 85 C
+VDD, VSS    supply     always-on supply and ground (section 4)
 ==========  =========  ==============================================================
 
 The analog macro entropy_array takes SLEEP, HOLD, PRESET, STACK_FULL, ERASE,
-BLCLAMP, PRE_N, A[3:0], WL_EN and SAE from the sequencer, all on the always-on supply,
-and returns Q[15:0]. An always-on nMOS on each Q, gated by SLEEP, holds Q at VSS
-while VDDA is off, and the sequencer also masks Q with SLEEP. A request that
-arrives while BUSY is high is ignored, and REQ must fall and rise again to start
-another harvest. A REQ that rises in the last two cycles of a discharge leaves
-the synchroniser after BUSY has fallen and starts a harvest.
+BLCLAMP, PRE_N, A[3:0], WL_EN and SAE from the sequencer, all on the always-on
+supply, and returns Q[15:0]. An always-on nMOS on each Q, gated by SLEEP, holds
+Q at VSS while VDDA is off, and the sequencer also masks Q with SLEEP. A request
+that arrives while BUSY is high is ignored, and REQ must fall and rise again to
+start another harvest. A REQ that rises in the last two cycles of a discharge
+leaves the synchroniser after BUSY has fallen and starts a harvest.
 
-4. Harvest Sequence and Timing
+4. Operating Conditions
+-----------------------
+
+The macro is specified over the conditions in the following table.
+
+=================  =====  =====  =====  ====
+Parameter          Min    Typ    Max    Unit
+=================  =====  =====  =====  ====
+Supply VDD         1.08   1.20   1.32   V
+Temperature        0      27     85     C
+Clock CLK                 100           MHz
+=================  =====  =====  =====  ====
+
+Every figure of this datasheet is simulated at the corners in the following
+table, with mismatch samples 1 and 2 where the row names samples.
+
+=========  =======  =======  =====  ========================
+Corner     Process  VDD (V)  T (C)  Resistors and capacitors
+=========  =======  =======  =====  ========================
+tt         tt       1.20     27     typ
+slow_cold  ss       1.08     0      wcs
+fast_hot   ff       1.32     85     bcs
+=========  =======  =======  =====  ========================
+
+Each block's shortest bench is also run once at the crossings of these ranges
+(Block Benches at the Corner Crossings).
+
+5. Harvest Sequence and Timing
 ------------------------------
+
+5.1 Phases
+~~~~~~~~~~
 
 A harvest at 100 MHz runs through the phases in the following table. The cycle
 counts are parameters of rtl/harvest_sequencer.sv.
@@ -83,83 +119,122 @@ synchroniser         3       REQ sampled by two flops, rising edge accepted
 start                3       SLEEP low, PRESET high (level-up stacks off), HOLD high, BLCLAMP high
 wake                 55      weak bias, wordlines off, HOLD high for the first 15 cycles, BLCLAMP high
 release              4       STACK_FULL high; BLCLAMP falls after one cycle, first precharge from the third
-read                 32      two cycles a row, SAE half a cycle after WL_EN, DOUT with DVALID
+read                 32      two cycles a row (section 5.2), DOUT with DVALID
 erase preparation    1       stacks off, precharge off
 erase                4       HOLD, ERASE, BLCLAMP high: every cell node pulled to VSS through its access devices
 discharge            16      SLEEP high with ERASE, BLCLAMP and HOLD still high; DONE pulses at the end
 ===================  ======  ===============================================================
 
-A row read takes two cycles. WL_EN and PRE_N rise at the first rising edge with
-ADDR settled, SAE rises at the following falling edge, and both fall at the
-second rising edge, where the sequencer captures Q. ADDR moves half a cycle after
-WL_EN falls, so decoder skew never pulses a second wordline. A reset enters the
-same erase and discharge, with BUSY high, before any request is accepted.
+A reset enters the same erase and discharge, with BUSY high, before any request
+is accepted.
 
 BLCLAMP holds every bitline at VSS from the discharge until release. While HOLD
 clamps the row rails, q and qb float, and a bitline above VSS would leak into
 them through access devices of unequal threshold and set the cell's start.
 Precharge first runs in release, after the cells have decided, because charging
-32 bitlines dips VDDA by about 90 mV.
+32 bitlines dips VDDA.
 
 The harvest of the tt run, sample 1, is shown below (VDDA, the stack lines, the
-rails of row 3, one cell of row 3, its wordline and Q0). Time counts from REQ;
-the pulse before it is the reset erase. The cells of row 3 separate once HOLD
-falls, the rails go to VDDA and VSS at STACK_FULL, and the read of row 3 moves
-Q0. While HOLD clamps the rails, the n-well of the row is clamped with them and
-the bitlines sit at VSS, so neither the VDDA ramp nor the bitlines move q and
-qb apart. They start apart by the charge that each access device left on its
-floating node when the wordlines fell with VDDA in the previous discharge, in
-proportion to its own threshold (at most 21.7 mV at HOLD release in the CI run;
-6.8 to 7.5 mV rms at tt and slow_cold and 1.1 to 1.2 mV rms at fast_hot in the
-first record of ``make hold-split-attempts``, by hand on commit 2a0e0b6; against
-a project limit of 2 mV that stays open). While the macro is gated, VSSC floats at
-about -0.1 V after the collapse of VDDA, which is below the forward conduction
-of the n+ junctions.
+rails of row 3, one cell of row 3, its wordline and Q0). Time counts from REQ,
+and the pulse before it is the reset erase. The cells of row 3 separate once
+HOLD falls, the rails go to VDDA and VSS at STACK_FULL, and the read of row 3
+moves Q0. While HOLD clamps the rails, the n-well of the row is clamped with
+them and the bitlines sit at VSS, so neither the VDDA ramp nor the bitlines move
+q and qb apart. They start apart by the charge that each access device left on
+its floating node when the wordlines fell with VDDA in the previous discharge,
+in proportion to its own threshold (section 6, against a project limit of 2 mV
+that stays open). While the macro is gated, VSSC floats at about -0.1 V after
+the collapse of VDDA, which is below the forward conduction of the n+ junctions.
 
 .. image:: harvest_waveform.png
 
-5. Electrical Characteristics
+5.2 Read Modes
+~~~~~~~~~~~~~~
+
+A row read takes two cycles in either mode. WL_EN and PRE_N rise at the first
+rising edge with ADDR settled, and both fall with SAE at the second rising edge,
+where the sequencer captures Q. ADDR moves half a cycle after WL_EN falls, so
+decoder skew never pulses a second wordline. The modes differ in what fires SAE,
+as listed in the following table. The mode is selected by [fill].
+
+==========  =====================================================  ================================
+Mode        SAE rises                                              Use
+==========  =====================================================  ================================
+self-timed  from a replica of the read path, after the wordline    product mode, judged by sign-off
+clocked     at the falling clock edge, half a cycle after WL_EN    test
+==========  =====================================================  ================================
+
+In the clocked mode, wordline to latched data is half a clock cycle plus the
+sense amplifier, so it measures the clock rather than the read path. The read
+path itself is much faster. ``make access`` finds the shortest wordline-to-SAE
+delay that reads a one and a zero with at least 100 mV of bitline split on the
+one-column read bench (schematic column with estimated loads, mismatch samples 1
+and 2, run before the array was redrawn): 84 ps at tt, 146 ps at slow_cold and
+52 ps at fast_hot. The read timing of both modes is given in section 6.2.
+
+6. Electrical Characteristics
 -----------------------------
 
-The figures in the following table hold over tt (1.2 V, 27 C), slow_cold (ss,
-1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives), with
-mismatch samples 1 and 2. They come from the CI run recorded in the README (commit 2a0e0b6)
-(``.ci/run`` on a clean clone, ``signoff run signoff/entropy_array.toml`` and
-``signoff run signoff/array_core.toml``). Harvests simulate the extracted array
-(Magic, capacitance only) with schematic periphery and the kit's n-well diode on
-each row's VDDC. The minimum, typical (tt, sample 1) and maximum are taken over
-the six harvest runs unless the row says otherwise.
+6.1 Harvest
+~~~~~~~~~~~
 
-=====================================  =======  =======  =======  ====  ==========================  ==================
-Parameter                              Min      Typ      Max      Unit  Level                       Limit
-=====================================  =======  =======  =======  ====  ==========================  ==================
-enable to 256 latched bits             950.23   950.31   950.60   ns    extracted array             at most 1500
-wordline to latched data, worst row    4.96     4.97     5.05     ns    extracted array             at most 6
-energy per harvest (tt only)           58.5     58.5     58.7     pJ    transistors                 at most 140
-gated standby (fast_hot only)          .        13.7     .        nA    transistors                 at most 100
-bit, read errors and read flips        0        0        0              extracted array             0
-ones among the 256 power-up bits       0.488    0.520    0.535          extracted array             0.35 to 0.65
-largest systematic cell offset         0.035    0.052    0.133    mV    extracted array, nominal    at most 1
-largest q - qb at HOLD release         3.0      20.5     21.7     mV    extracted array             at most 2 (open)
-stack drive move while deciding        1.80     1.80     2.47     mV    extracted array             at most 5
-wake row current                       0.312    0.836    1.93     uA    schematic (model deck)      0.3 to 2
-stack bias settling from VDDA at 95 %  27.4     27.4     56.2     ns    extracted array             at most 100
-stack bias current, full mode          0.024    0.024    0.218    uA    schematic (model deck)      under 1
+The figures of this section come from the CI run of commit 2a0e0b6 (``.ci/run``
+on a clean clone, ``signoff run signoff/entropy_array.toml`` and ``signoff run
+signoff/array_core.toml``), at the corners of section 4. Harvests simulate the
+extracted array (Magic, capacitance only) with schematic periphery and the kit's
+n-well diode on each row's VDDC, with the clocked SAE. The minimum, typical (tt,
+sample 1) and maximum are taken over the six harvest runs unless the row says
+otherwise. They are given in the following table.
+
+=====================================  =======  =======  =======  ====  ================================  ==========================
+Parameter                              Min      Typ      Max      Unit  Level                             Limit
+=====================================  =======  =======  =======  ====  ================================  ==========================
+estimated min-entropy per cell         0.0958   0.1029   0.1240   bit   schematic cells, estimate         at least 0.08 (stretch)
+drawn-cell lower bound of the above    0.0957   0.1029   0.1240   bit   schematic cells and balance
+                                                                        bench offsets, estimate
+entropy ratio against a plain 6T cell  1.028    1.028    1.126          schematic cells, estimate         at least 2 (out of reach)
+energy per harvest (tt only)           58.5     58.5     58.7     pJ    transistors                       at most 140
+gated standby (fast_hot only)                   13.7              nA    transistors                       at most 100
+bit, read errors and read flips        0        0        0              extracted array                   0
+ones among the 256 power-up bits       0.488    0.520    0.535          extracted array                   0.35 to 0.65
+largest systematic cell offset         0.035    0.052    0.133    mV    extracted array, nominal          at most 1
+largest q - qb at HOLD release         3.0      20.5     21.7     mV    extracted array                   at most 2 (open)
+stack drive move while deciding        1.80     1.80     2.47     mV    extracted array                   at most 5
+wake row current                       0.312    0.836    1.93     uA    schematic (model deck)            0.3 to 2
+stack bias settling from VDDA at 95 %  27.4     27.4     56.2     ns    extracted array                   at most 100
+stack bias current, full mode          0.024    0.024    0.218    uA    schematic (model deck)            at most 1
 VDDA charge time constant              3.48     5.57     11.81    ns    schematic (model deck)
-harvest latency, model                 950.09   950.13   950.24   ns    model
-=====================================  =======  =======  =======  ====  ==========================  ==================
+=====================================  =======  =======  =======  ====  ================================  ==========================
 
-The largest systematic cell offset is taken over tt, slow_cold and fast_hot with
-nominal devices (balance bench, one run a corner); its typical value is tt.
+The entropy rows are estimates over the six runs of the entropy bench, one for
+each corner and sample (section 7). The largest systematic cell offset is taken
+over tt, slow_cold and fast_hot with nominal devices (balance bench, one run a
+corner), and its typical value is tt.
 
-The read path is faster than the clock that times it. ``make access`` sweeps the
-select-to-SAE delay of the one-column read bench and finds the shortest
-wordline-to-SAE delay that reads a one and a zero with at least 100 mV of
-bitline split (84 ps at tt, 146 ps at slow_cold, 52 ps at fast_hot, schematic
-column). Wordline to latched data of about 5 to 6 ns is therefore half a clock
-cycle plus the amplifier, and the 4 ns stretch figure needs a self-timed SAE.
+6.2 Read Timing
+~~~~~~~~~~~~~~~
 
-6. Entropy Estimate and its Method
+The read timing of both modes of section 5.2 is given in the following table.
+The limits are those of the sign-off rows, which judge the self-timed mode. The
+clocked figures come from the harvests of the CI run of commit 2a0e0b6, whose
+sequencer had only that mode. The self-timed figures are left as [fill] until a
+run of the self-timed SAE.
+
+===================================  ==========  =======  =======  =======  ====  ===============  ==========================
+Parameter                            Mode        Min      Typ      Max      Unit  Level            Limit
+===================================  ==========  =======  =======  =======  ====  ===============  ==========================
+wordline to latched data, worst row  self-timed  [fill]   [fill]   [fill]   ns    extracted array  at most 6 (stretch 4)
+wordline to latched data, worst row  clocked     4.96     4.96     5.05     ns    extracted array
+smallest bitline split at SAE        self-timed  [fill]   [fill]   [fill]   mV    extracted array
+smallest bitline split at SAE        clocked     784.4    878.1    967.2    mV    extracted array
+enable to 256 latched bits           self-timed  [fill]   [fill]   [fill]   ns    extracted array  at most 1500
+enable to 256 latched bits           clocked     950.23   950.33   950.60   ns    extracted array
+===================================  ==========  =======  =======  =======  ====  ===============  ==========================
+
+The clocked mode meets the 6 ns limit by 0.95 ns and misses the 4 ns stretch
+figure, because its SAE waits half a clock cycle.
+
+7. Entropy Estimate and its Method
 ----------------------------------
 
 ngspice devices are silent in transient, so every entropy figure is an estimate
@@ -174,10 +249,10 @@ the tt run, sample 1, are shown against the noise below.
 
 .. image:: offsets_noise.png
 
-The estimate from the CI run (commit 2a0e0b6) is 0.0958 bit per cell at the
-worst corner (slow_cold, sample 1), 0.103 bit at tt and 0.114 bit at fast_hot
-(sample 1), against the stretch figure of at least 0.08 bit. Beside it the bench
-prints a lower bound of the drawn-cell estimate: the same average with the fitted
+The estimate of the schematic cells is 0.0958 bit per cell at the worst corner
+(slow_cold, sample 1), 0.103 bit at tt and 0.114 bit at fast_hot (sample 1),
+against the stretch figure of at least 0.08 bit. Beside it the bench prints a
+lower bound of the drawn-cell estimate: the same average with the fitted
 Gaussian moved away from zero by the largest cell offset plus the largest
 neighbour shift that the balance bench found on the extracted array at that
 corner (0.052, 0.133 and 0.035 mV at tt, slow_cold and fast_hot), which gives
@@ -185,10 +260,11 @@ corner (0.052, 0.133 and 0.035 mV at tt, slow_cold and fast_hot), which gives
 mean of 256 samples, so the offset is applied in the direction that lowers the
 figure. The systematic offset is small against the mismatch, so bound and
 estimate agree within 0.1 %. Neither includes the split that each cell carries
-at HOLD release (section 4), which adds an offset of its own of 6.8 to 7.5 mV
-rms at tt and slow_cold. The trip offsets spread with
-about 17 mV rms against 3.1 to 3.7 mV of rms noise, so most cells lean strongly
-to one state. The estimate has no term for the time that a cell
+at HOLD release (section 5.1), which adds an offset of its own of 6.8 to 7.5 mV
+rms at tt and slow_cold in the first hold-split record (``make
+hold-split-attempts``, run outside CI on commit 2a0e0b6). The trip offsets
+spread with about 17 mV rms against 3.1 to 3.7 mV of rms noise, so most cells
+lean strongly to one state. The estimate has no term for the time that a cell
 spends near its trip point on starved rails, which is the mechanism of the
 published cell.
 
@@ -199,9 +275,10 @@ anew for every harvest, and estimates the most-common-value min-entropy of
 Recommendation for the Entropy Sources Used for Random Bit Generation (section
 6.3.1) of each cell's sequence and of the serial stream
 (model/records_entropy.py). The cutoffs of the repetition-count and
-adaptive-proportion tests (section 4.4) follow from the claimed min-entropy. The
-records of the following table both come from the model, not from transistors,
-and were made before the redraw, with the first drawn cell's parameters.
+adaptive-proportion tests of the same Recommendation (section 4.4) follow from
+the claimed min-entropy. The records of the following table both come from the
+model, not from transistors, and were made before the redraw, with the first
+drawn cell's parameters.
 
 ==========  ====  ========  ====================  ================  ==================  ==========  ==========
 Corner      Seed  Bits      Stream MCV (bit)      Cell MCV, mean    Cell MCV, minimum   RCT cutoff  APT cutoff
@@ -217,7 +294,7 @@ by their offset repeat every harvest and fail their own repetition-count and
 adaptive-proportion tests (418 and 552 failures over the cells at tt, none on the
 serial stream), which an on-line health test per cell would flag.
 
-7. Departures from the Published Cell
+8. Departures from the Published Cell
 -------------------------------------
 
 The macro departs from the noise-sensitive cell of "Enhancing Noise Sensitivity
@@ -232,25 +309,24 @@ III.A) in two ways.
   stack gates fully on before the first read, so every read sees full VDDA and
   VSS and the read ratio holds at every corner.
 
-8. Entropy Ratio
+9. Entropy Ratio
 ----------------
 
 The specification asks for a mean estimated min-entropy of at least twice that
-of a plain 6T cell of equal area at the worst corner. The CI run (commit
-2a0e0b6) gives 1.028 (tt, sample 1), with a best figure of 1.126 (fast_hot,
+of a plain 6T cell of equal area at the worst corner. The CI run of commit
+2a0e0b6 gives 1.028 (tt, sample 1), with a best figure of 1.126 (fast_hot,
 sample 2). The row stays printed as unmet and is out of reach by analysis and
-three recorded attempts (doc/entropy_attempts.rst, rerun by ``make
-entropy-attempts`` with the present cells and bias): the first-cut sizes (1.028
-to 1.118), the pair length doubled with the plain cell at the same lengths
-(0.992 to 1.063), and the wake row current swept from about 0.6 uA to 0.03 uA
-(1.018 to 1.117).
-Each attempt's record is in doc/attempts/. Trip offset and kT/C
-noise both scale as one over the root of device area, neither moves with the
-rail width, and a plain cell of equal area decides near weak inversion too, on
-its own supply ramp.
+three recorded attempts (Entropy Estimate of the Cell Arrays, sections 2 to 7),
+rerun by ``make entropy-attempts`` with the present cells and bias: the
+first-cut sizes (1.028 to 1.118), the pair length doubled with the plain cell at
+the same lengths (0.992 to 1.063), and the wake row current swept from about
+0.6 uA to 0.03 uA (1.018 to 1.117). Each attempt's record is in doc/attempts/.
+Trip offset and kT/C noise both scale as one over the root of device area,
+neither moves with the rail width, and a plain cell of equal area decides near
+weak inversion too, on its own supply ramp.
 
-9. Layout
----------
+10. Layout
+----------
 
 Only the cell array is drawn, by layout/array_core.tcl in Magic from the kit's
 device generators. The bit cell measures 2.28 um by 4.40 um (10.03 um2) and is
@@ -263,23 +339,24 @@ shield on VDDC run between the columns, and each n-well tie is ringed by poly on
 VDDC joined to the shields, so no gate of one cell faces a gate of its
 neighbour. The cell is 2.28 um wide for the ring's spacing to the pull-up
 active. Cells are placed by translation, inside a ring of dummy cells drawn from
-the same shapes: the edge columns hold q on VDDC and qb on VSSC through their
+the same shapes. The edge columns hold q on VDDC and qb on VSSC through their
 own pull-up and pull-down, with their access gates on VSS and the gates of the
 qb half on VDDC, and the edge rows sit on rails tied to VSS. No dummy device has
 both diffusions on one rail, since the extraction would then give it the whole
 rail as a junction. With its row stacks the array measures 59.24 um by 80.05 um
 (4742 um2). The kit's DRC finds no error and LVS matches the schematic, and the
 project's own scripts check LU.b, LU.a and the wide-metal spacing rules. The
-figures are in section 11.
+results are in section 12. The array of the CI run of commit 2a0e0b6 is shown
+below.
 
 .. image:: array_core_layout.png
 
 The sequencer goes through the kit's stock OpenROAD flow (flow/run_flow.py, one
-thread, 100 MHz, 5 % derate). The routed block is shown below.
+thread, 100 MHz, 5 % derate). The routed block of the same run is shown below.
 
 .. image:: sequencer_layout.png
 
-10. Model
+11. Model
 ---------
 
 model/entropy_array_model.sv is a real-number model of entropy_array with its
@@ -291,21 +368,26 @@ charge of every phase and the gated current. Its parameters come from short
 block decks at the same corner and sample (model/params.py: header ramp and wake
 bias with 16 row stacks, one-column read, gated supply, offsets and noise). Each
 harvest's post script runs those decks with the models, seed and temperature of
-its own deck and runs the model with the sequencer RTL in Icarus. The latency of
-the model against the transistors at every corner and sample is shown below.
+its own deck and runs the model with the sequencer RTL in Icarus.
 
-.. image:: model_latency.png
+The sign-off row model_latency holds the model's harvest latency within 15 % of
+the transistors'. In the clocked sequence this row agrees by construction,
+because the harvest latency is a count of the sequencer's clock cycles in the
+model and on the transistors alike. It shows that the model carries the
+sequencer's counts, and says nothing of the analog time constants. The error of
+every figure that the post compares is shown below against the 15 % limit, one
+point for each corner and sample.
 
-The model agrees with the transistors within 0.014 % to 0.038 % (limit 15 %) in
-the CI run of commit 2a0e0b6, because the latency is set by the sequencer's counts
-and the model carries the sequencer RTL itself, so this agreement holds by
-construction. Its energy is 74.6 pJ against 58.5 pJ on the transistors at tt,
-sample 1 (46.0 against 38.9 pJ at slow_cold and 134.7 against 94.9 pJ at
-fast_hot, sample 1). It overestimates since the stack bias feeds were raised,
-and no row judges it yet. The model's block decks carry no n-well diode on VDDC
-and no dummy ring.
+.. image:: model_comparison.png
 
-11. Verification
+In the CI run of commit 2a0e0b6 the latency agreed within 0.014 % to 0.038 %.
+The model's energy was 74.6 pJ against 58.5 pJ on the transistors at tt, sample
+1 (46.0 against 38.9 pJ at slow_cold and 134.7 against 94.9 pJ at fast_hot,
+sample 1), 17 % to 42 % over, and no row judges it yet. Wordline to data agreed
+within 0.5 % to 1.6 % and the bias settling within 0.3 % to 25 %. The model's
+block decks carry no n-well diode on VDDC and no dummy ring.
+
+12. Verification
 ----------------
 
 The checks behind this datasheet are listed in the following table. Each runs in
@@ -328,6 +410,19 @@ coupling rows               coupling bench on the extraction                   e
 own rule scripts            LU.b, LU.a and wide-metal spacing on the GDS       layout
 ==========================  =================================================  ==========================
 
+Only a last line of SIGNOFF PASS is signed off. The last line of each
+configuration in the CI run of commit 2a0e0b6 is given in the following table.
+
+============================  ============  ==================================================
+Configuration                 Last line     Rows left open
+============================  ============  ==================================================
+signoff/entropy_array.toml    SIGNOFF OPEN  entropy_ratio (out of reach), hold_split
+signoff/array_core.toml       SIGNOFF PASS  none
+============================  ============  ==================================================
+
+The macro is therefore not signed off. Every open row is on the pending list
+(signoff/pending) with its figures.
+
 Seven faults are planted as patches applied to a copy: a header gate driver on
 VDDA (fails standby), a tie loop that steps by the array width (fails the kit's
 DRC and, as a second fault, the own LU.b script), STACK_FULL's polarity swapped
@@ -337,7 +432,6 @@ started 0.2 um off its image (fails the balance bench's cell offset) and the
 upper half of one n-well tie's poly ring left out (fails the coupling bench's
 neighbour coupling).
 
-The curves of this datasheet are regenerated by ``make datasheet`` from the
-sign-off runs of the tree (scripts/datasheet_plots.py); the present ones come
-from the CI run of commit 2a0e0b6, copied to build/ci_run, and the layout plots by
-``make layout`` and the flow.
+The pictures of this datasheet are written by ``make datasheet`` from one
+finished sign-off run of the macro, which each names in its footer. The present
+ones come from the CI run of commit 2a0e0b6.

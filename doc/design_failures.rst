@@ -41,9 +41,9 @@ the order it was met. A failure that is still open is also in signoff/pending.
        conducts, while the gates around the select line couple it up.
      - Open. The wordlines stay at about 60 mV, every VDDC is clamped then,
        and a wider output nMOS made it worse (85 mV) through its overlap
-       capacitance (benches/decoder.sp at tt, run by hand with the kit header).
+       capacitance (benches/decoder.sp at tt, run outside CI with the kit header).
    * - An erase with powered cells left a bitline at 472 mV in the column
-       bench (benches/read_column.sp at tt, run by hand).
+       bench (benches/read_column.sp at tt, run outside CI).
      - The cells pushed current into the bitline clamps.
      - The erase runs with HOLD high, so every VDDC is clamped to VSS and the
        cells are unpowered while the wordlines are high.
@@ -95,7 +95,7 @@ the order it was met. A failure that is still open is also in signoff/pending.
      - The sweep runs two mismatch samples and also asks for at least 100 mV
        of split at SAE.
    * - The sense amplifier and read column decks stopped with "unknown
-       subckt" when run at a corner by hand.
+       subckt" when run at a corner outside CI.
      - Neither deck included the kit's standard cells that buffer its
        controls.
      - Both decks include sg13g2_stdcell.spice.
@@ -199,7 +199,7 @@ the order it was met. A failure that is still open is also in signoff/pending.
        profile then found 39 % of a slow_cold harvest in factoring the matrix
        and 70 % of its timepoints on the 100 ps step limit. KLU and a 200 ps
        limit took that harvest from 34.8 to 14.9 minutes with the same bits,
-       errors, flips and latency, and energy within 0.02 % (by hand, on the
+       errors, flips and latency, and energy within 0.02 % (outside CI, on the
        first drawn array). See the README for the CI run's times.
    * - In the point-symmetric cell, q and qb still floated while HOLD
        clamped VDDC, and a well on VDDA lifted both through the pull-up drain
@@ -208,12 +208,12 @@ the order it was met. A failure that is still open is also in signoff/pending.
        amplifies any difference before HOLD falls.
      - The n-well of each row is tied to VDDC at every column boundary, so
        HOLD clamps the well with the rail. The first harvests on the new array
-       (slow_cold and tt, seed 1, by hand) showed the first cell separating
+       (slow_cold and tt, seed 1, outside CI) showed the first cell separating
        49 ns and 17 ns after HOLD fell.
    * - The extraction has no junction for the n-well, which now loads VDDC.
        With the kit's n-well to substrate diode on each row (about 40 fF), the
        last decision at slow_cold, seed 1, came 63 ns before STACK_FULL
-       against at least 100 ns (harvest by hand, wake of 45 cycles).
+       against at least 100 ns (harvest outside CI, wake of 45 cycles).
      - The VDDC rise after HOLD release slows by the well's charge.
      - The harvest deck carries the diode on every row's VDDC through the
        flat node names, and the wake is 55 cycles. The same run then gave
@@ -260,7 +260,7 @@ the order it was met. A failure that is still open is also in signoff/pending.
        overlaps couple the bitlines to the ramp.
      - The same clamp. Only a clamp holds a bitline at VSS.
    * - With the bitlines clamped, the largest \|q - qb\| at HOLD release was
-       still 32.2 mV at tt and 6.0 mV at fast_hot (harvests by hand, seed 1,
+       still 32.2 mV at tt and 6.0 mV at fast_hot (harvests outside CI, seed 1,
        6.2 mV rms at tt), against at most 2 mV.
      - When VDDA collapses in the discharge, the wordlines fall with it, and
        each access device leaves a different charge on its floating node as it
@@ -289,11 +289,11 @@ the order it was met. A failure that is still open is also in signoff/pending.
        Metal1 as its junction.
      - The straps are gone, the dummy's own pull-up and pull-down hold q and
        qb, and the gates of its qb half sit on VDDC. The largest junction is
-       now 0.34 pm2, a row stack finger's own (make pex by hand on commit
+       now 0.34 pm2, a row stack finger's own (make pex outside CI on commit
        2a0e0b6), and tests/test_extraction.py fails on any larger one.
    * - The stack drives VDDA - STACK_P and STACK_N moved by 5.7 mV at tt and
        6.9 mV at fast_hot between HOLD's fall and the last decision, against
-       at most 5 mV (harvests by hand, seed 1).
+       at most 5 mV (harvests outside CI, seed 1).
      - HOLD's falling edge and the rising row rails couple into both lines
        through the stacks' gate overlap, and replicas four row stacks wide
        answer too slowly.
@@ -301,7 +301,7 @@ the order it was met. A failure that is still open is also in signoff/pending.
        about 0.5 pF of MIM from STACK_P to VDDA and from STACK_N to VSS.
        The CI run of commit 2a0e0b6 gave 1.80 to 2.47 mV.
    * - With 1 pF of MIM on each stack line the bias settled in 95 ns (model
-       deck) and 107 ns (harvest) at slow_cold against 100 ns (by hand, seed
+       deck) and 107 ns (harvest) at slow_cold against 100 ns (outside CI, seed
        1), and the full-mode current of the model deck read 1.09 uA against
        1 uA.
      - The level-up feed alone slews STACK_P down from its preset at VDDA,
@@ -320,14 +320,14 @@ the order it was met. A failure that is still open is also in signoff/pending.
        commit 2a0e0b6.
    * - The balance bench's operating point failed at slow_cold ("timestep too
        small" at the first timepoint) once its bitlines were clamped, in one
-       of its power-ups (by hand).
+       of its power-ups (outside CI).
      - With the bitlines at VSS and HOLD high, q and qb have almost no
        conductance to any node at slow_cold, and the matrix became singular.
      - rshunt=1e12 in the balance deck, about 1 pA against the decision's tens
        of nA.
    * - Letting STACK_N follow its replica through the preset, instead of
        holding it at VDDA, left 69.6 mV between q and qb at HOLD release at
-       tt (harvest by hand, seed 1).
+       tt (harvest outside CI, seed 1).
      - Not separated from the stronger STACK_N discharge clamp tried at the
        same time, which was the larger cause (next row above).
      - The preset of STACK_N was kept.

@@ -511,7 +511,7 @@ first.
        decoupled with about 0.5 pF of MIM each (STACK_P to VDDA, STACK_N to
        VSS). decide_after_settle keeps its definition and
        says that it is measured while HOLD clamps the rails.
-     - With four-stack replicas 5.7 mV at tt and 6.9 mV at fast_hot (by hand,
+     - With four-stack replicas 5.7 mV at tt and 6.9 mV at fast_hot (outside CI,
        seed 1); now 1.80 to 2.47 mV over every corner and sample in the CI run of commit 2a0e0b6. tests/test_harvest_measures.py gives the measure a
        known answer and fails on a missing trace.
    * - G4
@@ -538,7 +538,7 @@ first.
        differential source.
      - A test of the deck's text, and make balance-check with +2 mV planted
        on the gates of xr7c7.
-     - tests/test_balance.py. make balance-check (tt, by hand) read
+     - tests/test_balance.py. make balance-check (tt, outside CI) read
        1.9905 mV at xr7c7 and -0.0005 mV at both row neighbours before the
        ring and the new stack bias, and 1.894 mV on the final tree, outside
        its 0.1 mV tolerance; listed in signoff/pending.
@@ -570,7 +570,7 @@ reduced decks. The findings are listed in the table below.
      - Bitlines left floating with precharge off still rise 53 to 71 mV with
        the VDDA ramp and split q and qb by up to 19 mV at fast_hot.
      - BLCLAMP, a control of its own on the always-on supply (section 8, G1).
-     - Harvest records the bitlines at VSS through start and wake (by hand,
+     - Harvest records the bitlines at VSS through start and wake (outside CI,
        tt, seed 1); hold_split as in G1.
    * - H2
      - high

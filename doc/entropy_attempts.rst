@@ -49,12 +49,13 @@ row_current_ua              uA    stack current of row 8
 2. Attempt 1, Present Sizes
 ---------------------------
 
-Attempt 1 uses the cells of ``circuits/`` as they stand. Each run was made from
-the project root by the command below, with CORNER and SEED as in the table.
+Attempt 1 uses the cells of ``circuits/`` as they stand. Each run is the entropy
+bench at one corner and seed, as the command below runs it, with CORNER and SEED
+as in the table.
 
 .. code-block:: sh
 
-   python3 benches/entropy.py --corner CORNER --seed SEED --out build/entropy/CORNER_SEED
+   make entropy CORNER=CORNER SEED=SEED
 
 The figures of attempt 1 are given in the following table (offsets in mV,
 noise in uV, supplies in V).
@@ -112,9 +113,9 @@ Attempt 2 doubles the length of the inverter pair and grows the access
 length, so that the pull-down over access ratio stays at least 1.5 on full
 rails. The plain cell takes the same lengths, with widths rescaled by the gate
 area of ns_cell plus a sixteenth of the unchanged row stacks (a factor of 1.57
-over the noise-sensitive half). The proposed sizes are held in copies under
-``build/entropy/attempt2/``, and ``circuits/`` is unchanged. They are listed
-in the following table (W / L in um).
+over the noise-sensitive half). The proposed halves are kept as sources in
+``circuits/attempts/``, and the cells of ``circuits/`` are unchanged. Their
+sizes are listed in the following table (W / L in um).
 
 ==========  ===========  ===========  ===========  ===============
 Half        Pull-down    Pull-up      Access       Pull-down/access
@@ -123,11 +124,8 @@ ns_half     0.30 / 0.26  0.15 / 0.26  0.15 / 0.20  1.54
 plain_half  0.47 / 0.26  0.24 / 0.26  0.24 / 0.20  1.51
 ==========  ===========  ===========  ===========  ===============
 
-Each run was made from the project root by the command below.
-
-.. code-block:: sh
-
-   python3 benches/entropy.py --corner CORNER --seed SEED --out build/entropy/attempt2/CORNER_SEED --netlist build/entropy/attempt2/cells.spice
+Each run is the entropy bench with these halves swapped in, as
+``make entropy-attempts`` runs it (scripts/entropy_attempts.py).
 
 The figures of attempt 2 are given in the following table (offsets in mV,
 noise in uV, supplies in V).
@@ -154,17 +152,16 @@ and with it the rail width, through the replica feed of stack_bias. Both rhigh
 feed resistors are lengthened at w = 0.5 um, and the replicas stay four row
 stacks wide. A narrower replica would raise the row current at the same feed.
 A wider one would lower it only by adding gate area and capacitance to the bias
-lines, so the feed length is the lever used. The stack_bias copies are held
-under ``build/entropy3/``, one folder per point, each with a cells file that
-takes every other cell from ``circuits/``.
+lines, so the feed length is the lever used. ``make entropy-attempts`` writes
+one stack_bias variant per point from ``circuits/stack_bias.spice``, each with a
+cells file that takes every other cell from ``circuits/``.
 
-The feed lengths were found on one self-biased row at the wake bias
-(``python3 build/entropy3/calibrate/calibrate.py tt 54 73 215 750 2900``, tt,
-seed 1). Settling is the time from VDDA at 95 % until both lines stay within
-5 mV of their final value, with 16 row stacks on the lines, HOLD high and
-PRESET released 30 ns after VDDA, so it includes the 30 ns of PRESET
-(``python3 build/entropy3/settle.py tt`` and ``python3 build/entropy3/settle.py
-tt present``, tt, seed 1). The feed is the replica current estimated from the
+The feed lengths were found on one self-biased row at the wake bias, tt, seed 1,
+with a calibration deck that is not kept in the repository, so the table below
+cannot be rerun from it. Settling is the time from VDDA at 95 % until both lines
+stay within 5 mV of their final value, with 16 row stacks on the lines, HOLD
+high and PRESET released 30 ns after VDDA, so it includes the 30 ns of PRESET
+(a settling deck of the same kind, tt, seed 1). The feed is the replica current estimated from the
 line voltage and the nominal resistance. The resistor area is the body of the
 two resistors, to which the spacing of the folds adds. The points and their costs are given in
 the following table.
@@ -194,12 +191,8 @@ wide, where the model deck's row current was 0.94 uA at tt, so with the present
 replicas each point runs at about 0.89 of the current its name gives. The
 records give the row current of the entropy bench that each point reached.
 
-Each point was run from the project root by the command below, with POINT as
-in the table.
-
-.. code-block:: sh
-
-   python3 benches/entropy.py --corner tt --seed 1 --out build/entropy3/POINT/tt_1 --netlist build/entropy3/POINT/cells.spice
+Each point is the entropy bench at tt, seed 1, with that point's stack_bias
+swapped in, as ``make entropy-attempts`` runs it.
 
 The sweep at tt, seed 1, is given in the following table (supplies in V,
 offsets in mV, noise in uV). The present bias is the run of attempt 1.
@@ -243,7 +236,7 @@ slow_cold, seed 1.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 One row of 16 ns_cell with its row_stack was simulated on the row_0u3 bias at
-tt, seed 1 (``python3 build/entropy3/row.py row_0u3 tt 1``). Fifteen bare row
+tt, seed 1, with a one-row deck that is not kept in the repository. Fifteen bare row
 stacks stand in for the gate load of the other rows. VDDA steps up at 1 ns,
 PRESET falls at 31 ns and HOLD at 150 ns. The bitlines sit on VDDA and the
 wordline is low. The run uses method=gear, reltol=1e-4 and a maximum step of
@@ -290,8 +283,7 @@ The noise of a self-biased half is that of a single-pole node, kT/C times a
 factor near one (about n/2 in weak inversion, about gamma in strong
 inversion), independent of the current. Integrated from 1 kHz it is 3331 uV
 at 0.3 uA and 3322 uV at 0.03 uA, while from 1 MHz it is 3297 uV and 3177 uV
-(``python3 build/entropy3/calibrate/noise_band.py tt 54 215 750 2900``, tt,
-seed 1, one self-biased row). At about 1 nA per half the pole falls below
+(tt, seed 1, one self-biased row, with the calibration deck of section 5). At about 1 nA per half the pole falls below
 10 MHz, and the noise below the fixed 1 MHz start of the integration is lost
 from the figure. A lower current therefore lowers the estimate, which is why the
 ratio falls at 0.03 uA.
@@ -326,7 +318,7 @@ changes the fixed method rather than the circuit.
 
 The cells of attempt 2 are kept as sources in ``circuits/attempts/``
 (ns_half_long.spice and plain_half_long.spice), and the feed variants of
-attempt 3 are written under ``build/`` from ``circuits/stack_bias.spice`` by
+attempt 3 are written at run time from ``circuits/stack_bias.spice`` by
 ``scripts/entropy_attempts.py``. ``make entropy-attempts`` reruns all three,
 prints their tables and writes one record per attempt to ``doc/attempts/``
 (entropy_ratio_attempt_1.txt to entropy_ratio_attempt_3.txt, generated and

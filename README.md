@@ -71,8 +71,8 @@ schematics.
 
 ![array_core layout](doc/array_core_layout.png)
 
-The picture is written from the GDS by `make layout` (scripts/plot_layout.py), here
-at commit 2a0e0b6.
+The picture is drawn by `make datasheet` (scripts/plot_layout.py) from the GDS of
+the CI run of commit 2a0e0b6.
 
 ## 2. Harvest sequence
 
@@ -195,7 +195,7 @@ It is no longer set by the bitlines but by the charge that each access device
 leaves on its floating node as it turns off when the wordlines fall in the
 discharge, in proportion to its own threshold. Nothing ties q to qb afterwards,
 and at tt and slow_cold the nodes leak together only over microseconds. Three
-recorded attempts (`make hold-split-attempts` by hand on the tree of commit
+recorded attempts (`make hold-split-attempts` outside CI on the tree of commit
 2a0e0b6, records in `doc/attempts/`) miss
 the 2 mV: the design with its clamped bitlines (20.5 to 21.7 mV at tt and
 slow_cold), every wordline at VDDA until one cycle before HOLD falls (12.9 to
@@ -206,7 +206,7 @@ trip offset, which the entropy estimate does not include.
 The stack drives hold while the cells decide because the replicas are fed three
 and six times a row's former share (12 and 24 uA at tt), with about 0.5 pF of MIM
 on each line. With the former replicas the drives moved 5.7 mV at tt and 6.9 mV at
-fast_hot (harvests by hand, seed 1), and the larger feeds raised the energy per
+fast_hot (harvests outside CI, seed 1), and the larger feeds raised the energy per
 harvest from 41.2 pJ to 58.5 pJ at tt, sample 1.
 
 The entropy bench prints, beside the schematic estimate, a lower bound of the
@@ -217,9 +217,9 @@ same run the schematic cells gave 0.0958 to 0.1240 bit and the bound 0.0957 to
 0.1240 bit, each at or below its schematic figure.
 
 `make balance-check` plants +2 mV on the gates of cell xr7c7 in a copy of the
-extraction and runs the balance bench at tt. Run by hand on the layout before
+extraction and runs the balance bench at tt. Run outside CI on the layout before
 the poly ring and with the former stack bias, it read 1.9905 mV at xr7c7 and
--0.0005 mV at both row neighbours. Run by hand on this tree (2 minutes 29 s) it
+-0.0005 mV at both row neighbours. Run outside CI on this tree (2 minutes 29 s) it
 read 1.894 mV at xr7c7 and under 0.00001 mV at both neighbours, so it misses its
 own tolerance of 0.1 mV and exits with an error. The bench then read the cells
 45.5 ns after HOLD fell instead of 35 ns, and the 5 % shortfall has not been
@@ -289,7 +289,7 @@ energy within 0.02 %. The array read and standby benches use KLU too.
 
 Rows that are not met are listed in `signoff/pending`, which CI prints. The entropy
 ratio is out of reach. Three recorded attempts (doc/entropy_attempts.rst, rerun by
-`make entropy-attempts` by hand on the tree of commit 2a0e0b6) end between 0.992 and
+`make entropy-attempts` outside CI on the tree of commit 2a0e0b6) end between 0.992 and
 1.118 against 2, because trip offset and kT/C noise scale alike with device area
 and rail width. Each attempt's record is in `doc/attempts/`.
 
@@ -337,7 +337,7 @@ run outside CI.
 | make typ | harvest and standby at tt |
 | make corners | harvest at every corner |
 | make mc, make entropy | entropy estimate over four seeds, or at one corner and seed |
-| make layout | writes build/layout/array_core.gds and doc/array_core_layout.png |
+| make layout | writes build/layout/array_core.gds |
 | make pex | capacitance-only extraction of the array (build/extracted/array_core.spice) |
 | make rules | own LU.b, LU.a and wide-metal spacing scripts on the drawn array |
 | make balance CORNER=c | balance bench: each cell's systematic offset and neighbour shift in mV on the extraction, and the offsets table of the entropy bench |
@@ -348,10 +348,10 @@ run outside CI.
 | make entropy-attempts | reruns the three attempts at the entropy ratio and writes their records to doc/attempts/ |
 | make hold-split-attempts | reruns the three attempts at the hold split on the extracted array and writes their records to doc/attempts/ |
 | make model CORNER=c SEED=n | the model's block decks at one corner and sample, then the model with the sequencer |
-| make records CORNER=c SEED=n HARVESTS=N | N harvests of the model to build/records/ and their SP 800-90B estimates |
+| make records CORNER=c SEED=n HARVESTS=N | N harvests of the model to build/records/ and their estimates after Recommendation for the Entropy Sources Used for Random Bit Generation |
 | make sequencer | the sequencer's self-checking bench and reset test around the model |
 | make flow | the stock OpenROAD flow of the sequencer, slack at the slow and fast corners |
-| make datasheet | the datasheet's curves from the sign-off runs in build/signoff/ (after make test) |
+| make datasheet RUN_NAME="..." RUN_DIR=d | the only target that writes doc/*.png: the datasheet's curves and layout pictures from one finished run of the macro's sign-off (RUN_DIR, by default build/signoff/entropy_array), each naming that run (RUN_NAME) |
 
 ## 5. Documents
 

@@ -325,7 +325,8 @@ prints their tables and writes one record per attempt to ``doc/attempts/``
 committed with the script). The record files are the form in which the
 sign-off reads an out-of-reach entry: one file per attempt.
 
-The last rerun (``make entropy-attempts``) was made with the point-symmetric
+The last rerun (``make entropy-attempts``, outside CI on commit a3612cb, which
+leaves the cells and bias of commit 2a0e0b6 unchanged) was made with the point-symmetric
 bit cell at 2.28 um width, whose n-well is tied to VDDC, with plain_half widened
 to 3.18 times ns_half's widths for equal area, and with the stack bias of the
 present tree (replicas 17.5 and 35 row stacks wide, fed 12 and 24 uA at tt). It

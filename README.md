@@ -260,7 +260,9 @@ The remanence of the erase was measured by `make rewake` at tt, seed 1, with the
 clamped bitlines of this tree but before the stack bias and its discharge clamp
 took their final sizes: 0.0029 mV against 1 mV, no forced repeats and no cell
 whose wake depends on its previous state (16 minutes on one thread). The corner
-crossings (`make crossings`, doc/crossings.rst) were run before the redraw.
+crossings (`make crossings`, Block Benches at the Corner Crossings) were rerun outside
+CI on commit c03acd7, whose circuits are those of commit 2a0e0b6, and every block met
+its budgets at every crossing.
 
 The run times of the CI run are listed in the following table.
 

@@ -74,7 +74,7 @@ the order it was met. A failure that is still open is also in signoff/pending.
        rail width, so a plain cell of equal area judged at its own decision
        supply ends up with the same noise-to-offset ratio.
      - Open after three attempts, each with its command in
-       doc/entropy_attempts.rst.
+       Entropy Estimate of the Cell Arrays.
    * - With the estimated wire loads removed from the schematic array, the
        wordlines rose to 619 mV during the VDDA ramp at slow_cold (harvest,
        ``python3 benches/run_deck.py benches/harvest.sp --corner slow_cold

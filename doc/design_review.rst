@@ -60,7 +60,7 @@ first.
      - With minimum devices the entropy ratio is about 1.05.
      - Longer pair devices under the read-ratio budget. Three recorded
        attempts.
-     - Entropy bench; attempts in doc/entropy_attempts.rst. Open after three attempts. The ratio stays between 1.00 and 1.08 at every corner. Listed in signoff/pending.
+     - Entropy bench; attempts in Entropy Estimate of the Cell Arrays. Open after three attempts. The ratio stays between 1.00 and 1.08 at every corner. Listed in signoff/pending.
    * - R6
      - medium
      - Decoder skew can pulse the next wordline and corrupt the reference.

@@ -2,6 +2,10 @@
 # Makefile : build, benches and sign-off of the entropy macro
 # ------------------------------------------------------------------------------
 
+# A recipe that pipes a bench into grep fails when the bench does.
+SHELL       := /bin/bash
+.SHELLFLAGS := -o pipefail -ec
+
 PYTHON  ?= python3
 SEED    ?= 1
 CORNER  ?= tt
@@ -42,11 +46,16 @@ build/rtl/harvest_cosim.vvp: rtl/harvest_cosim.sv rtl/harvest_sequencer.sv
 check-seed:
 	@echo "$(SEED)" | grep -Eq '^[1-9][0-9]*$$' || { echo "error: SEED must be a whole number of 1 or more, not '$(SEED)'" >&2; exit 2; }
 
-# the harvest simulates the extracted array, as sign-off does
+# the harvest simulates the extracted array, as sign-off does; the tests swap in
+# a small deck, post script and netlist through the three variables
+HARVEST_DECK ?= benches/harvest.sp
+HARVEST_POST ?= $(PYTHON) benches/harvest_post.py
+EXTRACTED    ?= build/extracted/array_core.spice
+
 harvest: all check-seed pex
-	$(PYTHON) benches/run_deck.py benches/harvest.sp --corner $(CORNER) --seed $(SEED) \
-	    --cell array_core=build/extracted/array_core.spice --out $(RUNS)/harvest/$(CORNER)_$(SEED) --post "$(PYTHON) benches/harvest_post.py" \
-	    | grep -E '^(bits row|bit_errors|read_errors|read_flips|enable_to_data_ns|energy_pj) '
+	$(PYTHON) benches/run_deck.py $(HARVEST_DECK) --corner $(CORNER) --seed $(SEED) \
+	    --cell array_core=$(EXTRACTED) --out $(RUNS)/harvest/$(CORNER)_$(SEED) --post "$(HARVEST_POST)" \
+	    | grep -E '^(bits row|bit_errors|read_errors|read_flips|enable_to_data_ns|energy_pj|model_error_pct) '
 	$(PYTHON) benches/entropy.py --corner $(CORNER) --seed $(SEED) --out $(RUNS)/entropy/$(CORNER)_$(SEED) \
 	    | grep -E '^(min_entropy_bits|ratio) |estimate'
 
@@ -174,7 +183,7 @@ signoff: all layout
 	macro_jobs=$$(( $(JOBS) - array_jobs )); [ $$macro_jobs -ge 1 ] || macro_jobs=1; \
 	signoff run -j $$macro_jobs signoff/entropy_array.toml > build/logs/entropy_array.log 2>&1 & macro=$$!; \
 	signoff run -j $$array_jobs signoff/array_core.toml > build/logs/array_core.log 2>&1 & array=$$!; \
-	wait $$macro; macro_status=$$?; wait $$array; array_status=$$?; \
+	wait $$macro && macro_status=0 || macro_status=$$?; wait $$array && array_status=0 || array_status=$$?; \
 	cat build/logs/entropy_array.log build/logs/array_core.log; \
 	[ $$macro_status -eq 0 ] && [ $$array_status -eq 0 ]
 

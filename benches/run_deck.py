@@ -19,35 +19,59 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kit  # noqa: E402
 
 
-def prepared(deck, seed, corner, replaced=None, header=None):
-    """The deck with the corner header in place of its title and absolute include paths.
+def _parts(deck, replaced):
+    """Title, body with absolute include paths, and the lines of the replacing netlists.
 
     replaced maps a cell name to a netlist (an extraction) that stands in for its
-    schematic, as sign-off does for a drawn cell. header, when given, stands in
-    for the corner's model lines.
+    schematic, as sign-off does for a drawn cell.
     """
     lines = deck.read_text().split("\n")
+    cells = []
     if replaced:
         for path in replaced.values():
             if not Path(path).is_file():
                 kit.fail(f"no netlist at {path}; run make pex first")
         lines = lines[:1] + kit.inlined(deck, replaced)[1:]
         for path in replaced.values():
-            lines += Path(path).read_text().splitlines()
+            cells += Path(path).read_text().splitlines()
     body = []
     for line in lines[1:]:
         match = re.match(r"""(?i)^\.include\s+['"]?([^'"\s]+)""", line)
         if match and not match.group(1).startswith(("/", "$")) and (deck.parent / match.group(1)).exists():
             line = f".include {(deck.parent / match.group(1)).resolve()}"
         body.append(line.replace("$ROOT", str(kit.ROOT)))
-
-    # The last .param wins, so the corner's values go after the deck's defaults.
-    header = (header or kit.header(corner, seed)).splitlines()
-    models = [line for line in header if not line.startswith(".param")]
-    parameters = [line for line in header if line.startswith(".param")]
     while body and body[-1].strip().lower() in ("", ".end"):
         body.pop()
-    return "\n".join([lines[0], *models, *body, *parameters, ".end", ""])
+    return lines[0], body, cells
+
+
+def _header(corner, seed, header):
+    header = (header or kit.header(corner, seed)).splitlines()
+    return ([line for line in header if not line.startswith(".param")],
+            [line for line in header if line.startswith(".param")])
+
+
+def prepared(deck, seed, corner, replaced=None, header=None):
+    """The deck with the corner header in place of its title and absolute include
+    paths, the replacing netlists inlined at its end. header, when given, stands
+    in for the corner's model lines."""
+    title, body, cells = _parts(deck, replaced)
+    models, parameters = _header(corner, seed, header)
+    # The last .param wins, so the corner's values go after the deck's defaults.
+    return "\n".join([title, *models, *body, *cells, *parameters, ".end", ""])
+
+
+def laid_out(deck, seed, corner, replaced=None):
+    """run.sp and cells.spice as sign-off writes them.
+
+    run.sp holds the corner header, then '.include cells.spice', then the deck,
+    so the model lines of a run can be read back as the top of its run.sp.
+    """
+    title, body, cells = _parts(deck, replaced)
+    models, parameters = _header(corner, seed, None)
+    run = "\n".join([title, *models, *parameters, ".include cells.spice", *body, *parameters, ".end", ""])
+    cells = "\n".join([f"* cells of {deck.name}", *cells, ""])
+    return run, cells
 
 
 def main():
@@ -79,7 +103,9 @@ def main():
         if not name or not path:
             kit.fail(f"--cell takes NAME=NETLIST, not {entry!r}")
         replaced[name.lower()] = str(Path(path).resolve())
-    target.write_text(prepared(deck, arguments.seed, arguments.corner, replaced))
+    deck_text, cells_text = laid_out(deck, arguments.seed, arguments.corner, replaced)
+    (folder / "cells.spice").write_text(cells_text)
+    target.write_text(deck_text)
     try:
         log = kit.run(target)
     except (kit.SimulationError, subprocess.TimeoutExpired) as error:

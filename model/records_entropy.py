@@ -167,8 +167,17 @@ def apt_cutoff(entropy, window=APT_WINDOW_BINARY, alpha=ALPHA):
     for count in range(window, -1, -1):
         tail += _binomial_term(window, count, log_p, log_q)
         if tail > alpha:
-            return 1 + count
-    raise EstimateError(f"no adaptive-proportion cutoff for H = {entropy}, W = {window}")
+            break
+    else:
+        raise EstimateError(f"no adaptive-proportion cutoff for H = {entropy}, W = {window}")
+
+    # A window of W equal samples is likelier than alpha below about 20 / W bit,
+    # and a cutoff of W + 1 could never fail, so such a claim has no test.
+    if count == window:
+        raise EstimateError(f"claimed min-entropy {entropy} bit is too small for an adaptive-proportion test over "
+                            f"{window} samples: all {window} equal is likelier than alpha = {alpha:.3g}, so the "
+                            f"cutoff would exceed the window")
+    return 1 + count
 
 
 # ------------------------------------------------------------------------------

@@ -111,6 +111,16 @@ def test_proportion_cutoff_for_half_bit_against_direct_sum():
     assert tail(cutoff - 1) <= 2 ** -20 < tail(cutoff - 2)
 
 
+def test_proportion_cutoff_within_the_window_or_none():
+    # 1024 equal samples have probability 2^(-1024 H), above alpha = 2^-20 below H = 20/1024
+    for claim in (0.005, 0.019, 0.0195):
+        with pytest.raises(re_.EstimateError, match="exceed the window"):
+            re_.apt_cutoff(claim)
+    for claim in (0.0196, 0.025):
+        assert re_.apt_cutoff(claim) <= 1024
+    assert re_.apt_cutoff(0.0196) == 1024
+
+
 # ------------------------------------------------------------------------------
 # Health tests over a stream
 # ------------------------------------------------------------------------------

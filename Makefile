@@ -88,6 +88,12 @@ crossings:
 entropy-attempts:
 	$(PYTHON) scripts/entropy_attempts.py --out $(RUNS)/entropy_attempts
 
+# the entropy ratio at the settled wake rails and at the rails where the waking array
+# decides, every corner and sample; writes doc/attempts/entropy_decision_rails.txt
+.PHONY: entropy-decision
+entropy-decision:
+	$(PYTHON) scripts/decision_rails.py --out $(RUNS)/decision_rails --jobs 3
+
 # the three recorded attempts at the hold split, about 45 core-minutes on the extracted array
 hold-split-attempts: all pex
 	$(PYTHON) scripts/hold_split_attempts.py --out $(RUNS)/hold_split_attempts --jobs $(JOBS)

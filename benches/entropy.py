@@ -28,6 +28,8 @@ CENTRE = (8, 8)
 CELL_FILES = ("ns_half", "plain_half", "row_stack", "stack_bias", "sleep_header")
 NOISE_SWEEP = "dec 10 1meg 100g"
 POWER_UP = {"sleep_fall_ns": 2.0, "edge_ps": 100, "stop_ns": 60.0, "step_ps": 20}
+# The harvest gives the cells 40 cycles of 10 ns from HOLD falling to STACK_FULL.
+WAKE = {"hold_fall_ns": 2.0, "edge_ps": 100, "decide_ns": 400.0, "step_ps": 200}
 NOTE = "entropy figures are estimates from fixed-seed mismatch and .noise (devices are silent in transient)"
 BALANCE_TABLE = kit.ROOT / "benches" / "balance_offsets.toml"
 DRAWN_NOTE = ("drawn_min_entropy_bound_bits is a lower bound of the drawn cells' estimate: the same average with "
@@ -45,6 +47,8 @@ def settings():
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--out", default="build/entropy/tt_1")
     parser.add_argument("--netlist", help="cell netlist to use instead of the circuits/ files")
+    parser.add_argument("--decision-rails", action="store_true",
+                        help="also judge the noise-sensitive halves at the rails where the waking array decides")
     arguments = parser.parse_args()
 
     if "SIGNOFF_DIR" in os.environ:
@@ -57,7 +61,7 @@ def settings():
         return checked({"folder": folder, "header": Path(os.environ["SIGNOFF_HEADER"]).resolve(),
                         "netlist": Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
                         "vdd": float(os.environ["SIGNOFF_VDD"]), "corner": os.environ["SIGNOFF_CORNER"],
-                        "seed": os.environ["SIGNOFF_SEED"]})
+                        "seed": os.environ["SIGNOFF_SEED"], "decision_rails": arguments.decision_rails})
 
     folder = (kit.ROOT / arguments.out).resolve() if not Path(arguments.out).is_absolute() else Path(arguments.out)
     folder.mkdir(parents=True, exist_ok=True)
@@ -71,7 +75,7 @@ def settings():
                            "".join(f".include {kit.ROOT / 'circuits' / name}.spice\n" for name in CELL_FILES))
     return checked({"folder": folder, "header": header, "netlist": netlist,
                     "vdd": kit.corner(arguments.corner)["vdd"], "corner": arguments.corner,
-                    "seed": str(arguments.seed)})
+                    "seed": str(arguments.seed), "decision_rails": arguments.decision_rails})
 
 
 def checked(setup):
@@ -81,16 +85,16 @@ def checked(setup):
     return setup
 
 
-def plain_cell():
-    """plain_cell is a level above the listed leaves, so the deck carries it without its include."""
-    text = (kit.ROOT / "circuits" / "plain_cell.spice").read_text()
+def parent_cell(name):
+    """ns_cell and plain_cell are a level above the listed leaves, so the deck carries them without their include."""
+    text = (kit.ROOT / "circuits" / f"{name}.spice").read_text()
     return "".join(line + "\n" for line in text.splitlines() if not line.lower().startswith(".include"))
 
 
 def preamble(title, setup):
     return (f"* {title}\n"
             f".include {setup['header']}\n"
-            f".include {setup['netlist']}\n" + plain_cell())
+            f".include {setup['netlist']}\n" + parent_cell("plain_cell"))
 
 
 def cells():
@@ -151,6 +155,75 @@ def plain_decision(setup):
 
 
 # ------------------------------------------------------------------------------
+# Wake of the noise-sensitive array as HOLD falls
+# ------------------------------------------------------------------------------
+
+def wake_deck(setup):
+    timing = WAKE
+    fall = timing["hold_fall_ns"]
+    stop = fall + timing["decide_ns"]
+    lines = [preamble("entropy bench: noise-sensitive array waking as HOLD falls", setup) + parent_cell("ns_cell"),
+             ".option method=gear reltol=1e-4",
+             "vvdd    vdd    0 {vdd}",
+             "vsleep  sleep  0 0",
+             "xhdr    vdda   sp sn sleep vdd 0 sleep_header",
+             "vfull   full   0 0",
+             "vpreset preset 0 0",
+             f"vhold   hold   0 pwl(0 {{vdd}} {fall}n {{vdd}} {fall + timing['edge_ps'] / 1000:.3f}n 0)",
+             "* bitlines clamped to VSS, wordlines low",
+             "vbl     bl     0 0",
+             "vwl     wl     0 0",
+             "xbias   sp sn full preset vdda 0 stack_bias"]
+    for row in range(ROWS):
+        lines.append(f"xstack{row} vddc{row} vssc{row} sp sn hold vdda 0 row_stack")
+    lines.append("* n-well band of each row (18 cells of 2.28 by 0.92 um), tied to VDDC as drawn")
+    lines += [f"xwell{row} vddc{row} 0 ddnwpsub w=0.92u l=41.04u" for row in range(ROWS)]
+    lines += [f"xn{row}_{column} bl bl wl vddc{row} vssc{row} vdda 0 ns_cell" for row, column in cells()]
+
+    saved = wake_columns()[1:]
+    lines += [".save " + " ".join(saved[index:index + 8]) for index in range(0, len(saved), 8)]
+    # The operating point holds the wake bias settled with HOLD high, as the
+    # harvest has it before HOLD falls; the output is put on a fixed grid so the
+    # waveform file stays small.
+    lines += [".control",
+              f"tran {timing['step_ps']}p {stop:.1f}n",
+              "linearize",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "wrdata wake.txt " + " ".join(saved),
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def wake_columns():
+    rails = [f"v({rail}{row})" for row in range(ROWS) for rail in ("vddc", "vssc")]
+    nodes = [f"v(xn{row}_{column}.{node})" for row, column in cells() for node in ("q", "qb")]
+    return ["time", *rails, *nodes]
+
+
+def ns_decision(setup):
+    """Median VDDC and VSSC at which the cells of the waking array decide, and every cell's pair."""
+    deck = setup["folder"] / "wake.sp"
+    waveform = setup["folder"] / "wake.txt"
+    waveform.unlink(missing_ok=True)
+    deck.write_text(wake_deck(setup))
+    simulate(deck)
+    table = em.read_table(waveform)
+    missing = [name for name in wake_columns() if name not in table]
+    if missing:
+        raise em.EntropyError(f"{waveform} lacks {len(missing)} columns, first {missing[0]}")
+    rails = []
+    for row, column in cells():
+        try:
+            rails.append(em.decision_rails(table["time"], table[f"v(vddc{row})"], table[f"v(vssc{row})"],
+                                           table[f"v(xn{row}_{column}.q)"], table[f"v(xn{row}_{column}.qb)"]))
+        except em.EntropyError as error:
+            raise em.EntropyError(f"cell {row} {column} of the wake: {error}") from None
+    return em.median_rails(rails), rails
+
+
+# ------------------------------------------------------------------------------
 # Operating points and noise of the self-biased halves
 # ------------------------------------------------------------------------------
 
@@ -169,7 +242,7 @@ def noise(name, left, right):
             f"print {name}"]
 
 
-def operating_deck(setup, plain_supply):
+def operating_deck(setup, plain_supply, decision_rails=None):
     vdd = setup["vdd"]
     centre_row = CENTRE[0]
     lines = [preamble("entropy bench: self-biased halves, offsets and noise", setup),
@@ -191,6 +264,13 @@ def operating_deck(setup, plain_supply):
     for row in range(ROWS):
         supply = f"vdda_row{row}" if row == centre_row else "vdda"
         lines.append(f"xstack{row} vddc{row} vssc{row} sp sn hold {supply} 0 row_stack")
+    if decision_rails:
+        lines += ["* rails at which the waking array decides; the links close for the last operating point",
+                  f"vdecp   vddd   0 {decision_rails[0]:.6f}",
+                  f"vdecn   vssd   0 {decision_rails[1]:.6f}"]
+        for row in range(ROWS):
+            # 1 TOhm passes under 1 pA against the row's 0.2 to 2 uA
+            lines += [f"rlinkp{row} vddc{row} vddd 1e12", f"rlinkn{row} vssc{row} vssd 1e12"]
 
     lines.append("\n* noise-sensitive halves, each inverter tied input to output")
     for row, column in cells():
@@ -215,20 +295,27 @@ def operating_deck(setup, plain_supply):
     control += offsets("pd", "pl", "pr") + noise("pd_noise", "pl", "pr")
     control += ["", "* stacks fully on", f"alter vfull dc = {vdd}", "op"]
     control += offsets("nf", "nl", "nr") + noise("nf_noise", "nl", "nr")
+    if decision_rails:
+        # The same halves keep their mismatch, so the rails alone make the
+        # difference. 1 mOhm pins each rail to its source within a microvolt.
+        control += ["", "* the same halves on the decision rails, stacks weak again", "alter vfull dc = 0"]
+        control += [f"alter rlink{side}{row} = 1e-3" for row in range(ROWS) for side in ("p", "n")]
+        control += ["op"] + offsets("nd", "nl", "nr") + noise("nd_noise", "nl", "nr")
     control += [".endc", ".end"]
     return "\n".join(lines + [""] + control) + "\n"
 
 
-def operating_points(setup, plain_supply):
+def operating_points(setup, plain_supply, decision_rails=None):
     deck = setup["folder"] / "operating.sp"
-    deck.write_text(operating_deck(setup, plain_supply))
+    deck.write_text(operating_deck(setup, plain_supply, decision_rails))
     log = simulate(deck)
     # ngspice falls back to a transient operating point when the op fails; that
     # is not a settled bias, so it is an error here.
     if "transient op" in log.lower():
         raise kit.SimulationError(f"{deck}: an operating point did not converge (transient op fallback)")
-    if log.lower().count("no. of data rows") < 8:
-        raise kit.SimulationError(f"{deck}: fewer analyses finished than the four op and four noise runs")
+    runs = 5 if decision_rails else 4
+    if log.lower().count("no. of data rows") < 2 * runs:
+        raise kit.SimulationError(f"{deck}: fewer analyses finished than the {runs} noise runs and their op runs")
     return kit.values(log)
 
 
@@ -271,7 +358,8 @@ def main():
     setup = settings()
     systematic = systematic_bound(setup["corner"])
     decision, _ = plain_decision(setup)
-    values = operating_points(setup, decision)
+    rails = ns_decision(setup)[0] if setup["decision_rails"] else None
+    values = operating_points(setup, decision, rails)
 
     wake = judge(values, "ns", "ns_noise")
     plain = judge(values, "pd", "pd_noise")
@@ -302,6 +390,17 @@ def main():
         "vssc_v":                       em.figure(values, "vssc"),
         "row_current_ua":               em.figure(values, "row_current") * 1e6,
     }
+    if rails:
+        deciding = judge(values, "nd", "nd_noise")
+        figures.update({
+            "ratio_decision_rails":     deciding["bits"] / plain["bits"],
+            "decision_rails_bits":      deciding["bits"],
+            "decision_offset_sigma_mv": deciding["sigma"] * 1e3,
+            "decision_offset_mean_mv":  deciding["mean"] * 1e3,
+            "decision_noise_uv":        deciding["noise"] * 1e6,
+            "decision_vddc_v":          rails[0],
+            "decision_vssc_v":          rails[1],
+        })
     for name in figures:
         em.figure(figures, name)
 

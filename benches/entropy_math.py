@@ -109,6 +109,30 @@ def drawn_lower_bound(mean, sigma_offset, sigma_noise, systematic):
 # Decision supply of a powering-up cell
 # ------------------------------------------------------------------------------
 
+def _columns(*columns):
+    arrays = [np.asarray(a, dtype=float) for a in columns]
+    if len({a.size for a in arrays}) != 1 or arrays[0].size < 2:
+        raise EntropyError("waveform columns are empty or of unequal length")
+    if not all(np.all(np.isfinite(a)) for a in arrays):
+        raise EntropyError("waveform holds a value that is not finite")
+    return arrays
+
+
+def _decision_point(margin, rail_name):
+    """Index and fraction of the last upward zero crossing of margin, which must end positive."""
+    if margin[-1] <= 0:
+        raise EntropyError(f"|Q - QB| does not exceed {rail_name} / 2 at the end: the cell did not decide")
+    below = np.nonzero(margin <= 0)[0]
+    if below.size == 0:
+        raise EntropyError(f"|Q - QB| exceeds {rail_name} / 2 from the first time point: no power-up seen")
+    index = int(below[-1]) + 1
+    return index, margin[index - 1] / (margin[index - 1] - margin[index])
+
+
+def _at(wave, index, share):
+    return float(wave[index - 1] + share * (wave[index] - wave[index - 1]))
+
+
 def decision_supply(time, vdda, q, qb):
     """VDDA at which |Q - QB| exceeds VDDA / 2 for good, interpolated in time.
 
@@ -116,23 +140,9 @@ def decision_supply(time, vdda, q, qb):
     exceed VDDA / 2, so the crossing taken is the last upward one, and the cell
     must still be decided at the end of the waveform.
     """
-    arrays = [np.asarray(a, dtype=float) for a in (time, vdda, q, qb)]
-    if len({a.size for a in arrays}) != 1 or arrays[0].size < 2:
-        raise EntropyError("waveform columns are empty or of unequal length")
-    if not all(np.all(np.isfinite(a)) for a in arrays):
-        raise EntropyError("waveform holds a value that is not finite")
-    time, vdda, q, qb = arrays
-
-    margin = np.abs(q - qb) - 0.5 * vdda
-    if margin[-1] <= 0:
-        raise EntropyError("|Q - QB| does not exceed VDDA / 2 at the end: the cell did not decide")
-    below = np.nonzero(margin <= 0)[0]
-    if below.size == 0:
-        raise EntropyError("|Q - QB| exceeds VDDA / 2 from the first time point: no power-up seen")
-    index = int(below[-1]) + 1
-
-    share = margin[index - 1] / (margin[index - 1] - margin[index])
-    return float(vdda[index - 1] + share * (vdda[index] - vdda[index - 1]))
+    time, vdda, q, qb = _columns(time, vdda, q, qb)
+    index, share = _decision_point(np.abs(q - qb) - 0.5 * vdda, "VDDA")
+    return _at(vdda, index, share)
 
 
 def decision_supplies(time, vdda, pairs):
@@ -147,6 +157,25 @@ def decision_supplies(time, vdda, pairs):
         except EntropyError as error:
             raise EntropyError(f"cell {number}: {error}") from None
     return found
+
+
+def decision_rails(time, vddc, vssc, q, qb):
+    """(VDDC, VSSC) of a cell's row at which |Q - QB| exceeds (VDDC - VSSC) / 2 for good.
+
+    The same rule as decision_supply, on the row rails of a cell that decides
+    while its rails still move.
+    """
+    time, vddc, vssc, q, qb = _columns(time, vddc, vssc, q, qb)
+    index, share = _decision_point(np.abs(q - qb) - 0.5 * (vddc - vssc), "VDDC - VSSC")
+    return _at(vddc, index, share), _at(vssc, index, share)
+
+
+def median_rails(rails):
+    """Median VDDC and median VSSC of a set of (VDDC, VSSC) pairs."""
+    rails = np.asarray(list(rails), dtype=float)
+    if rails.ndim != 2 or rails.shape[0] == 0 or rails.shape[1] != 2:
+        raise EntropyError("no decision rails to take the median of")
+    return float(np.median(rails[:, 0])), float(np.median(rails[:, 1]))
 
 
 # ------------------------------------------------------------------------------

@@ -2,6 +2,7 @@
 # test_entropy_math.py : known answers of the entropy statistics
 # ------------------------------------------------------------------------------
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -186,6 +187,99 @@ def test_garbled_waveforms_raise():
         em.decision_supply(time, vdda, broken, qb)
     with pytest.raises(em.EntropyError, match="no cells"):
         em.decision_supplies(time, vdda, [])
+
+
+# ------------------------------------------------------------------------------
+# Decision rails of the waking array
+# ------------------------------------------------------------------------------
+
+def rising_rails():
+    time = np.linspace(0, 200e-9, 20001)
+    vddc = np.clip(time / 100e-9, 0, 1) * 1.2
+    vssc = 0.02 + 0.3 * time / 1e-6
+    return time, vddc, vssc
+
+
+def splitting_cell(time, vddc, vssc, decided_at, to_one):
+    """Q and QB that sit together mid-rail and reach the rails 1 ns after decided_at."""
+    middle = (vddc + vssc) / 2
+    split = np.clip((time - decided_at) / 1e-9, 0, 1)
+    high = middle + split * (vddc - middle)
+    low = middle - split * (middle - vssc)
+    return (high, low) if to_one else (low, high)
+
+
+@pytest.mark.parametrize("to_one", [True, False])
+def test_decision_rails_at_half_the_row_rail(to_one):
+    time, vddc, vssc = rising_rails()
+    q, qb = splitting_cell(time, vddc, vssc, 40e-9, to_one)
+    # the split reaches half the rail half a nanosecond after it starts
+    expected = (float(np.interp(40.5e-9, time, vddc)), float(np.interp(40.5e-9, time, vssc)))
+    assert em.decision_rails(time, vddc, vssc, q, qb) == pytest.approx(expected, abs=1e-3)
+    assert expected[0] == pytest.approx(0.486, abs=1e-3) and expected[1] == pytest.approx(0.0322, abs=1e-4)
+
+
+def test_decision_rails_ignore_glitch_near_zero_rail():
+    time, vddc, vssc = rising_rails()
+    vssc = np.zeros_like(time)
+    q, qb = splitting_cell(time, vddc, vssc, 60e-9, True)
+    q = q.copy()
+    q[1:5] += 1e-3
+    assert em.decision_rails(time, vddc, vssc, q, qb)[0] == pytest.approx(float(np.interp(60.5e-9, time, vddc)),
+                                                                          abs=1e-3)
+
+
+def test_undecided_cell_has_no_decision_rails():
+    time, vddc, vssc = rising_rails()
+    middle = (vddc + vssc) / 2
+    with pytest.raises(em.EntropyError, match="VDDC - VSSC"):
+        em.decision_rails(time, vddc, vssc, middle + 1e-3, middle)
+
+
+def test_median_rails():
+    assert em.median_rails([(0.6, 0.05), (0.7, 0.02), (0.65, 0.09)]) == (0.65, 0.05)
+    with pytest.raises(em.EntropyError):
+        em.median_rails([])
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def deck_setup(tmp_path):
+    return {"folder": tmp_path, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice",
+            "vdd": 1.2, "corner": "tt", "seed": "1", "decision_rails": False}
+
+
+def test_operating_deck_without_decision_rails_is_unchanged(tmp_path):
+    deck = entropy.operating_deck(deck_setup(tmp_path), 0.75)
+    assert "rlink" not in deck and "vdecp" not in deck and "nd_" not in deck
+
+
+def test_operating_deck_judges_the_same_halves_at_the_decision_rails(tmp_path):
+    deck = entropy.operating_deck(deck_setup(tmp_path), 0.75, (0.645, 0.076))
+    assert "vdecp   vddd   0 0.645000" in deck and "vdecn   vssd   0 0.076000" in deck
+    assert len(re.findall(r"(?m)^rlink[pn]\d+ \S+ \S+ 1e12$", deck)) == 32
+    control = deck.split(".control")[1]
+    last = control.split("alter vfull dc = 0")[1]
+    assert len(re.findall(r"(?m)^alter rlink[pn]\d+ = 1e-3$", last)) == 32
+    assert last.count("\nop\n") == 1
+    # the offsets at the decision rails come from the halves of the settled figures
+    assert "let nd_8_8 = v(nl8_8) - v(nr8_8)" in last
+    assert "noise v(nl8_8, nr8_8) vnoise" in last
+    assert len(re.findall(r"(?m)^let nd_\d+_\d+ ", last)) == 256
+
+
+def test_wake_deck_releases_hold_on_the_whole_array(tmp_path):
+    deck = entropy.wake_deck(deck_setup(tmp_path))
+    assert re.search(r"(?m)^vhold\s+hold\s+0 pwl\(0 \{vdd\} 2\.0n \{vdd\} 2\.100n 0\)$", deck)
+    assert len(re.findall(r"(?m)^xstack\d+ vddc\d+ vssc\d+ sp sn hold vdda 0 row_stack$", deck)) == 16
+    assert len(re.findall(r"(?m)^xwell\d+ vddc\d+ 0 ddnwpsub ", deck)) == 16
+    assert len(re.findall(r"(?m)^xn\d+_\d+ bl bl wl vddc\d+ vssc\d+ vdda 0 ns_cell$", deck)) == 256
+    assert re.search(r"(?mi)^\.subckt ns_cell ", deck)
+    assert "tran 200p 402.0n" in deck
+    written = re.search(r"(?m)^wrdata wake\.txt (.*)$", deck).group(1).split()
+    assert written == entropy.wake_columns()[1:]
 
 
 # ------------------------------------------------------------------------------

@@ -162,8 +162,11 @@ def wake_deck(setup):
     timing = WAKE
     fall = timing["hold_fall_ns"]
     stop = fall + timing["decide_ns"]
+    # Gear stopped with 'timestep too small' in the n-well diode at slow_cold,
+    # sample 1. Trap, as in the harvest, runs there and gives the same median
+    # rails within 0.1 mV as gear at half the step.
     lines = [preamble("entropy bench: noise-sensitive array waking as HOLD falls", setup) + parent_cell("ns_cell"),
-             ".option method=gear reltol=1e-4",
+             ".option method=trap reltol=1e-4",
              "vvdd    vdd    0 {vdd}",
              "vsleep  sleep  0 0",
              "xhdr    vdda   sp sn sleep vdd 0 sleep_header",

@@ -89,7 +89,8 @@ entropy-attempts:
 	$(PYTHON) scripts/entropy_attempts.py --out $(RUNS)/entropy_attempts
 
 # the entropy ratio at the settled wake rails and at the rails where the waking array
-# decides, every corner and sample; writes doc/attempts/entropy_decision_rails.txt
+# decides, every corner and sample, about 13 core-minutes; writes
+# doc/attempts/entropy_decision_rails.txt
 .PHONY: entropy-decision
 entropy-decision:
 	$(PYTHON) scripts/decision_rails.py --out $(RUNS)/decision_rails --jobs 3

@@ -47,8 +47,6 @@ def settings():
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--out", default="build/entropy/tt_1")
     parser.add_argument("--netlist", help="cell netlist to use instead of the circuits/ files")
-    parser.add_argument("--decision-rails", action="store_true",
-                        help="also judge the noise-sensitive halves at the rails where the waking array decides")
     arguments = parser.parse_args()
 
     if "SIGNOFF_DIR" in os.environ:
@@ -61,7 +59,7 @@ def settings():
         return checked({"folder": folder, "header": Path(os.environ["SIGNOFF_HEADER"]).resolve(),
                         "netlist": Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
                         "vdd": float(os.environ["SIGNOFF_VDD"]), "corner": os.environ["SIGNOFF_CORNER"],
-                        "seed": os.environ["SIGNOFF_SEED"], "decision_rails": arguments.decision_rails})
+                        "seed": os.environ["SIGNOFF_SEED"]})
 
     folder = (kit.ROOT / arguments.out).resolve() if not Path(arguments.out).is_absolute() else Path(arguments.out)
     folder.mkdir(parents=True, exist_ok=True)
@@ -75,7 +73,7 @@ def settings():
                            "".join(f".include {kit.ROOT / 'circuits' / name}.spice\n" for name in CELL_FILES))
     return checked({"folder": folder, "header": header, "netlist": netlist,
                     "vdd": kit.corner(arguments.corner)["vdd"], "corner": arguments.corner,
-                    "seed": str(arguments.seed), "decision_rails": arguments.decision_rails})
+                    "seed": str(arguments.seed)})
 
 
 def checked(setup):
@@ -245,7 +243,7 @@ def noise(name, left, right):
             f"print {name}"]
 
 
-def operating_deck(setup, plain_supply, decision_rails=None):
+def operating_deck(setup, plain_supply, decision_rails):
     vdd = setup["vdd"]
     centre_row = CENTRE[0]
     lines = [preamble("entropy bench: self-biased halves, offsets and noise", setup),
@@ -267,13 +265,12 @@ def operating_deck(setup, plain_supply, decision_rails=None):
     for row in range(ROWS):
         supply = f"vdda_row{row}" if row == centre_row else "vdda"
         lines.append(f"xstack{row} vddc{row} vssc{row} sp sn hold {supply} 0 row_stack")
-    if decision_rails:
-        lines += ["* rails at which the waking array decides; the links close for the last operating point",
-                  f"vdecp   vddd   0 {decision_rails[0]:.6f}",
-                  f"vdecn   vssd   0 {decision_rails[1]:.6f}"]
-        for row in range(ROWS):
-            # 1 TOhm passes under 1 pA against the row's 0.2 to 2 uA
-            lines += [f"rlinkp{row} vddc{row} vddd 1e12", f"rlinkn{row} vssc{row} vssd 1e12"]
+    lines += ["* rails at which the waking array decides; the links close for the last operating point",
+              f"vdecp   vddd   0 {decision_rails[0]:.6f}",
+              f"vdecn   vssd   0 {decision_rails[1]:.6f}"]
+    for row in range(ROWS):
+        # 1 TOhm passes under 1 pA against the row's 0.2 to 2 uA
+        lines += [f"rlinkp{row} vddc{row} vddd 1e12", f"rlinkn{row} vssc{row} vssd 1e12"]
 
     lines.append("\n* noise-sensitive halves, each inverter tied input to output")
     for row, column in cells():
@@ -298,17 +295,17 @@ def operating_deck(setup, plain_supply, decision_rails=None):
     control += offsets("pd", "pl", "pr") + noise("pd_noise", "pl", "pr")
     control += ["", "* stacks fully on", f"alter vfull dc = {vdd}", "op"]
     control += offsets("nf", "nl", "nr") + noise("nf_noise", "nl", "nr")
-    if decision_rails:
-        # The same halves keep their mismatch, so the rails alone make the
-        # difference. 1 mOhm pins each rail to its source within a microvolt.
-        control += ["", "* the same halves on the decision rails, stacks weak again", "alter vfull dc = 0"]
-        control += [f"alter rlink{side}{row} = 1e-3" for row in range(ROWS) for side in ("p", "n")]
-        control += ["op"] + offsets("nd", "nl", "nr") + noise("nd_noise", "nl", "nr")
+    # The same halves keep their mismatch, so the rails alone set the change
+    # from the settled figures. 1 mOhm pins each rail to its source within a
+    # microvolt.
+    control += ["", "* the same halves on the decision rails, stacks weak again", "alter vfull dc = 0"]
+    control += [f"alter rlink{side}{row} = 1e-3" for row in range(ROWS) for side in ("p", "n")]
+    control += ["op"] + offsets("nd", "nl", "nr") + noise("nd_noise", "nl", "nr")
     control += [".endc", ".end"]
     return "\n".join(lines + [""] + control) + "\n"
 
 
-def operating_points(setup, plain_supply, decision_rails=None):
+def operating_points(setup, plain_supply, decision_rails):
     deck = setup["folder"] / "operating.sp"
     deck.write_text(operating_deck(setup, plain_supply, decision_rails))
     log = simulate(deck)
@@ -316,9 +313,8 @@ def operating_points(setup, plain_supply, decision_rails=None):
     # is not a settled bias, so it is an error here.
     if "transient op" in log.lower():
         raise kit.SimulationError(f"{deck}: an operating point did not converge (transient op fallback)")
-    runs = 5 if decision_rails else 4
-    if log.lower().count("no. of data rows") < 2 * runs:
-        raise kit.SimulationError(f"{deck}: fewer analyses finished than the {runs} noise runs and their op runs")
+    if log.lower().count("no. of data rows") < 10:
+        raise kit.SimulationError(f"{deck}: fewer analyses finished than the five op and five noise runs")
     return kit.values(log)
 
 
@@ -361,10 +357,11 @@ def main():
     setup = settings()
     systematic = systematic_bound(setup["corner"])
     decision, _ = plain_decision(setup)
-    rails = ns_decision(setup)[0] if setup["decision_rails"] else None
+    rails, _ = ns_decision(setup)
     values = operating_points(setup, decision, rails)
 
-    wake = judge(values, "ns", "ns_noise")
+    deciding = judge(values, "nd", "nd_noise")
+    settled = judge(values, "ns", "ns_noise")
     plain = judge(values, "pd", "pd_noise")
     full_rail = judge(values, "pf", "pf_noise")
     stacks_full = judge(values, "nf", "nf_noise")
@@ -372,38 +369,33 @@ def main():
         if result["bits"] <= 0:
             raise em.EntropyError(f"{name} has no entropy, the ratio is undefined")
 
-    drawn = em.drawn_lower_bound(wake["mean"], wake["sigma"], wake["noise"], systematic)
+    drawn = em.drawn_lower_bound(deciding["mean"], deciding["sigma"], deciding["noise"], systematic)
     figures = {
-        "ratio":                        wake["bits"] / plain["bits"],
-        "min_entropy_bits":             wake["bits"],
+        "ratio":                        deciding["bits"] / plain["bits"],
+        "min_entropy_bits":             deciding["bits"],
         "drawn_min_entropy_bound_bits": drawn,
         "drawn_offset_bound_mv":        systematic * 1e3,
         "plain_bits":                   plain["bits"],
-        "ns_offset_sigma_mv":           wake["sigma"] * 1e3,
-        "ns_offset_mean_mv":            wake["mean"] * 1e3,
-        "ns_noise_uv":                  wake["noise"] * 1e6,
+        "ns_offset_sigma_mv":           deciding["sigma"] * 1e3,
+        "ns_offset_mean_mv":            deciding["mean"] * 1e3,
+        "ns_noise_uv":                  deciding["noise"] * 1e6,
+        "decision_vddc_v":              rails[0],
+        "decision_vssc_v":              rails[1],
         "plain_offset_sigma_mv":        plain["sigma"] * 1e3,
         "plain_noise_uv":               plain["noise"] * 1e6,
         "plain_decision_v":             decision,
-        "plain_full_rail_bits":         full_rail["bits"],
-        "ratio_full_rail":              wake["bits"] / full_rail["bits"],
-        "ratio_stacks_full":            stacks_full["bits"] / plain["bits"],
-        "stacks_full_bits":             stacks_full["bits"],
+        "ratio_settled":                settled["bits"] / plain["bits"],
+        "settled_bits":                 settled["bits"],
+        "settled_offset_sigma_mv":      settled["sigma"] * 1e3,
+        "settled_noise_uv":             settled["noise"] * 1e6,
         "vddc_v":                       em.figure(values, "vddc"),
         "vssc_v":                       em.figure(values, "vssc"),
         "row_current_ua":               em.figure(values, "row_current") * 1e6,
+        "plain_full_rail_bits":         full_rail["bits"],
+        "ratio_full_rail":              deciding["bits"] / full_rail["bits"],
+        "ratio_stacks_full":            stacks_full["bits"] / plain["bits"],
+        "stacks_full_bits":             stacks_full["bits"],
     }
-    if rails:
-        deciding = judge(values, "nd", "nd_noise")
-        figures.update({
-            "ratio_decision_rails":     deciding["bits"] / plain["bits"],
-            "decision_rails_bits":      deciding["bits"],
-            "decision_offset_sigma_mv": deciding["sigma"] * 1e3,
-            "decision_offset_mean_mv":  deciding["mean"] * 1e3,
-            "decision_noise_uv":        deciding["noise"] * 1e6,
-            "decision_vddc_v":          rails[0],
-            "decision_vssc_v":          rails[1],
-        })
     for name in figures:
         em.figure(figures, name)
 
@@ -411,6 +403,9 @@ def main():
     print(NOTE)
     print(DRAWN_NOTE.format(table=BALANCE_TABLE.relative_to(kit.ROOT)))
     print("a one is Q high, p = Phi(offset / noise) with offset = V(out_left) - V(out_right)")
+    print("the noise-sensitive cell is judged at the median rails at which the waking array decides "
+          "(decision_vddc_v, decision_vssc_v); the settled_ figures and vddc_v, vssc_v are those of the "
+          "settled wake bias")
     kit.print_figures(figures)
 
 

@@ -248,17 +248,15 @@ def test_median_rails():
 
 def deck_setup(tmp_path):
     return {"folder": tmp_path, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice",
-            "vdd": 1.2, "corner": "tt", "seed": "1", "decision_rails": False}
-
-
-def test_operating_deck_without_decision_rails_is_unchanged(tmp_path):
-    deck = entropy.operating_deck(deck_setup(tmp_path), 0.75)
-    assert "rlink" not in deck and "vdecp" not in deck and "nd_" not in deck
+            "vdd": 1.2, "corner": "tt", "seed": "1"}
 
 
 def test_operating_deck_judges_the_same_halves_at_the_decision_rails(tmp_path):
     deck = entropy.operating_deck(deck_setup(tmp_path), 0.75, (0.645, 0.076))
     assert "vdecp   vddd   0 0.645000" in deck and "vdecn   vssd   0 0.076000" in deck
+    # the settled figures come first, with the links open
+    settled = deck.split(".control")[1].split("alter vfull dc = 0")[0]
+    assert "let ns_8_8 = v(nl8_8) - v(nr8_8)" in settled and "alter rlink" not in settled
     assert len(re.findall(r"(?m)^rlink[pn]\d+ \S+ \S+ 1e12$", deck)) == 32
     control = deck.split(".control")[1]
     last = control.split("alter vfull dc = 0")[1]

@@ -21,7 +21,8 @@ RUNS = [(corner, seed) for corner in ("tt", "slow_cold", "fast_hot") for seed in
 # a difference within this share would have let the bench judge at the settled rails
 TOLERANCE_PCT = 2.0
 COLUMNS = [("ratio_settled", "Ratio settled", "{:.4f}"), ("ratio", "Ratio at decision", "{:.4f}"),
-           (None, "Change %", "{:+.2f}"),
+           (None, "Change %", "{:+.2f}"), ("settled_bits", "NS bit settled", "{:.4f}"),
+           ("min_entropy_bits", "NS bit decision", "{:.4f}"), ("plain_bits", "Plain bit", "{:.4f}"),
            ("vddc_v", "VDDC settled V", "{:.3f}"), ("vssc_v", "VSSC settled V", "{:.3f}"),
            ("decision_vddc_v", "VDDC decision V", "{:.3f}"), ("decision_vssc_v", "VSSC decision V", "{:.3f}"),
            ("settled_offset_sigma_mv", "Sigma settled mV", "{:.2f}"),

@@ -19,6 +19,7 @@ POST_EXIT = 3
 DECK = """\
 * stand-in harvest: the supply through a stand-in array core
 .subckt array_core a b
+* 1 kOhm, half the stand-in extraction's, so the current shows which one ran
 rcore a b 1k
 .ends array_core
 vsupply vdd 0 {vdd}
@@ -34,6 +35,7 @@ print core_current
 EXTRACTED = """\
 * array_core, stand-in extraction
 .subckt array_core a b
+* 2 kOhm, twice the deck's own array core
 rcore a b 2k
 .ends array_core
 """

@@ -28,6 +28,8 @@ CENTRE = (8, 8)
 CELL_FILES = ("ns_half", "plain_half", "row_stack", "stack_bias", "sleep_header")
 NOISE_SWEEP = "dec 10 1meg 100g"
 POWER_UP = {"sleep_fall_ns": 2.0, "edge_ps": 100, "stop_ns": 60.0, "step_ps": 20}
+# The harvest gives the cells 40 cycles of 10 ns from HOLD falling to STACK_FULL.
+WAKE = {"hold_fall_ns": 2.0, "edge_ps": 100, "decide_ns": 400.0, "step_ps": 200}
 NOTE = "entropy figures are estimates from fixed-seed mismatch and .noise (devices are silent in transient)"
 BALANCE_TABLE = kit.ROOT / "benches" / "balance_offsets.toml"
 DRAWN_NOTE = ("drawn_min_entropy_bound_bits is a lower bound of the drawn cells' estimate: the same average with "
@@ -81,16 +83,16 @@ def checked(setup):
     return setup
 
 
-def plain_cell():
-    """plain_cell is a level above the listed leaves, so the deck carries it without its include."""
-    text = (kit.ROOT / "circuits" / "plain_cell.spice").read_text()
+def parent_cell(name):
+    """ns_cell and plain_cell are a level above the listed leaves, so the deck carries them without their include."""
+    text = (kit.ROOT / "circuits" / f"{name}.spice").read_text()
     return "".join(line + "\n" for line in text.splitlines() if not line.lower().startswith(".include"))
 
 
 def preamble(title, setup):
     return (f"* {title}\n"
             f".include {setup['header']}\n"
-            f".include {setup['netlist']}\n" + plain_cell())
+            f".include {setup['netlist']}\n" + parent_cell("plain_cell"))
 
 
 def cells():
@@ -151,6 +153,78 @@ def plain_decision(setup):
 
 
 # ------------------------------------------------------------------------------
+# Wake of the noise-sensitive array as HOLD falls
+# ------------------------------------------------------------------------------
+
+def wake_deck(setup):
+    timing = WAKE
+    fall = timing["hold_fall_ns"]
+    stop = fall + timing["decide_ns"]
+    # Gear stopped with 'timestep too small' in the n-well diode at slow_cold,
+    # sample 1. Trap, as in the harvest, runs there and gives the same median
+    # rails within 0.1 mV as gear at half the step.
+    lines = [preamble("entropy bench: noise-sensitive array waking as HOLD falls", setup) + parent_cell("ns_cell"),
+             ".option method=trap reltol=1e-4",
+             "vvdd    vdd    0 {vdd}",
+             "vsleep  sleep  0 0",
+             "xhdr    vdda   sp sn sleep vdd 0 sleep_header",
+             "vfull   full   0 0",
+             "vpreset preset 0 0",
+             f"vhold   hold   0 pwl(0 {{vdd}} {fall}n {{vdd}} {fall + timing['edge_ps'] / 1000:.3f}n 0)",
+             "* bitlines clamped to VSS, wordlines low",
+             "vbl     bl     0 0",
+             "vwl     wl     0 0",
+             "xbias   sp sn full preset vdda 0 stack_bias"]
+    for row in range(ROWS):
+        lines.append(f"xstack{row} vddc{row} vssc{row} sp sn hold vdda 0 row_stack")
+    lines.append("* n-well band of each row (18 cells of 2.28 by 0.92 um), tied to VDDC as drawn")
+    lines += [f"xwell{row} vddc{row} 0 ddnwpsub w=0.92u l=41.04u" for row in range(ROWS)]
+    lines += [f"xn{row}_{column} bl bl wl vddc{row} vssc{row} vdda 0 ns_cell" for row, column in cells()]
+
+    saved = wake_columns()[1:]
+    lines += [".save " + " ".join(saved[index:index + 8]) for index in range(0, len(saved), 8)]
+    # The operating point holds the wake bias settled with HOLD high, as the
+    # harvest has it before HOLD falls; the output is put on a fixed grid so the
+    # waveform file stays small.
+    lines += [".control",
+              f"tran {timing['step_ps']}p {stop:.1f}n",
+              "linearize",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "wrdata wake.txt " + " ".join(saved),
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def wake_columns():
+    rails = [f"v({rail}{row})" for row in range(ROWS) for rail in ("vddc", "vssc")]
+    nodes = [f"v(xn{row}_{column}.{node})" for row, column in cells() for node in ("q", "qb")]
+    return ["time", *rails, *nodes]
+
+
+def ns_decision(setup):
+    """Median VDDC and VSSC at which the cells of the waking array decide, and every cell's pair."""
+    deck = setup["folder"] / "wake.sp"
+    waveform = setup["folder"] / "wake.txt"
+    waveform.unlink(missing_ok=True)
+    deck.write_text(wake_deck(setup))
+    simulate(deck)
+    table = em.read_table(waveform)
+    missing = [name for name in wake_columns() if name not in table]
+    if missing:
+        raise em.EntropyError(f"{waveform} lacks {len(missing)} columns, first {missing[0]}")
+    rails = []
+    for row, column in cells():
+        try:
+            rails.append(em.decision_rails(table["time"], table[f"v(vddc{row})"], table[f"v(vssc{row})"],
+                                           table[f"v(xn{row}_{column}.q)"], table[f"v(xn{row}_{column}.qb)"]))
+        except em.EntropyError as error:
+            raise em.EntropyError(f"cell {row} {column} of the wake: {error}") from None
+    return em.median_rails(rails), rails
+
+
+# ------------------------------------------------------------------------------
 # Operating points and noise of the self-biased halves
 # ------------------------------------------------------------------------------
 
@@ -169,7 +243,7 @@ def noise(name, left, right):
             f"print {name}"]
 
 
-def operating_deck(setup, plain_supply):
+def operating_deck(setup, plain_supply, decision_rails):
     vdd = setup["vdd"]
     centre_row = CENTRE[0]
     lines = [preamble("entropy bench: self-biased halves, offsets and noise", setup),
@@ -191,6 +265,12 @@ def operating_deck(setup, plain_supply):
     for row in range(ROWS):
         supply = f"vdda_row{row}" if row == centre_row else "vdda"
         lines.append(f"xstack{row} vddc{row} vssc{row} sp sn hold {supply} 0 row_stack")
+    lines += ["* rails at which the waking array decides; the links close for the last operating point",
+              f"vdecp   vddd   0 {decision_rails[0]:.6f}",
+              f"vdecn   vssd   0 {decision_rails[1]:.6f}"]
+    for row in range(ROWS):
+        # 1 TOhm passes under 1 pA against the row's 0.2 to 2 uA
+        lines += [f"rlinkp{row} vddc{row} vddd 1e12", f"rlinkn{row} vssc{row} vssd 1e12"]
 
     lines.append("\n* noise-sensitive halves, each inverter tied input to output")
     for row, column in cells():
@@ -215,20 +295,26 @@ def operating_deck(setup, plain_supply):
     control += offsets("pd", "pl", "pr") + noise("pd_noise", "pl", "pr")
     control += ["", "* stacks fully on", f"alter vfull dc = {vdd}", "op"]
     control += offsets("nf", "nl", "nr") + noise("nf_noise", "nl", "nr")
+    # The same halves keep their mismatch, so the rails alone set the change
+    # from the settled figures. 1 mOhm pins each rail to its source within a
+    # microvolt.
+    control += ["", "* the same halves on the decision rails, stacks weak again", "alter vfull dc = 0"]
+    control += [f"alter rlink{side}{row} = 1e-3" for row in range(ROWS) for side in ("p", "n")]
+    control += ["op"] + offsets("nd", "nl", "nr") + noise("nd_noise", "nl", "nr")
     control += [".endc", ".end"]
     return "\n".join(lines + [""] + control) + "\n"
 
 
-def operating_points(setup, plain_supply):
+def operating_points(setup, plain_supply, decision_rails):
     deck = setup["folder"] / "operating.sp"
-    deck.write_text(operating_deck(setup, plain_supply))
+    deck.write_text(operating_deck(setup, plain_supply, decision_rails))
     log = simulate(deck)
     # ngspice falls back to a transient operating point when the op fails; that
     # is not a settled bias, so it is an error here.
     if "transient op" in log.lower():
         raise kit.SimulationError(f"{deck}: an operating point did not converge (transient op fallback)")
-    if log.lower().count("no. of data rows") < 8:
-        raise kit.SimulationError(f"{deck}: fewer analyses finished than the four op and four noise runs")
+    if log.lower().count("no. of data rows") < 10:
+        raise kit.SimulationError(f"{deck}: fewer analyses finished than the five op and five noise runs")
     return kit.values(log)
 
 
@@ -271,9 +357,11 @@ def main():
     setup = settings()
     systematic = systematic_bound(setup["corner"])
     decision, _ = plain_decision(setup)
-    values = operating_points(setup, decision)
+    rails, _ = ns_decision(setup)
+    values = operating_points(setup, decision, rails)
 
-    wake = judge(values, "ns", "ns_noise")
+    deciding = judge(values, "nd", "nd_noise")
+    settled = judge(values, "ns", "ns_noise")
     plain = judge(values, "pd", "pd_noise")
     full_rail = judge(values, "pf", "pf_noise")
     stacks_full = judge(values, "nf", "nf_noise")
@@ -281,26 +369,32 @@ def main():
         if result["bits"] <= 0:
             raise em.EntropyError(f"{name} has no entropy, the ratio is undefined")
 
-    drawn = em.drawn_lower_bound(wake["mean"], wake["sigma"], wake["noise"], systematic)
+    drawn = em.drawn_lower_bound(deciding["mean"], deciding["sigma"], deciding["noise"], systematic)
     figures = {
-        "ratio":                        wake["bits"] / plain["bits"],
-        "min_entropy_bits":             wake["bits"],
+        "ratio":                        deciding["bits"] / plain["bits"],
+        "min_entropy_bits":             deciding["bits"],
         "drawn_min_entropy_bound_bits": drawn,
         "drawn_offset_bound_mv":        systematic * 1e3,
         "plain_bits":                   plain["bits"],
-        "ns_offset_sigma_mv":           wake["sigma"] * 1e3,
-        "ns_offset_mean_mv":            wake["mean"] * 1e3,
-        "ns_noise_uv":                  wake["noise"] * 1e6,
+        "ns_offset_sigma_mv":           deciding["sigma"] * 1e3,
+        "ns_offset_mean_mv":            deciding["mean"] * 1e3,
+        "ns_noise_uv":                  deciding["noise"] * 1e6,
+        "decision_vddc_v":              rails[0],
+        "decision_vssc_v":              rails[1],
         "plain_offset_sigma_mv":        plain["sigma"] * 1e3,
         "plain_noise_uv":               plain["noise"] * 1e6,
         "plain_decision_v":             decision,
-        "plain_full_rail_bits":         full_rail["bits"],
-        "ratio_full_rail":              wake["bits"] / full_rail["bits"],
-        "ratio_stacks_full":            stacks_full["bits"] / plain["bits"],
-        "stacks_full_bits":             stacks_full["bits"],
+        "ratio_settled":                settled["bits"] / plain["bits"],
+        "settled_bits":                 settled["bits"],
+        "settled_offset_sigma_mv":      settled["sigma"] * 1e3,
+        "settled_noise_uv":             settled["noise"] * 1e6,
         "vddc_v":                       em.figure(values, "vddc"),
         "vssc_v":                       em.figure(values, "vssc"),
         "row_current_ua":               em.figure(values, "row_current") * 1e6,
+        "plain_full_rail_bits":         full_rail["bits"],
+        "ratio_full_rail":              deciding["bits"] / full_rail["bits"],
+        "ratio_stacks_full":            stacks_full["bits"] / plain["bits"],
+        "stacks_full_bits":             stacks_full["bits"],
     }
     for name in figures:
         em.figure(figures, name)
@@ -309,6 +403,9 @@ def main():
     print(NOTE)
     print(DRAWN_NOTE.format(table=BALANCE_TABLE.relative_to(kit.ROOT)))
     print("a one is Q high, p = Phi(offset / noise) with offset = V(out_left) - V(out_right)")
+    print("the noise-sensitive cell is judged at the median rails at which the waking array decides "
+          "(decision_vddc_v, decision_vssc_v); the settled_ figures and vddc_v, vssc_v are those of the "
+          "settled wake bias")
     kit.print_figures(figures)
 
 

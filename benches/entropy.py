@@ -162,9 +162,12 @@ def wake_deck(setup):
     stop = fall + timing["decide_ns"]
     # Gear stopped with 'timestep too small' in the n-well diode at slow_cold,
     # sample 1. Trap, as in the harvest, runs there and gives the same median
-    # rails within 0.1 mV as gear at half the step.
+    # rails within 0.1 mV as gear at half the step. The cell nodes float while
+    # HOLD is high, and at slow_cold the operating point of the 0.3 uA row
+    # variant found no solution without rshunt (about 0.1 pA, against tens of nA
+    # as the cells decide).
     lines = [preamble("entropy bench: noise-sensitive array waking as HOLD falls", setup) + parent_cell("ns_cell"),
-             ".option method=trap reltol=1e-4",
+             ".option method=trap reltol=1e-4 rshunt=1e13",
              "vvdd    vdd    0 {vdd}",
              "vsleep  sleep  0 0",
              "xhdr    vdda   sp sn sleep vdd 0 sleep_header",

@@ -340,3 +340,52 @@ the order it was met. A failure that is still open is also in signoff/pending.
        STACK_FULL). Decisions in a row now spread about as widely as their
        separations (43.5 to 46.1 against 45.5 to 47.1 ns at tt in the CI run
        of commit 2a0e0b6).
+   * - The sense amplifier held its last decision: a nominal amplifier whose Q
+       was low needed BL 60 mV above BLB before Q rose (staircase of
+       benches/sense_amp.sp at tt, outside CI, commit 2e9f330 before the fix).
+     - The NAND latch hung directly on the StrongARM outputs. The output on
+       the side of the held state drove a gate with a formed channel, and the
+       other a gate with none, so the held state loaded one output more.
+     - An inverter on each output feeds a NOR latch, so both outputs see the
+       same load whatever the latch holds. The nominal amplifier then reads
+       2 mV of either sign correctly.
+   * - The access sweep took 100 mV of bitline split as enough for the sense
+       amplifier, as 6.5 sigma of its input pair's offset.
+     - The input pair is not the whole offset. The mismatch run of 32
+       amplifiers in benches/sense_amp.sp gives 35.1 to 46.4 mV of sigma over
+       the corners and two samples (make sense-offset on commit 2e9f330), most
+       of it from the regenerating pairs at a common mode near VDDA.
+     - The read is judged against five measured sigmas, 232 mV (own rows
+       read_split of both configurations).
+   * - A sense enable fired from WL_EN with the replica bypassed still read
+       the one-column bench without error (split 271 mV at tt), because that
+       bench drives the wordline selects directly.
+     - In the macro WL_EN reaches the wordline through the row decoder, 280 to
+       450 ps, so such an enable fires before the wordline.
+     - array_read drives WL_EN through the row decoder, as the macro does. The
+       planted bypass then latches 16 wrong bits at tt and slow_cold.
+   * - make harvest, typ and corners exited 0 when the post script failed.
+     - The recipes piped the post into grep, and make took grep's status.
+     - Recipes run in bash with pipefail (tests/test_make.py plants a failing
+       post and expects make to fail).
+   * - A harvest run outside CI could never compare the model.
+     - benches/run_deck.py appended the extraction to the deck and wrote no
+       ``.include cells.spice`` line, so the post found no model lines.
+     - run.sp and cells.spice are written as sign-off writes them.
+   * - The adaptive-proportion cutoff could exceed its window.
+     - Claims under 20/1024 bit gave a cutoff of W + 1, which never fails.
+     - apt_cutoff raises there.
+   * - The noise-sensitive cell was judged at rails where it does not decide.
+     - The entropy bench took the settled wake rails (0.80 to 1.00 V of VDDC),
+       while the cells decide as VDDC rises (0.43 to 0.78 V), which moved the
+       ratio by up to 4.6 % (make entropy-decision on commit 88d3f4c).
+     - A wake transient of the array finds each corner's decision rails, and
+       the same 256 half pairs are judged there. A first comparison with a
+       second set of halves mixed a different mismatch draw into the rails'
+       effect.
+   * - The crossings page was not valid reStructuredText, and make harvest,
+       make flow and CI rewrote the committed pictures.
+     - Fixed column widths narrower than the figure names, and pictures
+       written inside make layout and flow/run_flow.py.
+     - Column widths from the content, and one make datasheet target that
+       takes the name of the run it plots.

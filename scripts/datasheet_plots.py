@@ -135,8 +135,9 @@ def harvest_waveform(runs, run, out):
 def offsets_against_noise(runs, run, out):
     folder = run_folder(runs, "entropy", "tt", 1)
     values = kit.values((folder / "operating.log").read_text())
-    offsets = np.array([em.figure(values, f"ns_{row}_{column}") for row in range(16) for column in range(16)])
-    noise = em.figure(values, "ns_noise")
+    # the offsets and noise that the estimate judges, at the rails where the cells decide
+    offsets = np.array([em.figure(values, f"nd_{row}_{column}") for row in range(16) for column in range(16)])
+    noise = em.figure(values, "nd_noise")
     mean, sigma = em.fit_gaussian(list(offsets))
 
     figure, axis = plot.subplots(figsize=(WIDTH, 4.2), layout="constrained")
@@ -150,7 +151,7 @@ def offsets_against_noise(runs, run, out):
     axis.set_xlabel("trip offset, left minus right half (mV)")
     axis.set_ylabel("cells")
     axis.yaxis.set_major_locator(MaxNLocator(integer=True))
-    axis.set_title("Offsets against noise at tt, sample 1, schematic cells (estimate)", fontsize=9)
+    axis.set_title("Offsets against noise at the decision rails, tt, sample 1, schematic cells (estimate)", fontsize=9)
     legend_beside(axis)
 
     figure.get_layout_engine().set(rect=FOOTER_CLEAR)

@@ -7,6 +7,7 @@
 import math
 import os
 import re
+import statistics
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -23,6 +24,11 @@ COLUMNS = 16
 EVENTS = ("t_req", "t_sleep", "t_vdda", "t_hold", "t_full", "t_read", "t_erase", "t_done", "t_settled")
 # a measure that failed keeps the 1e99 that the deck set before it
 UNSET = 1e98
+# the model's figure against the harvest's, as |model - harvest| / harvest in %
+MATCHED = (("model_vdda_ramp_error_pct",       "model_vdda_ramp_ns",       "vdda_ramp_ns"),
+           ("model_bias_settle_error_pct",     "model_bias_settle_ns",     "stack_settle_ns"),
+           ("model_median_decision_error_pct", "model_median_decision_ns", "median_decision_ns"),
+           ("model_energy_error_pct",          "model_energy_pj",          "energy_pj"))
 FAILED_MEASURE = re.compile(r"^\s*meas\s.*\sfailed!|^Error: (measure|RHS|&\w+: no such variable)", re.IGNORECASE)
 
 
@@ -182,10 +188,12 @@ def figures(records):
         "vdda_dip_mv": (vdd - records.vdda_min) * 1e3,
         "vssc_bounce_mv": max(row.vssc_peak for row in records.rows.values()) * 1e3,
         "wl_wake_max_mv": max(row.wordline_in_wake for row in records.rows.values()) * 1e3,
+        "vdda_ramp_ns": (events["t_vdda"] - events["t_sleep"]) * 1e9,
         "stack_settle_ns": (events["t_settled"] - events["t_vdda"]) * 1e9,
         "stack_n_v": records.bias[0],
         "stack_p_v": records.bias[1],
         "first_separation_ns": min(separations) * 1e9,
+        "median_decision_ns": statistics.median(decision - events["t_hold"] for decision in decisions) * 1e9,
         "last_decision_margin_ns": (events["t_full"] - max(decisions)) * 1e9,
         "decision_after_settle_ns": (min(cell.separation for cell in records.cells.values()) - events["t_settled"]) * 1e9,
         "decision_spread_max_ns": max(decision for _, decision in row_spreads) * 1e9,
@@ -211,6 +219,29 @@ def state_bits(records):
     return [[int(records.cells[(row, column)].first > 0) for column in range(COLUMNS)] for row in range(ROWS)]
 
 
+def error_pct(model, harvest, name):
+    """|model - harvest| / harvest in %."""
+    if not (math.isfinite(model) and math.isfinite(harvest)) or harvest <= 0:
+        raise RecordError(f"{name}: the model's {model:.6g} cannot be judged against the harvest's {harvest:.6g}")
+    return 100 * abs(model - harvest) / harvest
+
+
+def comparison(model, values):
+    """Model figures beside the harvest's, and each matched pair's error in %."""
+    compared = {
+        "model_latency_ns": model["latency_ns"],
+        "model_error_pct": error_pct(model["latency_ns"], values["enable_to_data_ns"], "model_error_pct"),
+        "model_energy_pj": model["energy_pj"],
+        "model_wl_to_data_ns": model["wl_to_data_ns"],
+        "model_bias_settle_ns": model["bias_settle_ns"],
+        "model_vdda_ramp_ns": model["vdda_ramp_ns"],
+        "model_median_decision_ns": model["median_decision_ns"],
+    }
+    for name, model_name, harvest_name in MATCHED:
+        compared[name] = error_pct(compared[model_name], values[harvest_name], name)
+    return compared
+
+
 def model_comparison(folder, values):
     """Run the block decks at this run's corner and sample, then the model with the sequencer."""
     model_params.header_from_run(folder)
@@ -221,15 +252,7 @@ def model_comparison(folder, values):
     if done.returncode != 0:
         raise run_model.ModelError(f"the model's block decks failed: {done.stderr.strip() or done.stdout.strip()}")
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
-    model = run_model.run(place / "params.txt", seed, place / "icarus")
-    transistors = values["enable_to_data_ns"]
-    return {
-        "model_latency_ns": model["latency_ns"],
-        "model_error_pct": 100 * abs(model["latency_ns"] - transistors) / transistors,
-        "model_energy_pj": model["energy_pj"],
-        "model_wl_to_data_ns": model["wl_to_data_ns"],
-        "model_bias_settle_ns": model["bias_settle_ns"],
-    }
+    return comparison(run_model.run(place / "params.txt", seed, place / "icarus"), values)
 
 
 def main():
@@ -272,14 +295,16 @@ def main():
         print(f"{name} = {value:.6g}")
 
     try:
-        comparison = model_comparison(Path(folder), values)
-    except (model_params.ParameterError, run_model.ModelError, OSError) as error:
+        compared = model_comparison(Path(folder), values)
+    except (model_params.ParameterError, run_model.ModelError, RecordError, OSError) as error:
         print(f"error: model comparison: {error}", file=sys.stderr)
         return 1
     print("model figures: real-number model with the sequencer RTL, parameters from block decks at this corner and sample")
-    for name, value in comparison.items():
+    for name, value in compared.items():
         print(f"{name} = {value:.6g}")
-    kept = {"enable_to_data_ns": values["enable_to_data_ns"], "energy_pj": values["energy_pj"], **comparison}
+    kept = {name: values[name] for name in ("enable_to_data_ns", "energy_pj", "vdda_ramp_ns", "stack_settle_ns",
+                                            "median_decision_ns")}
+    kept.update(compared)
     (Path(folder) / "model_comparison.txt").write_text(
         f"# corner {os.environ.get('SIGNOFF_CORNER', '')} seed {os.environ.get('SIGNOFF_SEED', '')}\n" +
         "".join(f"{name} {value:.6g}\n" for name, value in kept.items()))

@@ -21,8 +21,8 @@ module entropy_array_model (
     localparam int  ROWS      = 16;
     localparam int  COLUMNS   = 16;
     localparam int  CELLS     = ROWS * COLUMNS;
-    localparam int  REQUIRED  = 20;        // keys every file must give
-    localparam int  KEYS      = 21;        // and the optional bias_step_mv
+    localparam int  REQUIRED  = 23;        // keys every file must give
+    localparam int  KEYS      = 24;        // and the optional bias_step_mv
     localparam int  SLOTS     = 4096;      // 1 ns decision slots after the decision start
     localparam real SETTLED_V = 0.005;     // bias settled within 5 mV
     localparam real QUIET_V   = 1.0e-3;    // the 1 ns loop stops 1 mV from the end value
@@ -30,7 +30,8 @@ module entropy_array_model (
 
     // ---- parameters ---------------------------------------------------------
     real vdd_v, vdda_tau_ns, vdda_fall_tau_ns, bias_tau_ns, stack_n_v, stack_p_v;
-    real row_current_ua, bias_current_ua, full_current_ua, regen_tau_ns, swing_v;
+    real bias_current_ua, hold_current_ua, row_charge_pc, full_current_ua, line_charge_pc;
+    real rail_delay_ns, regen_tau_ns, swing_v;
     real offset_mean_mv, offset_sigma_mv, noise_mv, wl_delay_ns, sae_to_q_ns;
     real read_charge_pc, vdda_cap_pf, leak_ua, standby_na, bias_step_mv;
     int  seed;
@@ -90,21 +91,24 @@ module entropy_array_model (
             3:  return "bias_tau_ns";
             4:  return "stack_n_v";
             5:  return "stack_p_v";
-            6:  return "row_current_ua";
-            7:  return "bias_current_ua";
-            8:  return "full_current_ua";
-            9:  return "regen_tau_ns";
-            10: return "swing_v";
-            11: return "offset_mean_mv";
-            12: return "offset_sigma_mv";
-            13: return "noise_mv";
-            14: return "wl_delay_ns";
-            15: return "sae_to_q_ns";
-            16: return "read_charge_pc";
-            17: return "vdda_cap_pf";
-            18: return "leak_ua";
-            19: return "standby_na";
-            20: return "bias_step_mv";
+            6:  return "bias_current_ua";
+            7:  return "hold_current_ua";
+            8:  return "row_charge_pc";
+            9:  return "full_current_ua";
+            10: return "line_charge_pc";
+            11: return "rail_delay_ns";
+            12: return "regen_tau_ns";
+            13: return "swing_v";
+            14: return "offset_mean_mv";
+            15: return "offset_sigma_mv";
+            16: return "noise_mv";
+            17: return "wl_delay_ns";
+            18: return "sae_to_q_ns";
+            19: return "read_charge_pc";
+            20: return "vdda_cap_pf";
+            21: return "leak_ua";
+            22: return "standby_na";
+            23: return "bias_step_mv";
             default: return "";
         endcase
     endfunction
@@ -188,21 +192,24 @@ module entropy_array_model (
         bias_tau_ns      = values[3];
         stack_n_v        = values[4];
         stack_p_v        = values[5];
-        row_current_ua   = values[6];
-        bias_current_ua  = values[7];
-        full_current_ua  = values[8];
-        regen_tau_ns     = values[9];
-        swing_v          = values[10];
-        offset_mean_mv   = values[11];
-        offset_sigma_mv  = values[12];
-        noise_mv         = values[13];
-        wl_delay_ns      = values[14];
-        sae_to_q_ns      = values[15];
-        read_charge_pc   = values[16];
-        vdda_cap_pf      = values[17];
-        leak_ua          = values[18];
-        standby_na       = values[19];
-        bias_step_mv     = seen[20] ? values[20] : -1.0;
+        bias_current_ua  = values[6];
+        hold_current_ua  = values[7];
+        row_charge_pc    = values[8];
+        full_current_ua  = values[9];
+        line_charge_pc   = values[10];
+        rail_delay_ns    = values[11];
+        regen_tau_ns     = values[12];
+        swing_v          = values[13];
+        offset_mean_mv   = values[14];
+        offset_sigma_mv  = values[15];
+        noise_mv         = values[16];
+        wl_delay_ns      = values[17];
+        sae_to_q_ns      = values[18];
+        read_charge_pc   = values[19];
+        vdda_cap_pf      = values[20];
+        leak_ua          = values[21];
+        standby_na       = values[22];
+        bias_step_mv     = seen[23] ? values[23] : -1.0;
 
         // these divide
         require_above_zero(path, "vdd_v", vdd_v);
@@ -242,15 +249,16 @@ module entropy_array_model (
         return final_v + (start - final_v) * $exp(-(t - bias_t0) / bias_tau_ns);
     endfunction
 
-    // supply current of the phase: rows and bias in wake, stack bias in full mode
+    // Supply current of the phase. The replica feeds run in preset as in wake,
+    // and in wake each row's stack feeds its hold clamp until HOLD falls. After
+    // that a row draws only the charge of its rail and its cells' decisions,
+    // which start_decisions adds at once.
     function real phase_current_ua();
         real current;
         if (!awake) return standby_na * 1.0e-3;
         current = leak_ua;
-        if (bias_mode == BIAS_WEAK) begin
-            current += bias_current_ua;
-            if (!hold_on) current += ROWS * row_current_ua;
-        end
+        if (bias_mode == BIAS_PRESET || bias_mode == BIAS_WEAK) current += bias_current_ua;
+        if (bias_mode == BIAS_WEAK && hold_on) current += ROWS * hold_current_ua;
         if (full_on) current += full_current_ua;
         return current;
     endfunction
@@ -319,12 +327,15 @@ module entropy_array_model (
         deciding = 1'b0;
     endtask
 
-    // Each cell starts from its offset plus fresh noise and regenerates to the
-    // sign of that start after regen_tau ln(swing / |v0|).
+    // Each cell starts from its offset plus fresh noise and decides for the sign
+    // of that start rail_delay + regen_tau ln(swing / |v0|) after the rails are
+    // released. rail_delay holds the rise of VDDC through the starved level-up
+    // stack, regen_tau the regeneration on the rising rail.
     task start_decisions(real t_start);
         int  i, k;
         real magnitude, delay;
         erase_cells();
+        supply_charge_pc += ROWS * row_charge_pc;
         decide_start_time = t_start;
         slot_base         = t_start;
         i = 0;
@@ -338,7 +349,7 @@ module entropy_array_model (
                 end else begin
                     magnitude = -start_mv[i];
                 end
-                delay = (magnitude >= swing_mv) ? 0.0 : regen_tau_ns * $ln(swing_mv / magnitude);
+                delay = rail_delay_ns + ((magnitude >= swing_mv) ? 0.0 : regen_tau_ns * $ln(swing_mv / magnitude));
                 decide_time[i] = t_start + delay;
                 // A cell past the last slot waits for STACK_FULL or a read.
                 if (delay < SLOTS - 1) begin
@@ -351,8 +362,7 @@ module entropy_array_model (
             end
         end
         last_decision_time = t_start;
-        for (i = (slot_last < 0) ? -1 : slot_head[slot_last]; i >= 0; i = next_cell[i])
-            last_decision_time = larger(last_decision_time, decide_time[i]);
+        for (i = 0; i < CELLS; i++) last_decision_time = larger(last_decision_time, decide_time[i]);
         pending  = CELLS;
         deciding = 1'b1;
         take_decisions($realtime);
@@ -374,8 +384,9 @@ module entropy_array_model (
         end
     endtask
 
-    // Full rails regenerate far faster than regen_tau, so every cell still
-    // undecided at STACK_FULL settles to the sign of its start at once.
+    // Full rails would settle a cell still undecided at STACK_FULL to the sign
+    // of its start at once. late_cells counts them, and the harness fails the
+    // run on any, since the model then no longer shows the wake.
     task release_cells();
         late_cells = pending;
         clear_slots();
@@ -384,6 +395,19 @@ module entropy_array_model (
             cell_word[r] = sign_word[r];
         end
     endtask
+
+    // median decision of the latest wake, ns after HOLD's fall
+    function automatic real median_decision_ns();
+        real delays [0:CELLS-1];
+        real value;
+        int  j;
+        for (int i = 0; i < CELLS; i++) begin
+            value = decide_time[i] - hold_fall_time;
+            for (j = i; j > 0 && delays[j - 1] > value; j--) delays[j] = delays[j - 1];
+            delays[j] = value;
+        end
+        return 0.5 * (delays[CELLS / 2 - 1] + delays[CELLS / 2]);
+    endfunction
 
     // ---- control edges ------------------------------------------------------
     // An unknown SLEEP or HOLD reads as high and any other unknown control as
@@ -427,6 +451,7 @@ module entropy_array_model (
         if (awake && PRESET !== 1'b1 && preset_on) preset_fall_time = t;
         if (awake && STACK_FULL === 1'b1 && !full_on) begin
             full_time = t;
+            supply_charge_pc += line_charge_pc;
             if (deciding) release_cells();
         end
         hold_on   = (HOLD !== 1'b0);

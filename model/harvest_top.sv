@@ -49,7 +49,7 @@ module harvest_top;
         string       records_file;
         logic [15:0] words [0:ROWS-1];
         real         idle_time, idle_charge, standby, req_time, req_charge;
-        real         latency, energy, bias_settle, wl_to_data;
+        real         latency, energy, bias_settle, wl_to_data, vdda_ramp, median_decision;
 
         if (!$value$plusargs("harvests=%d", harvests)) harvests = 1;
         if (harvests < 1) $fatal(1, "harvest_top: +harvests must be 1 or more, not %0d", harvests);
@@ -101,17 +101,25 @@ module harvest_top;
             end while (done !== 1'b1);
             if (row != ROWS)
                 $fatal(1, "harvest_top: harvest %0d ended with %0d words, not %0d", harvest, row, ROWS);
+            if (u_macro.late_cells > 0)
+                $fatal(1, "harvest_top: harvest %0d: %0d of %0d model cells were still undecided when STACK_FULL rose %0.1f ns after HOLD fell (the last was due at %0.1f ns)",
+                       harvest, u_macro.late_cells, ROWS * 16, u_macro.full_time - u_macro.hold_fall_time,
+                       u_macro.last_decision_time - u_macro.hold_fall_time);
 
             if (harvest == 0) begin
                 latency     = u_macro.last_q_time - req_time;
                 energy      = u_macro.vdd_v * (done_charge - req_charge);
                 bias_settle = u_macro.bias_settled_time - u_macro.vdda95_time;
                 wl_to_data  = u_macro.wl_to_q_worst_ns;
+                vdda_ramp   = u_macro.vdda95_time - u_macro.wake_time;
+                median_decision = u_macro.median_decision_ns();
                 $display("latency_ns = %0.4f", latency);
                 $display("energy_pj = %0.4f", energy);
                 $display("standby_na = %0.4f", standby);
                 $display("bias_settle_ns = %0.4f", bias_settle);
                 $display("wl_to_data_ns = %0.4f", wl_to_data);
+                $display("vdda_ramp_ns = %0.4f", vdda_ramp);
+                $display("median_decision_ns = %0.4f", median_decision);
             end
             if (records != 0) begin
                 $fwrite(records, "%04h", words[0]);

@@ -17,7 +17,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / "harvest_sequencer.sv", ROOT / "model" / "entropy_array_model.sv",
            ROOT / "model" / "harvest_top.sv"]
-FIGURES = ("latency_ns", "energy_pj", "standby_na", "bias_settle_ns", "wl_to_data_ns", "harvests")
+FIGURES = ("latency_ns", "energy_pj", "standby_na", "bias_settle_ns", "wl_to_data_ns", "vdda_ramp_ns",
+           "median_decision_ns", "harvests")
 NUMBER = re.compile(r"(?m)^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
@@ -49,7 +50,9 @@ def run(params, seed, folder, harvests=1, records=None):
     log = done.stdout + done.stderr
     (Path(folder) / "model.log").write_text(log)
     if done.returncode != 0 or re.search(r"(?im)^\s*(FATAL|ERROR)\b", log):
-        raise ModelError(f"the model run failed (exit {done.returncode}); see {Path(folder) / 'model.log'}")
+        reason = re.search(r"(?im)^\s*(?:FATAL|ERROR)\b[^:]*:\s*(?:\S+\.s?v:\d+:\s*)?(\S.*)$", log)
+        raise ModelError(f"the model run failed (exit {done.returncode})"
+                         f"{': ' + reason.group(1).strip() if reason else ''}; see {Path(folder) / 'model.log'}")
     figures = {name: float(value) for name, value in NUMBER.findall(log)}
     missing = [name for name in FIGURES if name not in figures]
     if missing:

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # test_harvest_post.py : harvest figures from known records
 # ------------------------------------------------------------------------------
+import math
 import os
 import random
 import subprocess
@@ -390,3 +391,53 @@ def test_deck_without_models_fails():
     done = run_post(folder)
     assert done.returncode != 0
     assert "names no model library" in done.stderr
+
+
+# ------------------------------------------------------------------------------
+# Model against the harvest
+# ------------------------------------------------------------------------------
+MODEL = {"latency_ns": 950.2, "energy_pj": 55.0, "wl_to_data_ns": 5.03, "bias_settle_ns": 33.0,
+         "vdda_ramp_ns": 16.5, "median_decision_ns": 80.5}
+
+
+def test_vdda_ramp_and_median_decision_known_answer():
+    changes = {(row, column): {"decision": T_HOLD + (40 + row + column) * 1e-9}
+               for row in range(16) for column in range(16)}
+    text, _ = records(changes=changes)
+    values = figures(text)
+    assert values["vdda_ramp_ns"] == pytest.approx(15.0)
+    # 256 decisions of 40 + row + column ns: the 128th and 129th are both 55 ns
+    assert values["median_decision_ns"] == pytest.approx(55.0)
+
+
+def test_median_decision_is_the_middle_of_an_even_count():
+    changes = {(row, column): {"decision": T_HOLD + (60e-9 if row < 8 else 100e-9)}
+               for row in range(16) for column in range(16)}
+    text, _ = records(changes=changes)
+    assert figures(text)["median_decision_ns"] == pytest.approx(80.0)
+
+
+@pytest.mark.parametrize("model, harvest, percent", [(110.0, 100.0, 10.0), (90.0, 100.0, 10.0),
+                                                     (58.5, 58.5, 0.0), (1.5, 1.0, 50.0)])
+def test_error_is_relative_to_the_harvest(model, harvest, percent):
+    assert harvest_post.error_pct(model, harvest, "row") == pytest.approx(percent)
+
+
+@pytest.mark.parametrize("harvest", [0.0, -3.0, math.nan])
+def test_error_against_no_harvest_figure_fails(harvest):
+    with pytest.raises(harvest_post.RecordError, match="row"):
+        harvest_post.error_pct(10.0, harvest, "row")
+
+
+def test_comparison_matches_each_row_to_its_harvest_figure():
+    text, _ = records()
+    values = figures(text)
+    compared = harvest_post.comparison(MODEL, values)
+    assert compared["model_vdda_ramp_error_pct"] == pytest.approx(100 * 1.5 / 15.0)
+    assert compared["model_bias_settle_error_pct"] == pytest.approx(100 * 37.0 / 70.0)
+    assert compared["model_median_decision_error_pct"] == pytest.approx(100 * 20.5 / 60.0)
+    assert compared["model_energy_error_pct"] == pytest.approx(100 * 5.0 / 60.0)
+    assert compared["model_error_pct"] == pytest.approx(
+        100 * abs(950.2 - values["enable_to_data_ns"]) / values["enable_to_data_ns"])
+    for name in ("model_vdda_ramp_ns", "model_bias_settle_ns", "model_median_decision_ns", "model_energy_pj"):
+        assert name in compared

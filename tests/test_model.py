@@ -5,6 +5,7 @@ import math
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -18,10 +19,10 @@ BUILD = ROOT / "build" / "model"
 
 TYPICAL = {
     "vdd_v": 1.2, "vdda_tau_ns": 6, "vdda_fall_tau_ns": 30, "bias_tau_ns": 10,
-    "stack_n_v": 0.45, "stack_p_v": 0.70, "row_current_ua": 0.8, "bias_current_ua": 3,
-    "full_current_ua": 0.3, "regen_tau_ns": 20, "swing_v": 0.7, "offset_mean_mv": 0,
-    "offset_sigma_mv": 12, "noise_mv": 1.0, "wl_delay_ns": 0.3, "sae_to_q_ns": 0.4,
-    "read_charge_pc": 0.8, "vdda_cap_pf": 6.4, "leak_ua": 0.5, "standby_na": 13,
+    "stack_n_v": 0.45, "stack_p_v": 0.70, "bias_current_ua": 3, "hold_current_ua": 1.2,
+    "row_charge_pc": 0.12, "full_current_ua": 0.3, "line_charge_pc": 1.1, "rail_delay_ns": 35, "regen_tau_ns": 9,
+    "swing_v": 0.7, "offset_mean_mv": 0, "offset_sigma_mv": 12, "noise_mv": 1.0, "wl_delay_ns": 0.3,
+    "sae_to_q_ns": 0.4, "read_charge_pc": 0.8, "vdda_cap_pf": 6.4, "leak_ua": 0.5, "standby_na": 13,
 }
 # unequal delays and a slow discharge, so a swapped delay or a lost term shows
 DISTINCT = dict(TYPICAL, vdda_fall_tau_ns=100, sae_to_q_ns=0.7, standby_na=500)
@@ -138,14 +139,18 @@ def vdda_at_request(p):
 
 
 def hand_energy_pj(p):
+    """The feeds run in start, wake and erase (preset or weak bias), the rows
+    feed their hold clamps from the wake's start until HOLD falls, each row then
+    takes its charge once, and STACK_FULL takes the lines' charge."""
     t = times()
     v0 = vdda_at_request(p)
-    ua_ns = (ROWS * p["row_current_ua"] * (t["release"] - t["hold_fall"])
-             + p["bias_current_ua"] * (t["release"] - t["wake"])
+    ua_ns = (ROWS * p["hold_current_ua"] * (t["hold_fall"] - t["wake"])
+             + p["bias_current_ua"] * ((t["release"] - t["accept"]) + (t["discharge"] - t["prep"]))
              + p["full_current_ua"] * (t["prep"] - t["release"])
              + p["leak_ua"] * (t["discharge"] - t["accept"]))
     na_ns = p["standby_na"] * ((t["accept"] - REQ) + (t["done"] - t["discharge"]))
-    charge = p["vdda_cap_pf"] * (p["vdd_v"] - v0) + ROWS * p["read_charge_pc"] + ua_ns * 1e-3 + na_ns * 1e-6
+    charge = (p["vdda_cap_pf"] * (p["vdd_v"] - v0) + ROWS * (p["read_charge_pc"] + p["row_charge_pc"])
+              + p["line_charge_pc"] + ua_ns * 1e-3 + na_ns * 1e-6)
     return p["vdd_v"] * charge
 
 
@@ -163,7 +168,8 @@ def hand_bias_settle_ns(p):
 def test_latency_and_read_delays(harness):
     p = DISTINCT
     found = figures(run(harness, write_params("distinct.txt", p)).stdout)
-    assert set(found) == {"latency_ns", "energy_pj", "standby_na", "bias_settle_ns", "wl_to_data_ns", "harvests"}
+    assert set(found) == {"latency_ns", "energy_pj", "standby_na", "bias_settle_ns", "wl_to_data_ns", "vdda_ramp_ns",
+                          "median_decision_ns", "harvests"}
     last_sae = times()["read"] + 2 * PERIOD * (ROWS - 1) + PERIOD / 2
     assert found["latency_ns"] == pytest.approx(last_sae + p["sae_to_q_ns"] - REQ, abs=0.01)
     assert found["wl_to_data_ns"] == pytest.approx(PERIOD / 2 - p["wl_delay_ns"] + p["sae_to_q_ns"], abs=0.002)
@@ -261,3 +267,43 @@ def test_noise_changes_the_words(harness):
     noisy = write_params("noisy.txt", dict(TYPICAL, offset_sigma_mv=0.0001, noise_mv=12))
     words = harvest_records(harness, noisy, "noisy.txt", "+harvests=3")
     assert len(set(words)) == 3, "noise >> offset: every harvest must differ"
+
+
+def test_vdda_ramp_against_hand_figure(harness):
+    p = DISTINCT
+    found = figures(run(harness, write_params("distinct.txt", p)).stdout)
+    ramp = p["vdda_tau_ns"] * math.log((p["vdd_v"] - vdda_at_request(p)) / (0.05 * p["vdd_v"]))
+    assert found["vdda_ramp_ns"] == pytest.approx(ramp, abs=0.002)
+
+
+@pytest.mark.parametrize("start_mv", [4.0, 40.0])
+def test_median_decision_of_equal_starts(harness, start_mv):
+    """Every cell starting from the same offset decides rail_delay + regen_tau ln(swing / offset) after HOLD falls."""
+    p = dict(TYPICAL, offset_mean_mv=start_mv, offset_sigma_mv=1e-6, noise_mv=1e-6)
+    found = figures(run(harness, write_params("equal_starts.txt", p)).stdout)
+    expected = p["rail_delay_ns"] + p["regen_tau_ns"] * math.log(p["swing_v"] * 1e3 / start_mv)
+    assert found["median_decision_ns"] == pytest.approx(expected, abs=1e-3)
+
+
+def test_start_beyond_the_swing_decides_after_the_rail_delay(harness):
+    p = dict(TYPICAL, offset_mean_mv=900, offset_sigma_mv=1e-6, noise_mv=1e-6)
+    found = figures(run(harness, write_params("beyond_swing.txt", p)).stdout)
+    assert found["median_decision_ns"] == pytest.approx(p["rail_delay_ns"], abs=1e-3)
+
+
+def test_slow_regeneration_fails_the_run():
+    """With regeneration 100 times slower the cells are still undecided at STACK_FULL."""
+    sys.path.insert(0, str(ROOT / "model"))
+    import run_model
+    p = dict(TYPICAL, regen_tau_ns=100 * TYPICAL["regen_tau_ns"])
+    with pytest.raises(run_model.ModelError, match=r"model cells were still undecided when STACK_FULL rose"):
+        run_model.run(write_params("slow_regeneration.txt", p), 1, BUILD / "slow_regeneration")
+    log = (BUILD / "slow_regeneration" / "model.log").read_text()
+    assert not re.search(r"^latency_ns", log, re.M)
+
+
+def test_typical_regeneration_passes_the_run():
+    sys.path.insert(0, str(ROOT / "model"))
+    import run_model
+    found = run_model.run(write_params("typical.txt", TYPICAL), 1, BUILD / "typical_regeneration")
+    assert found["median_decision_ns"] < 400

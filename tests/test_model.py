@@ -291,19 +291,30 @@ def test_start_beyond_the_swing_decides_after_the_rail_delay(harness):
     assert found["median_decision_ns"] == pytest.approx(p["rail_delay_ns"], abs=1e-3)
 
 
+def block_deck_params():
+    """The committed parameters of the typical corner, sample 1."""
+    values = {}
+    for line in (ROOT / "model" / "params_tt_seed1.txt").read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            key, value = line.split()
+            values[key] = float(value)
+    return values
+
+
 def test_slow_regeneration_fails_the_run():
     """With regeneration 100 times slower the cells are still undecided at STACK_FULL."""
     sys.path.insert(0, str(ROOT / "model"))
     import run_model
-    p = dict(TYPICAL, regen_tau_ns=100 * TYPICAL["regen_tau_ns"])
-    with pytest.raises(run_model.ModelError, match=r"model cells were still undecided when STACK_FULL rose"):
+    p = block_deck_params()
+    p["regen_tau_ns"] *= 100
+    with pytest.raises(run_model.ModelError, match=r"256 of 256 model cells were still undecided when STACK_FULL rose"):
         run_model.run(write_params("slow_regeneration.txt", p), 1, BUILD / "slow_regeneration")
     log = (BUILD / "slow_regeneration" / "model.log").read_text()
     assert not re.search(r"^latency_ns", log, re.M)
 
 
-def test_typical_regeneration_passes_the_run():
+def test_block_deck_regeneration_passes_the_run():
     sys.path.insert(0, str(ROOT / "model"))
     import run_model
-    found = run_model.run(write_params("typical.txt", TYPICAL), 1, BUILD / "typical_regeneration")
-    assert found["median_decision_ns"] < 400
+    found = run_model.run(write_params("block_decks.txt", block_deck_params()), 1, BUILD / "block_decks")
+    assert 0 < found["median_decision_ns"] < 400

@@ -7,6 +7,7 @@ ramp: header ramp and wake bias with every load of the macro's VDDA, rails held
 .include ../../circuits/row_stack.spice
 .include ../../circuits/precharge.spice
 .include ../../circuits/sense_amp.spice
+.include ../../circuits/sae_timer.spice
 .include ../../circuits/row_decoder.spice
 .include ../../circuits/wl_driver.spice
 .include ../../circuits/wl_clamp.spice
@@ -48,10 +49,12 @@ vfull   stack_full 0 0
 xbsleep  sleep      sleep_in  vdd vss sg13g2_buf_2
 xbpreset preset     preset_in vdd vss sg13g2_buf_2
 
-* read controls at their wake levels: precharge off, bitlines clamped, no select
+* read controls at their wake levels: precharge off, bitlines clamped, no select,
+* self-timed sense enable
 vpre_n  pre_n   0 {vdd}
 vclamp  blclamp 0 {vdd}
 vsae    sae     0 0
+vmode   sae_clocked 0 0
 verase  erase   0 0
 vwl_en  wl_en   0 0
 vaddr   addr    0 0
@@ -110,53 +113,54 @@ xdriver14 sel14 erase wl14 vdda_peri vss wl_driver
 xdriver15 sel15 erase wl15 vdda_peri vss wl_driver
 xwlclamp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + hold erase vdd vss wl_clamp
+xsaetimer wl_en sae sae_clocked sae_int vdda_peri vss sae_timer
 xprecharge0  bl0  blb0  pre_n blclamp vdda_peri vss precharge
-xsense0      bl0  blb0  sae q0  vdda_peri vss sense_amp
+xsense0      bl0  blb0  sae_int q0  vdda_peri vss sense_amp
 xqclamp0     q0  sleep vss q_clamp
 xprecharge1  bl1  blb1  pre_n blclamp vdda_peri vss precharge
-xsense1      bl1  blb1  sae q1  vdda_peri vss sense_amp
+xsense1      bl1  blb1  sae_int q1  vdda_peri vss sense_amp
 xqclamp1     q1  sleep vss q_clamp
 xprecharge2  bl2  blb2  pre_n blclamp vdda_peri vss precharge
-xsense2      bl2  blb2  sae q2  vdda_peri vss sense_amp
+xsense2      bl2  blb2  sae_int q2  vdda_peri vss sense_amp
 xqclamp2     q2  sleep vss q_clamp
 xprecharge3  bl3  blb3  pre_n blclamp vdda_peri vss precharge
-xsense3      bl3  blb3  sae q3  vdda_peri vss sense_amp
+xsense3      bl3  blb3  sae_int q3  vdda_peri vss sense_amp
 xqclamp3     q3  sleep vss q_clamp
 xprecharge4  bl4  blb4  pre_n blclamp vdda_peri vss precharge
-xsense4      bl4  blb4  sae q4  vdda_peri vss sense_amp
+xsense4      bl4  blb4  sae_int q4  vdda_peri vss sense_amp
 xqclamp4     q4  sleep vss q_clamp
 xprecharge5  bl5  blb5  pre_n blclamp vdda_peri vss precharge
-xsense5      bl5  blb5  sae q5  vdda_peri vss sense_amp
+xsense5      bl5  blb5  sae_int q5  vdda_peri vss sense_amp
 xqclamp5     q5  sleep vss q_clamp
 xprecharge6  bl6  blb6  pre_n blclamp vdda_peri vss precharge
-xsense6      bl6  blb6  sae q6  vdda_peri vss sense_amp
+xsense6      bl6  blb6  sae_int q6  vdda_peri vss sense_amp
 xqclamp6     q6  sleep vss q_clamp
 xprecharge7  bl7  blb7  pre_n blclamp vdda_peri vss precharge
-xsense7      bl7  blb7  sae q7  vdda_peri vss sense_amp
+xsense7      bl7  blb7  sae_int q7  vdda_peri vss sense_amp
 xqclamp7     q7  sleep vss q_clamp
 xprecharge8  bl8  blb8  pre_n blclamp vdda_peri vss precharge
-xsense8      bl8  blb8  sae q8  vdda_peri vss sense_amp
+xsense8      bl8  blb8  sae_int q8  vdda_peri vss sense_amp
 xqclamp8     q8  sleep vss q_clamp
 xprecharge9  bl9  blb9  pre_n blclamp vdda_peri vss precharge
-xsense9      bl9  blb9  sae q9  vdda_peri vss sense_amp
+xsense9      bl9  blb9  sae_int q9  vdda_peri vss sense_amp
 xqclamp9     q9  sleep vss q_clamp
 xprecharge10 bl10 blb10 pre_n blclamp vdda_peri vss precharge
-xsense10     bl10 blb10 sae q10 vdda_peri vss sense_amp
+xsense10     bl10 blb10 sae_int q10 vdda_peri vss sense_amp
 xqclamp10    q10 sleep vss q_clamp
 xprecharge11 bl11 blb11 pre_n blclamp vdda_peri vss precharge
-xsense11     bl11 blb11 sae q11 vdda_peri vss sense_amp
+xsense11     bl11 blb11 sae_int q11 vdda_peri vss sense_amp
 xqclamp11    q11 sleep vss q_clamp
 xprecharge12 bl12 blb12 pre_n blclamp vdda_peri vss precharge
-xsense12     bl12 blb12 sae q12 vdda_peri vss sense_amp
+xsense12     bl12 blb12 sae_int q12 vdda_peri vss sense_amp
 xqclamp12    q12 sleep vss q_clamp
 xprecharge13 bl13 blb13 pre_n blclamp vdda_peri vss precharge
-xsense13     bl13 blb13 sae q13 vdda_peri vss sense_amp
+xsense13     bl13 blb13 sae_int q13 vdda_peri vss sense_amp
 xqclamp13    q13 sleep vss q_clamp
 xprecharge14 bl14 blb14 pre_n blclamp vdda_peri vss precharge
-xsense14     bl14 blb14 sae q14 vdda_peri vss sense_amp
+xsense14     bl14 blb14 sae_int q14 vdda_peri vss sense_amp
 xqclamp14    q14 sleep vss q_clamp
 xprecharge15 bl15 blb15 pre_n blclamp vdda_peri vss precharge
-xsense15     bl15 blb15 sae q15 vdda_peri vss sense_amp
+xsense15     bl15 blb15 sae_int q15 vdda_peri vss sense_amp
 xqclamp15    q15 sleep vss q_clamp
 
 * ------------------------------------------------------------------------------

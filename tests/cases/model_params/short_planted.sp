@@ -226,7 +226,7 @@ cqb15g  qb15 vss   {c_node_vss}
 * carry all 16 rows while they decide; the rows load each other through them.
 * The source in each cell's left half shifts the qb that it sees, so the cell
 * starts from that offset alone. The offsets span 0.75 to 48 mV in steps of a
-* third, with alternating signs, so the decision can be timed against the start.
+* third, with alternating signs so that half the row goes each way.
 xstack1 vddc1 vssc1 stack_p stack_n hold vdda_row1 vss row_stack_nominal m=15
 xwell1  vddc1 vss ddnwpsub w=0.92u l=41.04u m=15
 cvddc1  vddc1 vss {c_vddc} m=15

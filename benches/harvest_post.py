@@ -28,7 +28,8 @@ UNSET = 1e98
 MATCHED = (("model_vdda_ramp_error_pct",       "model_vdda_ramp_ns",       "vdda_ramp_ns"),
            ("model_bias_settle_error_pct",     "model_bias_settle_ns",     "stack_settle_ns"),
            ("model_median_decision_error_pct", "model_median_decision_ns", "median_decision_ns"),
-           ("model_energy_error_pct",          "model_energy_pj",          "energy_pj"))
+           ("model_energy_error_pct",          "model_energy_pj",          "energy_pj"),
+           ("model_wl_to_data_error_pct",      "model_wl_to_data_ns",      "wl_to_data_ns"))
 FAILED_MEASURE = re.compile(r"^\s*meas\s.*\sfailed!|^Error: (measure|RHS|&\w+: no such variable)", re.IGNORECASE)
 
 

@@ -9,7 +9,7 @@ module sequencer_tb;
     // ---- sequence table at 100 MHz ------------------------------------------
     localparam int START_CYCLES     = 3;
     localparam int HOLD_CYCLES      = 15;
-    localparam int WAKE_CYCLES      = 55;
+    localparam int WAKE_CYCLES      = 57;
     localparam int RELEASE_CYCLES   = 4;
     localparam int ROWS             = 16;
     localparam int PREP_CYCLES      = 1;

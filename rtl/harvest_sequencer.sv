@@ -15,10 +15,9 @@
 module harvest_sequencer #(
     parameter int START_CYCLES     = 3,
     parameter int HOLD_CYCLES      = 15,
-    // The latest cell decision at slow_cold came 417 ns after SLEEP fell, with
-    // the n-well junction of VDDC on the drawn rows; 55 cycles release the
-    // stacks about 160 ns after it.
-    parameter int WAKE_CYCLES      = 55,
+    // The latest cell decision at slow_cold came 98 ns before a release after
+    // 55 cycles in one mismatch sample; 57 cycles keep 100 ns with 18 ns to spare.
+    parameter int WAKE_CYCLES      = 57,
     parameter int RELEASE_CYCLES   = 4,
     parameter int ROWS             = 16,  // at most 16: addr is 4 bits
     parameter int ERASE_CYCLES     = 4,

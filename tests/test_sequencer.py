@@ -34,7 +34,7 @@ MODEL = ROOT / "model" / "entropy_array_model.sv"
 MODEL_PARAMS = ROOT / "model" / "params_tt_seed1.txt"
 
 PERIOD = 10_000  # ps, 100 MHz
-DEFAULTS = dict(START_CYCLES=3, HOLD_CYCLES=15, WAKE_CYCLES=55, RELEASE_CYCLES=4,
+DEFAULTS = dict(START_CYCLES=3, HOLD_CYCLES=15, WAKE_CYCLES=57, RELEASE_CYCLES=4,
                 ROWS=16, ERASE_CYCLES=4, DISCHARGE_CYCLES=16)
 # odd sizes: non-power-of-two rows, a counter exactly at a power of two (128),
 # the shortest release that still precharges once before the first wordline
@@ -58,7 +58,7 @@ TB_TEXT = """\
 module tb_sequencer;
     parameter int START_CYCLES     = 3;
     parameter int HOLD_CYCLES      = 15;
-    parameter int WAKE_CYCLES      = 55;
+    parameter int WAKE_CYCLES      = 57;
     parameter int RELEASE_CYCLES   = 4;
     parameter int ROWS             = 16;
     parameter int ERASE_CYCLES     = 4;

@@ -109,6 +109,25 @@ xpre bl blb pre_n blclamp vdda vss precharge
 xsa  bl blb sae_t q vdda vss sense_amp
 xq   q_load q vdd vss sg13g2_buf_1
 
+* The other 15 amplifiers of the row load the sense enable as in the macro. They
+* have a supply of their own, since the column's charge already counts 16 of them.
+vsad  vdda_dummy 0 {vdd}
+xsad1  vdda_dummy vdda_dummy sae_t qd1  vdda_dummy vss sense_amp
+xsad2  vdda_dummy vdda_dummy sae_t qd2  vdda_dummy vss sense_amp
+xsad3  vdda_dummy vdda_dummy sae_t qd3  vdda_dummy vss sense_amp
+xsad4  vdda_dummy vdda_dummy sae_t qd4  vdda_dummy vss sense_amp
+xsad5  vdda_dummy vdda_dummy sae_t qd5  vdda_dummy vss sense_amp
+xsad6  vdda_dummy vdda_dummy sae_t qd6  vdda_dummy vss sense_amp
+xsad7  vdda_dummy vdda_dummy sae_t qd7  vdda_dummy vss sense_amp
+xsad8  vdda_dummy vdda_dummy sae_t qd8  vdda_dummy vss sense_amp
+xsad9  vdda_dummy vdda_dummy sae_t qd9  vdda_dummy vss sense_amp
+xsad10 vdda_dummy vdda_dummy sae_t qd10 vdda_dummy vss sense_amp
+xsad11 vdda_dummy vdda_dummy sae_t qd11 vdda_dummy vss sense_amp
+xsad12 vdda_dummy vdda_dummy sae_t qd12 vdda_dummy vss sense_amp
+xsad13 vdda_dummy vdda_dummy sae_t qd13 vdda_dummy vss sense_amp
+xsad14 vdda_dummy vdda_dummy sae_t qd14 vdda_dummy vss sense_amp
+xsad15 vdda_dummy vdda_dummy sae_t qd15 vdda_dummy vss sense_amp
+
 * odd rows hold 1 (q high), even rows 0; Q starts low
 .ic v(xc0.q)=0 v(xc0.qb)={vdd}
 .ic v(xc1.q)={vdd} v(xc1.qb)=0

@@ -4,7 +4,7 @@
 module tb_sequencer;
     parameter int START_CYCLES     = 3;
     parameter int HOLD_CYCLES      = 15;
-    parameter int WAKE_CYCLES      = 55;
+    parameter int WAKE_CYCLES      = 57;
     parameter int RELEASE_CYCLES   = 4;
     parameter int ROWS             = 16;
     parameter int ERASE_CYCLES     = 4;

@@ -166,7 +166,7 @@ records: check-seed
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) model/records_entropy.py build/records/$(CORNER)_$(SEED).txt
 
 # the parameter file of the logic bench, typical corner, sample 1
-model/params_tt_seed1.txt: model/params.py model/decks/wake.sp model/decks/gated.sp model/decks/read.sp
+model/params_tt_seed1.txt: model/params.py model/decks/ramp.sp model/decks/wake.sp model/decks/gated.sp model/decks/read.sp
 	$(PYTHON) model/params.py --corner tt --seed 1 --out build/model/tt_1
 	cp build/model/tt_1/params.txt $@
 

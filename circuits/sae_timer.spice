@@ -39,9 +39,10 @@ xcwl   rwl      VSS      cap_cmim w=7u l=7u
 * ------------------------------------------------------------------------------
 * Replica bitline
 * ------------------------------------------------------------------------------
-* Twelve cells holding zero discharge 73 fF of MIM about 1.25 times faster than
-* one cell its drawn bitline, so the bitline split is near 150 mV when the
-* replica crosses half VDDA. Each is a cell's access device over its pull-down.
+* Twelve cells holding zero discharge 73 fF of MIM about four times faster than
+* one cell its drawn bitline of about 25 fF, so the bitline split is near 150 mV
+* when the replica crosses half VDDA, and grows through the gates that follow.
+* Each is a cell's access device over its pull-down.
 xa0    rbl      rwl      rc0      VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xd0    rc0      VDDA     VSS      VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xa1    rbl      rwl      rc1      VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u

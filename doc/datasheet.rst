@@ -38,10 +38,11 @@ always-on driver and the always-on clamps.
 
     VDD (always on) --+----------------------- harvest_sequencer --- DOUT[15:0] DVALID DONE BUSY
                       |                          ^ CLK RST_N REQ  | SLEEP HOLD PRESET STACK_FULL
-       sleep_header (hv pMOS, decap, clamps)     | Q[15:0]        | ERASE BLCLAMP PRE_N ADDR[3:0] WL_EN SAE
+       sleep_header (hv pMOS, decap, clamps)     | Q[15:0]        | ERASE BLCLAMP PRE_N ADDR[3:0] WL_EN SAE SAE_CLOCKED
                       | VDDA (gated)             |                v
       stack_bias -- STACK_P, STACK_N ------> array_core: 16 rows x (16 ns_cell + row_stack)
       row_decoder -> wl_driver -> WL[15:0] ->      | BL[15:0] BLB[15:0]
+      sae_timer (replica read path, or SAE when SAE_CLOCKED) -> sense enable
                         precharge + bitline clamps (x16) -> sense_amp (x16) -> Q[15:0] (q_clamp)
 
 Each cell's cross-coupled pair takes its pull-up source from the row rail
@@ -65,12 +66,14 @@ BUSY        out        high from the accepted request until the array is dischar
 DOUT[15:0]  out        one row of start-up bits, row 0 first, bit c from column c
 DVALID      out        DOUT holds a new row in this cycle
 DONE        out        one-cycle pulse once the array is gated off and discharged
+TEST_SAE    in         1 selects the clocked sense enable (test), read while idle
 VDD, VSS    supply     always-on supply and ground (section 4)
 ==========  =========  ==============================================================
 
 The analog macro entropy_array takes SLEEP, HOLD, PRESET, STACK_FULL, ERASE,
-BLCLAMP, PRE_N, A[3:0], WL_EN and SAE from the sequencer, all on the always-on
-supply, and returns Q[15:0]. An always-on nMOS on each Q, gated by SLEEP, holds
+BLCLAMP, PRE_N, A[3:0], WL_EN, SAE and SAE_CLOCKED from the sequencer, all on
+the always-on supply, and returns Q[15:0]. TEST_SAE is the sequencer's input
+test_clocked_sae. An always-on nMOS on each Q, gated by SLEEP, holds
 Q at VSS while VDDA is off, and the sequencer also masks Q with SLEEP. A request
 that arrives while BUSY is high is ignored, and REQ must fall and rise again to
 start another harvest. A REQ that rises in the last two cycles of a discharge
@@ -117,7 +120,7 @@ Phase                Cycles  State
 ===================  ======  ===============================================================
 synchroniser         3       REQ sampled by two flops, rising edge accepted
 start                3       SLEEP low, PRESET high (level-up stacks off), HOLD high, BLCLAMP high
-wake                 55      weak bias, wordlines off, HOLD high for the first 15 cycles, BLCLAMP high
+wake                 57      weak bias, wordlines off, HOLD high for the first 15 cycles, BLCLAMP high
 release              4       STACK_FULL high; BLCLAMP falls after one cycle, first precharge from the third
 read                 32      two cycles a row (section 5.2), DOUT with DVALID
 erase preparation    1       stacks off, precharge off
@@ -155,7 +158,9 @@ A row read takes two cycles in either mode. WL_EN and PRE_N rise at the first
 rising edge with ADDR settled, and both fall with SAE at the second rising edge,
 where the sequencer captures Q. ADDR moves half a cycle after WL_EN falls, so
 decoder skew never pulses a second wordline. The modes differ in what fires SAE,
-as listed in the following table. The mode is selected by [fill].
+as listed in the following table. The mode is selected by TEST_SAE, which the
+sequencer takes into SAE_CLOCKED only while idle, so a harvest never changes
+mode.
 
 ==========  =====================================================  ================================
 Mode        SAE rises                                              Use

@@ -31,6 +31,10 @@ set_input_delay -clock clk -max 2.0 [get_ports req]
 set_input_delay -clock clk -min 0.0 [get_ports req]
 set_false_path -hold -from [get_ports req]
 
+# test_clocked_sae is a static mode input from the SoC's test control on clk.
+set_input_delay -clock clk -max 2.0 [get_ports test_clocked_sae]
+set_input_delay -clock clk -min 0.0 [get_ports test_clocked_sae]
+
 # q latches within wl_to_data (6 ns) of the wordline edge, plus the 1.5 ns that sae may lag the falling edge.
 set_input_delay -clock clk -max 7.5 [get_ports {q[*]}]
 set_input_delay -clock clk -min 0.0 [get_ports {q[*]}]
@@ -38,7 +42,8 @@ set_input_delay -clock clk -min 0.0 [get_ports {q[*]}]
 # ------------------------------------------------------------------------------
 # Outputs
 # ------------------------------------------------------------------------------
-set posedge_outputs [get_ports {dout[*] dvalid done busy sleep hold preset stack_full erase blclamp pre_n wl_en}]
+set posedge_outputs [get_ports {dout[*] dvalid done busy sleep hold preset stack_full erase blclamp pre_n wl_en
+                                sae_clocked}]
 
 # Every output ends in the macro beside the block or in logic on clk, which keeps 20 % of the period.
 set_output_delay -clock clk -max 2.0 $posedge_outputs

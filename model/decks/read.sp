@@ -8,6 +8,7 @@ read: one row read through one column, delays and charge for the model
 .include ../../circuits/sense_amp.spice
 .include ../../circuits/row_decoder.spice
 .include ../../circuits/sae_timer.spice
+.include ../../circuits/sleep_header.spice
 .include sg13g2_stdcell.spice
 
 .param vdd=1.2
@@ -17,8 +18,14 @@ read: one row read through one column, delays and charge for the model
 * Supplies
 * ------------------------------------------------------------------------------
 vvdd  vdd  0 {vdd}
-vvdda vdda 0 {vdd}
 vvss  vss  0 0
+vsleep sleep 0 0
+* VDDA comes through the header and its decap as in the macro, and the other 15
+* columns draw this column's current from it, so VDDA sags through the read as
+* it does when 16 columns read together.
+xhdr  vdda_h vdda_h vss sleep vdd vss sleep_header
+vvdda vdda_h vdda 0
+bcols vdda_h 0 i = 15*(i(vvdda) - i(vwl))
 * feed of the row decoder, the wordline drivers and the sense-enable timer, which
 * serve all 16 columns once
 vwl   vdda vdda_wl 0
@@ -162,7 +169,7 @@ xsad15 vdda_dummy vdda_dummy sae_t qd15 vdda_dummy vss sense_amp
 * the read and the precharge that restores its bitline
 .meas tran read_charge integ i(vvdda) from=2n to=14n
 .meas tran wordline_charge integ i(vwl) from=2n to=14n
-.meas tran read_charge_pc param='-1e12*read_charge'
+.meas tran read_charge_pc param='1e12*read_charge'
 .meas tran wordline_charge_pc param='1e12*wordline_charge'
 .meas tran q_one find v(q) at=13.9n
 .meas tran errors param='(q_one < vdd/2)'

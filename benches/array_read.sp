@@ -503,6 +503,9 @@ bflip15 flip15 0 v =
 bflips flips 0 v = v(flip0) + v(flip1) + v(flip2) + v(flip3) + v(flip4) + v(flip5) + v(flip6) + v(flip7) +
 + v(flip8) + v(flip9) + v(flip10) + v(flip11) + v(flip12) + v(flip13) + v(flip14) + v(flip15)
 
+* column 0's amplifier has decided once either output is low
+bdecided0 decided0 0 v = vdd - min(v(xsa0.out_bl), v(xsa0.out_blb))
+
 * smallest bitline split in the direction of the stored bit, per read
 bsplit5 split5 0 v = min(-(v(bl0)-v(blb0)), min((v(bl1)-v(blb1)), min(-(v(bl2)-v(blb2)), min((v(bl3)-v(blb3)), min(-(v(bl4)-v(blb4)), min((v(bl5)-v(blb5)), min(-(v(bl6)-v(blb6)), min((v(bl7)-v(blb7)), min(-(v(bl8)-v(blb8)), min((v(bl9)-v(blb9)), min(-(v(bl10)-v(blb10)), min((v(bl11)-v(blb11)), min(-(v(bl12)-v(blb12)), min((v(bl13)-v(blb13)), min(-(v(bl14)-v(blb14)), (v(bl15)-v(blb15)))))))))))))))))
 bsplit10 split10 0 v = min((v(bl0)-v(blb0)), min(-(v(bl1)-v(blb1)), min((v(bl2)-v(blb2)), min(-(v(bl3)-v(blb3)), min((v(bl4)-v(blb4)), min(-(v(bl5)-v(blb5)), min((v(bl6)-v(blb6)), min(-(v(bl7)-v(blb7)), min((v(bl8)-v(blb8)), min(-(v(bl9)-v(blb9)), min((v(bl10)-v(blb10)), min(-(v(bl11)-v(blb11)), min((v(bl12)-v(blb12)), min(-(v(bl13)-v(blb13)), min((v(bl14)-v(blb14)), -(v(bl15)-v(blb15)))))))))))))))))
@@ -517,15 +520,16 @@ bsplit10 split10 0 v = min((v(bl0)-v(blb0)), min(-(v(bl1)-v(blb1)), min((v(bl2)-
 .meas tran split_second find v(split10) when v(sae_t)='vdd/2' rise=2
 .meas tran min_split_mv param='1000*min(split_first, split_second)'
 
-* wordline to sense enable, and to the slower latched column 0 of both reads
+* wordline to sense enable, and to the decision of column 0's amplifier, whose
+* lower output falls whichever way it decides
 .meas tran t_wl5    when v(wl5)='vdd/2'   rise=1
 .meas tran t_wl10   when v(wl10)='vdd/2'  rise=1
 .meas tran t_sae5   when v(sae_t)='vdd/2' rise=1
 .meas tran t_sae10  when v(sae_t)='vdd/2' rise=2
-.meas tran t_q5     when v(q0)='vdd/2'    fall=1
-.meas tran t_q10    when v(q0)='vdd/2'    rise=1 td=14n
-.meas tran wl_to_sae_ps  param='1e12*max(t_sae5 - t_wl5, t_sae10 - t_wl10)'
-.meas tran wl_to_data_ps param='1e12*max(t_q5 - t_wl5, t_q10 - t_wl10)'
+.meas tran t_dec5   when v(decided0)='vdd/2' rise=1
+.meas tran t_dec10  when v(decided0)='vdd/2' rise=1 td=14n
+.meas tran wl_to_sae_ps      param='1e12*max(t_sae5 - t_wl5, t_sae10 - t_wl10)'
+.meas tran wl_to_decision_ps param='1e12*max(t_dec5 - t_wl5, t_dec10 - t_wl10)'
 .meas tran q0_row5 find v(q0) at=9.9n
 .meas tran q1_row5 find v(q1) at=9.9n
 .meas tran q2_row5 find v(q2) at=9.9n
@@ -569,8 +573,5 @@ bsplit10 split10 0 v = min((v(bl0)-v(blb0)), min(-(v(bl1)-v(blb1)), min((v(bl2)-
 .meas tran flipped find v(flips) at=25.5n
 .meas tran errors param='wrong_row5 + wrong_row10 + flipped'
 
-* SAE to Q of column 0 in the first read
-.meas tran sae_to_q trig v(sae_t) val='vdd/2' rise=1 targ v(q0) val='vdd/2' fall=1
-.meas tran sae_to_q_ps param='1e12*sae_to_q'
 
 .end

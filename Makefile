@@ -41,7 +41,7 @@ build/rtl/harvest_cosim.vvp: rtl/harvest_cosim.sv rtl/harvest_sequencer.sv
 	iverilog -g2012 -s harvest_cosim -o $@ rtl/harvest_cosim.sv rtl/harvest_sequencer.sv
 
 # ------------------------------------------------------------------------------
-# Benches by hand
+# Benches outside CI
 # ------------------------------------------------------------------------------
 check-seed:
 	@echo "$(SEED)" | grep -Eq '^[1-9][0-9]*$$' || { echo "error: SEED must be a whole number of 1 or more, not '$(SEED)'" >&2; exit 2; }

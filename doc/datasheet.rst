@@ -15,15 +15,18 @@ SystemVerilog on the always-on supply.
 Features:
 
 - 256 raw start-up bits per harvest, shifted out as 16 words of 16 bits
-- estimated min-entropy of 0.0958 to 0.1240 bit per cell over every corner and
-  sample (schematic cells), with a drawn-cell lower bound of 0.0957 to 0.1240 bit
-- 950.6 ns at most from enable to the last latched bit at 100 MHz
-- 58.7 pJ at most per harvest at tt and 1.2 V, 13.7 nA gated standby at fast_hot
+- estimated min-entropy of 0.0934 to 0.1249 bit per cell over every corner and
+  sample (schematic cells at their decision rails), with a drawn-cell lower
+  bound of 0.0934 to 0.1249 bit
+- self-timed sense enable from a replica read path: 1.69 ns at most from
+  wordline to latched data, with a clocked half-cycle mode kept for test
+- 967.3 ns at most from enable to the last latched bit at 100 MHz
+- 71.5 pJ at most per harvest at tt and 1.2 V, 13.7 nA gated standby at fast_hot
 - erase before every gate-off, so no harvest sees the bits of the one before
 - drawn cell array (Magic, kit device generators), DRC clean and LVS matched
 - real-number SystemVerilog model with parameters from block simulations
 
-The figures of this list come from the CI run of commit 2a0e0b6 and are given
+The figures of this list come from the CI run of commit daf7855 and are given
 with their levels in section 6. Every entropy figure is an estimate from
 fixed-seed mismatch and ``.noise`` (section 7).
 
@@ -183,32 +186,32 @@ and 2, run before the array was redrawn): 84 ps at tt, 146 ps at slow_cold and
 6.1 Harvest
 ~~~~~~~~~~~
 
-The figures of this section come from the CI run of commit 2a0e0b6 (``.ci/run``
+The figures of this section come from the CI run of commit daf7855 (``.ci/run``
 on a clean clone, ``signoff run signoff/entropy_array.toml`` and ``signoff run
 signoff/array_core.toml``), at the corners of section 4. Harvests simulate the
 extracted array (Magic, capacitance only) with schematic periphery and the kit's
-n-well diode on each row's VDDC, with the clocked SAE. The minimum, typical (tt,
+n-well diode on each row's VDDC, with the self-timed sense enable. The minimum, typical (tt,
 sample 1) and maximum are taken over the six harvest runs unless the row says
 otherwise. They are given in the following table.
 
 =====================================  =======  =======  =======  ====  ================================  ==========================
 Parameter                              Min      Typ      Max      Unit  Level                             Limit
 =====================================  =======  =======  =======  ====  ================================  ==========================
-estimated min-entropy per cell         0.0958   0.1029   0.1240   bit   schematic cells, estimate         at least 0.08 (stretch)
-drawn-cell lower bound of the above    0.0957   0.1029   0.1240   bit   schematic cells and balance
+estimated min-entropy per cell         0.0934   0.1025   0.1249   bit   schematic cells, estimate         at least 0.08 (stretch)
+drawn-cell lower bound of the above    0.0934   0.1025   0.1249   bit   schematic cells and balance
                                                                         bench offsets, estimate
-entropy ratio against a plain 6T cell  1.028    1.028    1.126          schematic cells, estimate         at least 2 (out of reach)
-energy per harvest (tt only)           58.5     58.5     58.7     pJ    transistors                       at most 140
+entropy ratio against a plain 6T cell  1.008    1.024    1.134          schematic cells, estimate         at least 2 (out of reach)
+energy per harvest (tt only)           71.1     71.1     71.5     pJ    transistors                       at most 140
 gated standby (fast_hot only)                   13.7              nA    transistors                       at most 100
 bit, read errors and read flips        0        0        0              extracted array                   0
-ones among the 256 power-up bits       0.488    0.520    0.535          extracted array                   0.35 to 0.65
+ones among the 256 power-up bits       0.477    0.484    0.512          extracted array                   0.35 to 0.65
 largest systematic cell offset         0.035    0.052    0.133    mV    extracted array, nominal          at most 1
-largest q - qb at HOLD release         3.0      20.5     21.7     mV    extracted array                   at most 2 (open)
-stack drive move while deciding        1.80     1.80     2.47     mV    extracted array                   at most 5
-wake row current                       0.312    0.836    1.93     uA    schematic (model deck)            0.3 to 2
-stack bias settling from VDDA at 95 %  27.4     27.4     56.2     ns    extracted array                   at most 100
-stack bias current, full mode          0.024    0.024    0.218    uA    schematic (model deck)            at most 1
-VDDA charge time constant              3.48     5.57     11.81    ns    schematic (model deck)
+largest q - qb at HOLD release         3.5      19.0     21.2     mV    extracted array                   at most 2 (open)
+stack drive move while deciding        1.80     2.04     2.51     mV    extracted array                   at most 5
+wake row current                       0.444    1.01     2.18     uA    schematic (stack bench)           0.3 to 2 (open)
+stack bias settling from VDDA at 95 %  27.3     27.8     53.1     ns    extracted array                   at most 100
+stack bias current, full mode          0.034    0.034    0.280    uA    schematic (stack bench)           at most 1
+SLEEP to VDDA at 95 %                  11.5     18.3     37.2     ns    extracted array
 =====================================  =======  =======  =======  ====  ================================  ==========================
 
 The entropy rows are estimates over the six runs of the entropy bench, one for
@@ -221,31 +224,46 @@ corner), and its typical value is tt.
 
 The read timing of both modes of section 5.2 is given in the following table.
 The limits are those of the sign-off rows, which judge the self-timed mode. The
+self-timed figures come from the harvests of the CI run of commit daf7855. The
 clocked figures come from the harvests of the CI run of commit 2a0e0b6, whose
-sequencer had only that mode. The self-timed figures are left as [fill] until a
-run of the self-timed SAE.
+sequencer had only that mode and whose sense amplifier still drove its latch
+directly. The clocked mode of this tree is checked once at tt on the one-column
+bench (own rows read_clocked and read_clocked_flips, no wrong bit and no flipped
+cell in the CI run of commit daf7855).
 
 ===================================  ==========  =======  =======  =======  ====  ===============  ==========================
 Parameter                            Mode        Min      Typ      Max      Unit  Level            Limit
 ===================================  ==========  =======  =======  =======  ====  ===============  ==========================
-wordline to latched data, worst row  self-timed  [fill]   [fill]   [fill]   ns    extracted array  at most 6 (stretch 4)
+wordline to latched data, worst row  self-timed  0.55     0.88     1.69     ns    extracted array  at most 6 (stretch 4)
 wordline to latched data, worst row  clocked     4.96     4.96     5.05     ns    extracted array
-smallest bitline split at SAE        self-timed  [fill]   [fill]   [fill]   mV    extracted array
+wordline to sense enable             self-timed  0.35     0.57     1.09     ns    extracted array
+smallest bitline split at SAE        self-timed  505.6    577.7    607.8    mV    extracted array  at least 232 (own row)
 smallest bitline split at SAE        clocked     784.4    878.1    967.2    mV    extracted array
-enable to 256 latched bits           self-timed  [fill]   [fill]   [fill]   ns    extracted array  at most 1500
+enable to 256 latched bits           self-timed  965.8    966.3    967.3    ns    extracted array  at most 1500
 enable to 256 latched bits           clocked     950.23   950.33   950.60   ns    extracted array
 ===================================  ==========  =======  =======  =======  ====  ===============  ==========================
 
+The self-timed mode meets the 4 ns stretch figure at every corner and sample.
 The clocked mode meets the 6 ns limit by 0.95 ns and misses the 4 ns stretch
-figure, because its SAE waits half a clock cycle.
+figure, because its SAE waits half a clock cycle. The smallest split at the
+self-timed SAE is 10.9 offset sigmas of the sense amplifier, whose sigma is 35.1
+to 46.4 mV over the corners and two samples (32 amplifiers each, ``make
+sense-offset`` outside CI on commit 2e9f330). The limit of 232 mV is five of the
+largest sigma. The enable time is 10 ns longer than in the clocked run of commit
+2a0e0b6 because the wake now lasts 57 cycles, so the latest decision keeps 100 ns
+before release in every sample.
 
 7. Entropy Estimate and its Method
 ----------------------------------
 
 ngspice devices are silent in transient, so every entropy figure is an estimate
-from fixed-seed mismatch and ``.noise``. The entropy bench (benches/entropy.py)
-self-biases both halves of each of 256 cells at the settled wake bias and takes
-the trip offset of each cell as the left threshold minus the right one. A
+from fixed-seed mismatch and ``.noise``. The cells decide while their row rails
+charge after HOLD falls, not at the settled wake rails, so the entropy bench
+(benches/entropy.py) first runs a wake transient of the 16 by 16 array with its
+row stacks, stack bias, header and n-well diodes and takes the median VDDC and
+VSSC at which the cells decide. It then self-biases both halves of each of the
+same 256 cells on those rails and takes the trip offset of each cell as the left
+threshold minus the right one. A
 Gaussian is fitted to the 256 offsets. A ``.noise`` run of the centre cell gives
 the rms of the difference of the two half outputs from 1 MHz to 100 GHz. The
 probability of a one is the normal integral of offset over noise, and the
@@ -254,14 +272,19 @@ the tt run, sample 1, are shown against the noise below.
 
 .. image:: offsets_noise.png
 
-The estimate of the schematic cells is 0.0958 bit per cell at the worst corner
-(slow_cold, sample 1), 0.103 bit at tt and 0.114 bit at fast_hot (sample 1),
-against the stretch figure of at least 0.08 bit. Beside it the bench prints a
+The estimate of the schematic cells is 0.0934 bit per cell at the worst corner
+(slow_cold, sample 1), 0.103 bit at tt and 0.115 bit at fast_hot (sample 1),
+against the stretch figure of at least 0.08 bit (CI run of commit daf7855). The
+decision rails are 0.43 to 0.78 V of VDDC over the corners, below the settled
+wake rails of 0.80 to 1.00 V, and judged on the settled rails the ratio reads
+1.028 to 1.126 in the same run. ``make entropy-decision`` (outside CI on commit
+88d3f4c, doc/attempts/entropy_decision_rails.txt) found the two up to 4.6 %
+apart, so the decision rails are the ones judged. Beside it the bench prints a
 lower bound of the drawn-cell estimate: the same average with the fitted
 Gaussian moved away from zero by the largest cell offset plus the largest
 neighbour shift that the balance bench found on the extracted array at that
 corner (0.052, 0.133 and 0.035 mV at tt, slow_cold and fast_hot), which gives
-0.1029, 0.0957 and 0.1136 bit, also estimates. The fitted mean is itself the
+0.1025, 0.0934 and 0.1147 bit (sample 1), also estimates. The fitted mean is itself the
 mean of 256 samples, so the offset is applied in the direction that lowers the
 figure. The systematic offset is small against the mismatch, so bound and
 estimate agree within 0.1 %. Neither includes the split that each cell carries
@@ -319,10 +342,11 @@ III.A) in two ways.
 
 The specification asks for a mean estimated min-entropy of at least twice that
 of a plain 6T cell of equal area at the worst corner. The CI run of commit
-2a0e0b6 gives 1.028 (tt, sample 1), with a best figure of 1.126 (fast_hot,
-sample 2). The row stays printed as unmet and is out of reach by analysis and
+daf7855 gives 1.008 (slow_cold, sample 1), with a best figure of 1.134
+(fast_hot, sample 2). The row stays printed as unmet and is out of reach by analysis and
 three recorded attempts (Entropy Estimate of the Cell Arrays, sections 2 to 7),
-rerun by ``make entropy-attempts`` with the present cells and bias: the
+made by ``make entropy-attempts`` on commit c03acd7 with the present cells and
+bias and the bench at the settled wake rails: the
 first-cut sizes (1.028 to 1.118), the pair length doubled with the plain cell at
 the same lengths (0.992 to 1.063), and the wake row current swept from about
 0.6 uA to 0.03 uA (1.018 to 1.117). Each attempt's record is in doc/attempts/.
@@ -351,7 +375,7 @@ both diffusions on one rail, since the extraction would then give it the whole
 rail as a junction. With its row stacks the array measures 59.24 um by 80.05 um
 (4742 um2). The kit's DRC finds no error and LVS matches the schematic, and the
 project's own scripts check LU.b, LU.a and the wide-metal spacing rules. The
-results are in section 12. The array of the CI run of commit 2a0e0b6 is shown
+results are in section 12. The array of the CI run of commit daf7855 is shown
 below.
 
 .. image:: array_core_layout.png
@@ -366,14 +390,21 @@ thread, 100 MHz, 5 % derate). The routed block of the same run is shown below.
 
 model/entropy_array_model.sv is a real-number model of entropy_array with its
 ports. It charges VDDA through the header into the decap with its time constant,
-settles the wake bias from its preset, decides each cell from its offset and a
-fresh noise draw after its regeneration time, holds and releases the rails,
-reads each row with the wordline and SAE-to-Q delays, and integrates the supply
-charge of every phase and the gated current. Its parameters come from short
-block decks at the same corner and sample (model/params.py: header ramp and wake
-bias with 16 row stacks, one-column read, gated supply, offsets and noise). Each
-harvest's post script runs those decks with the models, seed and temperature of
-its own deck and runs the model with the sequencer RTL in Icarus.
+settles the wake bias from its preset, decides each cell after HOLD falls at a
+rail delay plus its regeneration time times the logarithm of swing over its
+offset and a fresh noise draw, holds and releases the rails, reads each row with
+the wordline delay and either the self-timed or the clocked sense enable and the
+SAE-to-Q delay, and integrates the supply charge of every phase and the gated
+current. A cell still undecided at STACK_FULL stops the model run with an error.
+Its parameters come from short block decks at the same corner and sample
+(model/params.py). The decks carry the macro's loads: the header ramp with every
+load of VDDA and the extracted wiring, the wake of one row with its n-well
+diode, dummies and wiring beside 15 loaded rows, the rail delay and regeneration
+fitted to 16 planted offsets, a one-column read through the row decoder and the
+sense-enable timer with VDDA through the header and the other 15 columns'
+current, the gated supply, and the offsets and noise. Each harvest's post script
+runs those decks with the models, seed and temperature of its own deck and runs
+the model with the sequencer RTL in Icarus.
 
 The sign-off row model_latency holds the model's harvest latency within 15 % of
 the transistors'. In the clocked sequence this row agrees by construction,
@@ -385,12 +416,28 @@ point for each corner and sample.
 
 .. image:: model_comparison.png
 
-In the CI run of commit 2a0e0b6 the latency agreed within 0.014 % to 0.038 %.
-The model's energy was 74.6 pJ against 58.5 pJ on the transistors at tt, sample
-1 (46.0 against 38.9 pJ at slow_cold and 134.7 against 94.9 pJ at fast_hot,
-sample 1), 17 % to 42 % over, and no row judges it yet. Wordline to data agreed
-within 0.5 % to 1.6 % and the bias settling within 0.3 % to 25 %. The model's
-block decks carry no n-well diode on VDDC and no dummy ring.
+The model is judged on what the clock does not set by five own rows, each its
+figure against the harvest's within 15 % at every corner and sample. Their worst
+errors in the CI run of commit daf7855 are given in the following table, with
+the model's and the harvest's figures of that run.
+
+===========================  ========  =====================  ========================  ===========
+Row                          Worst     Where                  Model / harvest there     Limit
+===========================  ========  =====================  ========================  ===========
+model_vdda_ramp              2.18 %    fast_hot, sample 1     11.81 / 11.55 ns          at most 15 %
+model_bias_settle_match      11.2 %    slow_cold, sample 2    47.19 / 53.11 ns          at most 15 %
+model_median_decision        4.50 %    slow_cold, sample 2    200.7 / 192.0 ns          at most 15 %
+model_energy                 2.64 %    fast_hot, sample 1     114.7 / 111.8 pJ          at most 15 %
+model_wl_to_data             12.3 %    slow_cold, sample 1    1.484 / 1.692 ns          at most 15 %
+model_latency                0.031 %   slow_cold, sample 1    967.01 / 967.31 ns        at most 15 %
+===========================  ========  =====================  ========================  ===========
+
+The bias settling at slow_cold is set by the mismatch of a 2 um series switch of
+the stack bias, which a block deck with the same seed draws differently from the
+harvest, so the decks bias on nominal devices and give the corner's expected
+value. Wordline to data is the model's most uncertain figure at slow_cold, where
+the harvest takes the slowest of 256 reads with mismatch and the model one
+nominal column.
 
 12. Verification
 ----------------
@@ -404,10 +451,11 @@ Check                       Bench                                              L
 harvest rows                whole macro with the sequencer RTL in d_cosim      extracted array
 entropy rows                entropy command bench                              schematic cells, estimate
 standby                     gated macro transient                              transistors
-array_read                  two rows of opposite patterns                      extracted array
+array_read, read_split      two rows of opposite patterns, self-timed read     extracted array
+read_clocked rows           one column read with the clocked sense enable      schematic cells
 DRC, LVS                    kit decks through signoff                          layout
-model_latency               harvest post: block decks and the model            model against transistors
-model parameter rows        model command bench                                schematic blocks
+model rows against harvest  harvest post: block decks and the model            model against transistors
+model parameter rows        model and stack command benches                    schematic blocks
 sequencer bench and reset   self-checking bench and reset test in Icarus       logic
 flow rows                   stock OpenROAD flow, slow and fast Liberty         logic
 balance rows                balance bench: offsets and neighbour shifts        extracted array, nominal
@@ -416,27 +464,29 @@ own rule scripts            LU.b, LU.a and wide-metal spacing on the GDS       l
 ==========================  =================================================  ==========================
 
 Only a last line of SIGNOFF PASS is signed off. The last line of each
-configuration in the CI run of commit 2a0e0b6 is given in the following table.
+configuration in the CI run of commit daf7855 is given in the following table.
 
 ============================  ============  ==================================================
 Configuration                 Last line     Rows left open
 ============================  ============  ==================================================
-signoff/entropy_array.toml    SIGNOFF OPEN  entropy_ratio (out of reach), hold_split
+signoff/entropy_array.toml    SIGNOFF OPEN  entropy_ratio (out of reach), hold_split,
+                                            model_row_current
 signoff/array_core.toml       SIGNOFF PASS  none
 ============================  ============  ==================================================
 
 The macro is therefore not signed off. Every open row is on the pending list
 (signoff/pending) with its figures.
 
-Seven faults are planted as patches applied to a copy: a header gate driver on
+Eight faults are planted as patches applied to a copy: a header gate driver on
 VDDA (fails standby), a tie loop that steps by the array width (fails the kit's
 DRC and, as a second fault, the own LU.b script), STACK_FULL's polarity swapped
-at stack_bias (fails the model bench's row current), a wake counter one bit too
-narrow (fails the sequencer bench), a cross-coupling strap of the bit cell
-started 0.2 um off its image (fails the balance bench's cell offset) and the
+at stack_bias (fails the stack bench's full-mode current), a wake counter one
+bit too narrow (fails the sequencer bench), a cross-coupling strap of the bit
+cell started 0.2 um off its image (fails the balance bench's cell offset), the
 upper half of one n-well tie's poly ring left out (fails the coupling bench's
-neighbour coupling).
+neighbour coupling) and the self-timed sense enable fired from WL_EN with its
+replica bypassed (fails array_read). The CI run of commit daf7855 caught each.
 
 The pictures of this datasheet are written by ``make datasheet`` from one
 finished sign-off run of the macro, which each names in its footer. The present
-ones come from the CI run of commit 2a0e0b6.
+ones come from the CI run of commit daf7855.

@@ -363,7 +363,70 @@ the order it was met. A failure that is still open is also in signoff/pending.
      - In the macro WL_EN reaches the wordline through the row decoder, 280 to
        450 ps, so such an enable fires before the wordline.
      - array_read drives WL_EN through the row decoder, as the macro does. The
-       planted bypass then latches 16 wrong bits at tt and slow_cold.
+       planted bypass then latched 16 wrong bits at tt and slow_cold with the
+       former latch, and at least one at every corner and sample of the CI
+       run of commit daf7855 with the isolated one.
+   * - With the replica bypassed, array_read gave no figure at all: the read
+       that latched the wrong bit never moved Q, so the measures timed on Q
+       found no edge (CI run of commit daf7855).
+     - The bench timed wordline to data on Q, which a wrong read leaves still.
+     - array_read times the amplifier's decision, when either output falls,
+       so every figure stands whatever the amplifier decides.
+   * - The wake transient of the entropy bench stopped at slow_cold in two
+       variants of the recorded attempts (outside CI): the 0.3 uA row found no
+       operating point, and with rshunt=1e12 the present design stopped with
+       'timestep too small' in the n-well diode.
+     - The cell nodes float while HOLD is high, and the kit's n-well diode is
+       stiff at slow_cold.
+     - rshunt=1e13 (about 0.1 pA) runs both. The 0.3 uA variant still ends
+       with a cell that does not decide within the window, so the attempt
+       records stand as made with the settled rails (signoff/pending).
+   * - The model's energy read 27 % high at tt (74.6 against 58.5 pJ, CI run
+       of commit 2a0e0b6).
+     - VDDA's charge was integrated until VDDA reached 99 % of VDD, which the
+       loaded header never reaches, so the feeds of the whole wake were
+       counted twice, and rows were billed their starting current for 400 ns.
+     - The ramp's charge less the feeds and rows, up to PRESET's fall, with
+       the hold-clamp current, one rail charge per row, the feeds in preset
+       and the lines' charge at STACK_FULL (2.64 % at worst in the CI run of
+       commit daf7855).
+   * - The model decided about ten times too early and had no VDDC rise.
+     - The wake deck's rail was 10 fF with no n-well diode, dummies or
+       wiring.
+     - The rows' real loads in the deck, 15 loaded rows beside the deciding
+       one, and a rail delay and regeneration time fitted to 16 planted
+       offsets (model_median_decision 4.50 % at worst, same run).
+   * - The model's bias settling at slow_cold missed the harvest by 16.6 % on
+       sample 1 (outside CI, on the records of the CI run of commit 2a0e0b6).
+     - A block deck draws the mismatch of the 2 um series switch differently
+       from the harvest at the same seed.
+     - The decks bias on nominal devices and give the corner's expected value
+       (11.2 % at worst in the CI run of commit daf7855).
+   * - The model's wordline to data read 19.6 % short at slow_cold (first CI
+       run of this landing, commit 0367271).
+     - The one-column read deck had an ideal VDDA, while the macro's VDDA
+       sags by about 90 mV as 16 columns read together, and the sense enable
+       drove one amplifier instead of 16.
+     - VDDA through the header and its decap with the other 15 columns'
+       current drawn from it, and 15 more amplifiers on the sense enable
+       (12.3 % at worst in the CI run of commit daf7855).
+   * - A new mismatch sample moved the last decision at slow_cold to 98.0 ns
+       before release (outside CI, on the merged tree).
+     - 55 wake cycles left 6.6 ns of margin in the sample drawn before.
+     - 57 wake cycles (118.0 ns at worst in the CI run of commit daf7855).
+   * - The STACK_FULL polarity fault was no longer caught: under it the
+       model bench stopped at its ramp deck and gave no figure, and its row
+       current row misses at fast_hot without the fault (first CI run of
+       this landing, commit 0367271).
+     - The ramp deck, added so that the model carries VDDA's real loads,
+       cannot find VDDA at 95 % when the stacks are on through the wake.
+     - The wake deck's currents run as a stack bench of their own, whose
+       full-mode current reads about 31 uA under the fault against 1 uA.
+   * - The flow stopped with warnings once the sequencer had its read-mode
+       ports (first CI run of this landing, commit 0367271).
+     - The SDC constrained neither test_clocked_sae nor sae_clocked.
+     - Both are constrained like the other ports (flow_slack_slow 0.297 ns in
+       the CI run of commit daf7855).
    * - make harvest, typ and corners exited 0 when the post script failed.
      - The recipes piped the post into grep, and make took grep's status.
      - Recipes run in bash with pipefail (tests/test_make.py plants a failing

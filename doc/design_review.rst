@@ -11,7 +11,7 @@ concrete cases by hand and ran no simulation. A second reading of the plan and
 the specification added five cases (S1 to S5). Every case is listed below with
 its fix and the run that covers it. A figure names the command and the corner
 that made it. A figure of an earlier state of the design also names the commit
-of its run, and the present state is that of the CI run of commit RUNX. Where
+of its run, and the present state is that of the CI run of commit daf7855. Where
 the run has not been made, the entry says so.
 
 2. Findings of the first review
@@ -470,8 +470,8 @@ tree, and their rows give what stands now.
        fitted from planted offsets on a wake deck with the rows' real loads.
        A model cell still undecided at STACK_FULL fails the model run.
        model_latency still agrees by construction in the clocked sequence.
-     - {{FIG:largest error of the five model rows}} in the CI run of commit
-       RUNX. tests/test_model.py runs the model with regeneration 100 times
+     - The largest error of the five model rows is 12.3 % (model_wl_to_data, slow_cold, sample 1) in the CI run of commit
+       daf7855. tests/test_model.py runs the model with regeneration 100 times
        slower and expects the run to fail on the undecided cells.
    * - E5
      - medium
@@ -497,10 +497,10 @@ tree, and their rows give what stands now.
    * - E7
      - medium
      - The documents disagreed with the run.
-     - The documents are brought to one run, the CI run of commit RUNX. The
+     - The documents are brought to one run, the CI run of commit daf7855. The
        pictures are written only by ``make datasheet``, which names the run
        in each footer.
-     - Reading each document against the CI run of commit RUNX.
+     - Reading each document against the CI run of commit daf7855.
    * - E8
      - low
      - cell_balance ranked raw aF and ignored neighbours; params.py, the APT
@@ -570,7 +570,7 @@ reading alone. The findings are listed in the table below.
        model has no VDDC rise.
      - The model gained the VDDC rise of E4, fitted on a wake deck that
        carries each deciding row's n-well diode, dummies and wiring.
-     - The five model rows of E4 in the CI run of commit RUNX.
+     - The five model rows of E4 in the CI run of commit daf7855.
    * - F5
      - medium
      - A bisection on the whole extracted array would take about 4
@@ -759,8 +759,8 @@ findings are listed in the table below, most severe first.
        measured offset sigmas of the sense amplifier are 232 mV.
      - Own rows read_split of both configurations (harvest and array_read)
        ask for at least 232 mV of split as the self-timed sense enable rises.
-     - {{FIG:smallest bitline split at SAE, harvest and array_read}} in the
-       CI run of commit RUNX.
+     - The smallest bitline split at SAE is 505.6 mV in the harvests and 729.2 mV in array_read in the
+       CI run of commit daf7855.
    * - K3
      - high
      - With SAE half a cycle after the wordline, wl_to_data stayed a figure
@@ -771,8 +771,8 @@ findings are listed in the table below, most severe first.
        drives 73 fF of MIM, and twelve replica cells discharge a 73 fF
        replica bitline into a detector. SAE_CLOCKED from the sequencer, taken
        only in idle, selects the clocked enable as a test mode.
-     - wl_to_data of {{FIG:wl_to_data range over corners and samples}} in
-       the CI run of commit RUNX, against the 4 ns stretch. The clocked mode
+     - wl_to_data of 0.55 to 1.692 ns in
+       the CI run of commit daf7855, against the 4 ns stretch. The clocked mode
        is kept by own rows read_clocked and read_clocked_flips at tt on the
        one-column bench.
    * - K4
@@ -782,8 +782,13 @@ findings are listed in the table below, most severe first.
        that bench drives the selects directly.
      - array_read drives WL_EN through the row decoder, as the macro does.
        The planted fault sae_replica_bypassed aims at array_read.
-     - With the fault, array_read latched 16 wrong bits at tt and slow_cold
-       in a run outside CI.
+     - With the fault and the sense amplifier that still drove its latch
+       directly, array_read latched 16 wrong bits at tt and slow_cold (outside
+       CI). With the isolated latch the amplifier regenerates while the
+       bitlines split, and column 0 of array_read read wrong at every corner
+       and sample of the CI run of commit daf7855, which caught the fault.
+       The bench now times the amplifier's decision rather than Q, so such a
+       read gives every figure (errors 1 at tt outside CI on commit 7f9c2ef).
    * - K5
      - medium
      - The entropy bench judged the noise-sensitive cell at the settled wake
@@ -815,5 +820,5 @@ findings are listed in the table below, most severe first.
        100 ns.
      - The wake is 57 cycles, which keeps 100 ns with 18 ns to spare.
      - decide_before_release gave
-       {{FIG:last decision before release, worst case}} in the CI run of
-       commit RUNX.
+       118.0 ns (slow_cold, sample 2) in the CI run of
+       commit daf7855.

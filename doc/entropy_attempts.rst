@@ -21,6 +21,16 @@ point, and the noise is the rms of v(out_left, out_right) of the centre cell
 probability p = Phi(offset / noise). The per-bit min-entropy -log2 max(p, 1 - p)
 is averaged over a Gaussian fitted to the 256 offsets.
 
+The figures and records of this page were made with the noise-sensitive cells
+at the settled wake rails. The bench now judges them at their decision rails,
+the median VDDC and VSSC at which the cells of a wake transient decide (0.43 to
+0.78 V of VDDC against 0.80 to 1.00 V settled in the CI run of commit daf7855),
+which moves the ratio by up to 4.6 % (doc/attempts/entropy_decision_rails.txt,
+``make entropy-decision`` on commit 88d3f4c). Rerun that way, ``make
+entropy-attempts`` stops at the 0.3 uA row of the third attempt at slow_cold,
+where a cell does not decide within the window of the wake transient, so the
+records stand as made on commit c03acd7.
+
 The plain cell is judged at its decision supply. A power-up transient of the
 plain array through sleep_header gives, for every cell, the VDDA at which
 \|Q - QB\| exceeds VDDA / 2 for good, and the median of these is the decision

@@ -2,8 +2,8 @@
 # ------------------------------------------------------------------------------
 # records_entropy.py : min-entropy and health-test cutoffs from bit records
 # ------------------------------------------------------------------------------
-"""Estimators of NIST SP 800-90B (Recommendation for the Entropy Sources Used
-for Random Bit Generation) applied to records of harvests.
+"""Estimators of Recommendation for the Entropy Sources Used for Random Bit
+Generation (sections 4.4 and 6.3.1) applied to records of harvests.
 
 A record holds one harvest a line as 16 words of 4 hex digits, row 0 first.
 Bit c of word r is the bit of cell (r, c).
@@ -254,7 +254,7 @@ def health(bits, claim):
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="SP 800-90B estimates and health-test cutoffs of a bit record")
+    parser = argparse.ArgumentParser(description="min-entropy estimates and health-test cutoffs of a bit record")
     parser.add_argument("records", type=Path, help="record of harvests, one line of 16 hex words each")
     parser.add_argument("--claim", type=float, help="claimed min-entropy per bit (default: cell_mcv_mean_bits)")
     arguments = parser.parse_args(argv)

@@ -225,7 +225,7 @@ def compared_errors(runs):
             for name, value in rows.items():
                 if name == "model_error_pct":
                     continue
-                label = name[len("model_"):-len("_pct")].replace("_", " ")
+                label = name[len("model_"):-len("_pct")].removesuffix("_error").replace("_", " ")
                 errors.setdefault(label, []).append((corner, sample, value))
     return errors
 
@@ -245,7 +245,7 @@ def model_against_transistors(runs, run, out):
     every = [value for points in errors.values() for _, _, value in points]
     axis.set_ylim(max(floor, min(every)) / 3, max([MODEL_LIMIT_PCT] + every) * 3)
     axis.set_xlim(-0.6, len(errors) - 0.4)
-    axis.set_xticks(range(len(errors)), list(errors), fontsize=8)
+    axis.set_xticks(range(len(errors)), [label.replace(" ", "\n", 1) for label in errors], fontsize=8)
     axis.set_ylabel("|model - transistors| / transistors (%)")
     axis.grid(axis="y", which="major", color="#dddddd", zorder=0)
     axis.set_title("Real-number model against the harvest on transistors (extracted array)", fontsize=9)

@@ -74,7 +74,7 @@ schematics.
 ![array_core layout](doc/array_core_layout.png)
 
 The picture is drawn by `make datasheet` (scripts/plot_layout.py) from the GDS of
-the CI run of commit 2a0e0b6.
+the CI run of commit daf7855.
 
 ## 2. Harvest sequence
 
@@ -122,7 +122,7 @@ estimates from fixed-seed mismatch and `.noise`, because ngspice devices are sil
 in transient.
 
 The run behind the tables of this section is `.ci/run` on a clean clone of this
-tree (commit 2a0e0b6, with the project's shared documents beside it, an empty HOME
+tree (commit daf7855, with the project's shared documents beside it, an empty HOME
 and CI=true), which calls `make test`. It ended with exit 0. It ran `signoff run
 signoff/entropy_array.toml` and `signoff run signoff/array_core.toml` side by side on
 8 cores, at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives)
@@ -133,181 +133,212 @@ n-well diode on each row's VDDC, which the extraction leaves out. The sign-off's
 tables label these netlists "schematic", although each run's cells.spice holds the
 extraction. Each figure is the worst of the runs that its row names. The macro's
 configuration ended with SIGNOFF OPEN, its open rows being entropy_ratio, recorded
-as out of reach, and hold_split, listed after three recorded attempts. The array's
-configuration ended with SIGNOFF PASS. Only SIGNOFF PASS is signed off.
+as out of reach, hold_split, listed after three recorded attempts, and
+model_row_current, listed with its figures. The array's configuration ended with
+SIGNOFF PASS. Only SIGNOFF PASS is signed off. The harvests read with the
+self-timed sense enable, the product mode.
 
 | row | figure | limit | corners | level | result |
 |---|---|---|---|---|---|
-| entropy_ratio | 1.028 (tt, sample 1), best 1.126 (fast_hot, sample 2) | at least 2 | all | schematic cells, estimate | missed, out of reach |
-| entropy_bits (stretch) | 0.0958 bit (slow_cold, sample 1) | at least 0.08 bit | all | schematic cells, estimate | met |
+| entropy_ratio | 1.008 (slow_cold, sample 1), best 1.134 (fast_hot, sample 2) | at least 2 | all | schematic cells at their decision rails, estimate | missed, out of reach |
+| entropy_bits (stretch) | 0.0934 bit (slow_cold, sample 1) | at least 0.08 bit | all | schematic cells, estimate | met |
 | harvest_typical | 0 bit errors | 0 | tt | extracted array | met |
 | harvest_corners | 0 bit errors | 0 | all | extracted array | met |
 | read_errors | 0 | 0 | all | extracted array, schematic periphery | met |
 | read_flips | 0 | 0 | all | extracted array, schematic periphery | met |
-| wl_to_data | 5.05 ns (slow_cold, sample 2) | at most 6 ns | all | extracted array | met |
-| wl_to_data_stretch | 5.05 ns (slow_cold, sample 2) | at most 4 ns | all | extracted array | missed (stretch) |
-| enable_to_data | 950.6 ns (slow_cold, sample 2) | at most 1500 ns | all | extracted array | met |
-| energy | 58.7 pJ (sample 2) | at most 140 pJ | tt | transistors, extracted array | met |
+| wl_to_data | 1.692 ns (slow_cold, sample 1); 0.88 ns at tt, 0.56 ns at fast_hot | at most 6 ns | all | extracted array | met |
+| wl_to_data_stretch | 1.692 ns (slow_cold, sample 1) | at most 4 ns | all | extracted array | met (stretch) |
+| enable_to_data | 967.3 ns (slow_cold, sample 1) | at most 1500 ns | all | extracted array | met |
+| energy | 71.5 pJ (sample 2) | at most 140 pJ | tt | transistors, extracted array | met |
 | standby | 13.7 nA | at most 100 nA | fast_hot | transistors, extracted array | met |
-| model_latency | 0.038 % (slow_cold, sample 2) | at most 15 % | all | model against transistors | met |
+| model_latency | 0.031 % (slow_cold, sample 1) | at most 15 % | all | model against transistors | met |
 | sequencer_bench | 0 failures | 0 | no corner | logic, Icarus | met |
 | sequencer_reset | 0 unknown outputs | 0 | no corner | logic, Icarus | met |
-| flow_slack_slow | 0.321 ns | at least 0 | slow Liberty, 5 % derate | routed block | met |
-| flow_slack_fast | 0.110 ns | at least 0 | fast Liberty, 5 % derate | routed block | met |
+| flow_slack_slow | 0.297 ns | at least 0 | slow Liberty, 5 % derate | routed block | met |
+| flow_slack_fast | 0.114 ns | at least 0 | fast Liberty, 5 % derate | routed block | met |
 | flow_violations | 0 | 0 | no corner | routed block | met |
 
+The self-timed sense enable fires 0.54 to 0.58 ns after the wordline at tt, 0.98
+to 1.09 ns at slow_cold and 0.35 to 0.38 ns at fast_hot, when the smallest bitline
+split of the 256 reads is 505.6 mV (slow_cold, sample 1) to 607.8 mV. The sense
+amplifier's offset sigma is 35.1 to 46.4 mV (the mismatch run of
+benches/sense_amp.sp below), so the split at SAE is at least 10.9 sigma. The
+replica adds about 13 pJ to a harvest at tt (71.1 pJ against 58.5 pJ with the
+clocked sense enable in the CI run of commit 2a0e0b6): its two MIMs charge and
+discharge in each of the 16 reads, and the sense enable's driver now sits on
+VDDA. The clocked mode is kept for test. The one-column bench
+(benches/read_column.sp, schematic cells) reads a stored one and a stored zero
+with it at tt without a wrong bit or a flipped cell (own rows read_clocked and
+read_clocked_flips, same run), and its harvests of the CI run of commit 2a0e0b6
+read 4.96 to 5.05 ns from wordline to data.
+
+The sense amplifier's offset comes from 32 amplifiers on one differential
+staircase in benches/sense_amp.sp, each amplifier's offset being the input at
+which its Q first rises. `make sense-offset` (outside CI on commit 2e9f330, whose
+sense amplifier is that of this tree) gives the figures in the following table.
+
+| corner | sample 1 sigma | sample 2 sigma | means |
+|---|---|---|---|
+| tt | 40.7 mV | 42.5 mV | -3.6 and 2.6 mV |
+| slow_cold | 35.1 mV | 36.3 mV | -2.1 and 4.5 mV |
+| fast_hot | 42.6 mV | 46.4 mV | -2.3 and 5.0 mV |
+
 The drawn array's own configuration (signoff/array_core.toml) judges the array
-alone in the same run. The kit's DRC found no error and LVS matched (1992 devices,
-53 ports). The balance bench (benches/balance.py) gives each cell's systematic
-power-up offset with nominal devices, as the differential gate offset that
-balances it, in mV at the cell, for all 256 cells at once. The coupling bench
-(benches/coupling.py) reads the extraction and sums the capacitance between a
-cell's q or qb and every node of another cell, and between q, qb and each net.
-Their rows are the project's own.
+alone in the same run. The kit's DRC found no error and LVS matched. The balance
+bench (benches/balance.py) gives each cell's systematic power-up offset with
+nominal devices, as the differential gate offset that balances it, in mV at the
+cell, for all 256 cells at once. The coupling bench (benches/coupling.py) reads
+the extraction and sums the capacitance between a cell's q or qb and every node of
+another cell, and between q, qb and each net. array_read reads two rows of
+opposite patterns through the row decoder and the self-timed sense enable. Its
+rows but array_read are the project's own.
 
 | row | figure | limit | result |
 |---|---|---|---|
 | array_read | 0 errors | 0 | met |
+| read_split (bitline split as the sense enable rises) | 729.2 mV (slow_cold, sample 1) | at least 232 mV | met |
 | cell_offset | 0.133 mV (slow_cold, edge column); 0.052 mV at tt, 0.035 mV at fast_hot | at most 1 mV | met |
 | neighbour_shift | under 0.001 mV at every corner | at most 0.3 mV | met |
 | neighbour_coupling | 0 aF (no capacitor between cells) | at most 0.5 aF | met |
 | pair_coupling_difference | 2.37 aF (q and qb to the wordlines of the rows above and below) | at most 5 aF | met |
 
-The poly ring around each n-well tie closed the gap through which neighbouring
-pull-up gates faced each other (2.85 aF, 0.44 mV of neighbour shift at fast_hot
-before). The largest offsets sit in the edge columns, next to the dummies. The
-project's own rule scripts (`make rules`, the same run) found no LU.b violation
-(worst distance to a substrate tie 11.46 um), no LU.a violation (worst distance to
-an n-well tie 1.71 um) and no wide-metal spacing violation. The largest junction
-in the extraction is 0.34 pm2, a row stack finger's own (tests/test_extraction.py).
+The largest offsets sit in the edge columns, next to the dummies. The project's own
+rule scripts (`make rules`, the same run) found no LU.b violation (worst distance
+to a substrate tie 11.46 um), no LU.a violation and no wide-metal spacing
+violation. The largest junction in the extraction is 0.34 pm2, a row stack
+finger's own (tests/test_extraction.py).
 
-The project's own rows of the harvest and of the model's block decks are listed in
-the following table, with the same run. The model rows simulate the schematic
-blocks.
+The project's own rows of the harvest, of the model against the harvest and of
+the model's block decks are listed in the following table, with the same run. The
+block-deck rows simulate the schematic blocks.
 
 | row | figure | limit | result |
 |---|---|---|---|
-| wl_wake (highest wordline through the wake) | 12.9 mV (fast_hot, sample 2) | at most 50 mV | met |
-| bias_settle (stack lines within 5 mV, from VDDA at 95 %) | 56.2 ns (slow_cold, sample 2) | at most 100 ns | met |
-| decide_before_release (last decision before STACK_FULL) | 106.6 ns (slow_cold, sample 2) | at least 100 ns | met |
-| decide_after_settle (first cell past 0.1 V after the bias settled, HOLD still high) | 155.3 ns (fast_hot, sample 2) | at least 100 ns | met |
-| hold_split (largest \|q - qb\| at HOLD release) | 21.7 mV (slow_cold, sample 1); 21.7 mV at tt, 4.5 mV at fast_hot | at most 2 mV | missed, listed after three attempts |
-| bias_during_decision (stack drives from HOLD's fall to the last decision) | 2.47 mV (slow_cold, sample 1) | at most 5 mV | met |
-| ones_fraction (ones among the 256 power-up bits) | 0.488 (fast_hot, sample 1) to 0.535 (slow_cold, sample 1) | 0.35 to 0.65 | met |
-| model_bias_settle (model block deck) | 53.8 ns (slow_cold, sample 1) | at most 100 ns | met |
-| model_full_current (model block deck) | 0.218 uA (slow_cold, sample 2) | at most 1 uA | met |
-| model_row_current (model block deck) | 0.312 uA (slow_cold, sample 2) to 1.93 uA (fast_hot, sample 1) | 0.3 to 2 uA | met |
+| wl_wake (highest wordline through the wake) | 14.4 mV (fast_hot, sample 2) | at most 50 mV | met |
+| bias_settle (stack lines within 5 mV, from VDDA at 95 %) | 53.1 ns (slow_cold, sample 2) | at most 100 ns | met |
+| decide_before_release (last decision before STACK_FULL) | 118.0 ns (slow_cold, sample 2) | at least 100 ns | met |
+| decide_after_settle (first cell past 0.1 V after the bias settled, HOLD still high) | 154.1 ns (fast_hot, sample 1) | at least 100 ns | met |
+| hold_split (largest \|q - qb\| at HOLD release) | 21.2 mV (tt, sample 2); 21.0 mV at slow_cold, 3.8 mV at fast_hot | at most 2 mV | missed, listed after three attempts |
+| bias_during_decision (stack drives from HOLD's fall to the last decision) | 2.51 mV (slow_cold, sample 2) | at most 5 mV | met |
+| ones_fraction (ones among the 256 power-up bits) | 0.477 (slow_cold, sample 2) to 0.512 | 0.35 to 0.65 | met |
+| read_split (bitline split as the sense enable rises, harvest) | 505.6 mV (slow_cold, sample 1) | at least 232 mV | met |
+| read_clocked, read_clocked_flips (one column, clocked sense enable) | 0 and 0 | 0 | met |
+| model_vdda_ramp (SLEEP to VDDA at 95 %, model against harvest) | 2.18 % (fast_hot, sample 1) | at most 15 % | met |
+| model_bias_settle_match (bias settling, model against harvest) | 11.2 % (slow_cold, sample 2) | at most 15 % | met |
+| model_median_decision (median decision after HOLD falls, model against harvest) | 4.50 % (slow_cold, sample 2) | at most 15 % | met |
+| model_energy (energy per harvest, model against harvest) | 2.64 % (fast_hot, sample 1) | at most 15 % | met |
+| model_wl_to_data (wordline to data, self-timed, model against harvest) | 12.3 % (slow_cold, sample 1) | at most 15 % | met |
+| model_bias_settle (model block deck) | 45.2 ns (slow_cold, sample 2) | at most 100 ns | met |
+| model_full_current (wake deck of the stack bench) | 0.280 uA (slow_cold, sample 2) | at most 1 uA | met |
+| model_row_current (wake deck of the stack bench) | 0.444 uA (slow_cold, sample 2) to 2.18 uA (fast_hot, sample 1) | 0.3 to 2 uA | missed at fast_hot, listed |
+
+The model's wake deck gives each deciding row its n-well diode, its dummies and
+its extracted wiring, as the harvest has them. Its row then reaches its first
+separation later at fast_hot, and the window from HOLD release to that separation
+holds more of the rail's charging current, so the row reads 2.02 to 2.18 uA there
+against 2 uA. The stack bias is unchanged, and no attempt at the row has been
+recorded.
 
 A cell has decided at the first time \|q - qb\| reaches 0.9 of its own row's
-VDDC - VSSC at that moment. Timed this way, the decisions in a row spread over
-43.5 to 46.1 ns at tt, 118.6 ns at slow_cold and 15.2 ns at fast_hot, beside
-separation spreads of 45.5 to 47.1, 120.8 and 16.6 ns, so the last decision of a
-row is a cell deciding, not the row's rails charging. The bitlines stay at VSS
-through the start and the wake, and the first precharge runs in release. The
-largest \|q - qb\| at HOLD release is still 20.5 to 21.7 mV at tt and slow_cold.
-It is no longer set by the bitlines but by the charge that each access device
+VDDC - VSSC at that moment. The largest \|q - qb\| at HOLD release is still 19.0
+to 21.2 mV at tt and slow_cold. It is set by the charge that each access device
 leaves on its floating node as it turns off when the wordlines fall in the
-discharge, in proportion to its own threshold. Nothing ties q to qb afterwards,
-and at tt and slow_cold the nodes leak together only over microseconds. Three
-recorded attempts (`make hold-split-attempts` outside CI on the tree of commit
-2a0e0b6, records in `doc/attempts/`) miss
-the 2 mV: the design with its clamped bitlines (20.5 to 21.7 mV at tt and
-slow_cold), every wordline at VDDA until one cycle before HOLD falls (12.9 to
-21.7 mV) and HOLD 200 ns longer (20.0 to 21.7 mV). This split acts on each cell as
-an offset of its own, of 6.8 to 7.5 mV rms at tt and slow_cold against 17 mV rms of
-trip offset, which the entropy estimate does not include.
+discharge, in proportion to its own threshold. Three recorded attempts (`make
+hold-split-attempts` outside CI on the tree of commit 2a0e0b6, records in
+`doc/attempts/`) miss the 2 mV: the design with its clamped bitlines (20.5 to 21.7
+mV at tt and slow_cold), every wordline at VDDA until one cycle before HOLD falls
+(12.9 to 21.7 mV) and HOLD 200 ns longer (20.0 to 21.7 mV). This split acts on
+each cell as an offset of its own, of 6.8 to 7.5 mV rms at tt and slow_cold
+against 17 mV rms of trip offset, which the entropy estimate does not include.
 
-The stack drives hold while the cells decide because the replicas are fed three
-and six times a row's former share (12 and 24 uA at tt), with about 0.5 pF of MIM
-on each line. With the former replicas the drives moved 5.7 mV at tt and 6.9 mV at
-fast_hot (harvests outside CI, seed 1), and the larger feeds raised the energy per
-harvest from 41.2 pJ to 58.5 pJ at tt, sample 1.
-
-The entropy bench prints, beside the schematic estimate, a lower bound of the
+The entropy bench judges the noise-sensitive cell on the rails where it decides.
+A wake transient of the array with its row stacks, bias, header and n-well diodes
+gives each corner's median VDDC and VSSC at the decisions, and the same 256 half
+pairs are then self-biased on those rails. On the settled wake rails the ratio
+read 1.028 to 1.126 in the same run (the bench prints both), and `make
+entropy-decision` (outside CI on commit 88d3f4c, doc/attempts/entropy_decision_rails.txt)
+found the two up to 4.6 % apart, more than the 2 % that would let the settled
+rails stand. Beside the schematic estimate the bench prints a lower bound of the
 drawn-cell estimate: the same average with the fitted Gaussian moved away from
 zero by the balance bench's largest cell offset plus its largest neighbour shift
 at that corner (benches/balance_offsets.toml, written by `make balance`). In the
-same run the schematic cells gave 0.0958 to 0.1240 bit and the bound 0.0957 to
-0.1240 bit, each at or below its schematic figure.
+same run the schematic cells gave 0.0934 to 0.1249 bit and the bound 0.0934 to
+0.1249 bit, each at or below its schematic figure.
 
 `make balance-check` plants +2 mV on the gates of cell xr7c7 in a copy of the
-extraction and runs the balance bench at tt. Run outside CI on the layout before
-the poly ring and with the former stack bias, it read 1.9905 mV at xr7c7 and
--0.0005 mV at both row neighbours. Run outside CI on this tree (2 minutes 29 s) it
-read 1.894 mV at xr7c7 and under 0.00001 mV at both neighbours, so it misses its
-own tolerance of 0.1 mV and exits with an error. The bench then read the cells
-45.5 ns after HOLD fell instead of 35 ns, and the 5 % shortfall has not been
-traced. The miss is listed in `signoff/pending`; it scales the cell offsets of
-the balance rows by the same 5 % at most, against limits 7 times larger.
+extraction and runs the balance bench at tt. Run outside CI on the tree of commit
+2a0e0b6 (2 minutes 29 s) it read 1.894 mV at xr7c7 and under 0.00001 mV at both
+neighbours, so it misses its own tolerance of 0.1 mV and exits with an error. The
+5 % shortfall has not been traced. The miss is listed in `signoff/pending`.
 
 The real-number model (model/entropy_array_model.sv, run with the sequencer RTL in
 Icarus) takes its parameters from short block decks at the harvest's own corner and
-sample (model/params.py). In the same run its harvest latency agreed with the
-transistors within 0.014 % to 0.038 %; this agreement holds by construction, since
-both count the sequencer's clock cycles. Its energy was 74.6 pJ against 58.5 pJ at
-tt, sample 1, and no row judges it yet. Long records come from the model only;
-`make records SEED=7 HARVESTS=4000` was last run with the first drawn cell (0.112
-bit per cell on average at tt by the most-common-value estimate of Recommendation
-for the Entropy Sources Used for Random Bit Generation, section 6.3.1).
+sample (model/params.py), which carry the macro's loads. In the same run its
+harvest latency agreed with the transistors within 0.005 % to 0.031 %. This
+agreement holds by construction in the clocked sequence, since both count the
+sequencer's clock cycles, so the model is judged by the five rows above on what
+the clock does not set. A model cell still undecided at STACK_FULL stops the
+model run with an error. Long records come from the model only; `make records
+SEED=7 HARVESTS=4000` was last run with the first drawn cell (0.112 bit per cell
+on average at tt by the most-common-value estimate of Recommendation for the
+Entropy Sources Used for Random Bit Generation, section 6.3.1).
 
-Seven faults are planted as patches on a copy, and the same run caught each: the
-header's gate driver on VDDA (standby, 243.7 uA), STACK_FULL's polarity swapped at
-stack_bias (the model bench's row current, 10.0 uA), the sequencer's phase counter
-one bit too narrow (the logic bench, 48 failures), the tie loop stepping by the
-array width (kit DRC and the own LU.b script), q's lower cross-coupling strap
-started 0.2 um further left than its image on the qb side (the balance bench's
-cell_offset, 1.28 to 6.54 mV against 1 mV) and the upper half of one n-well tie's
-poly ring left out (the coupling bench's neighbour_coupling, 1.35 aF against
-0.5 aF).
+Eight faults are planted as patches on a copy, and the same run caught each: the
+header's gate driver on VDDA (standby), STACK_FULL's polarity swapped at
+stack_bias (the stack bench's full-mode current, about 31 uA against 1 uA), the
+sequencer's phase counter one bit too narrow (the logic bench), the tie loop
+stepping by the array width (kit DRC and the own LU.b script), q's lower
+cross-coupling strap started 0.2 um further left than its image on the qb side
+(the balance bench's cell_offset, 1.28 to 6.54 mV against 1 mV), the upper half
+of one n-well tie's poly ring left out (the coupling bench's neighbour_coupling,
+1.35 aF against 0.5 aF) and the self-timed sense enable fired from WL_EN with
+its replica bypassed (array_read, in every run). The polarity fault was judged
+by the model bench's row current until that bench gained the ramp deck, which
+stops under the fault, and that row now misses at fast_hot without it.
 
 The datasheet is doc/datasheet.rst. Its curves come from the runs of the CI run
 above through `make datasheet` (scripts/datasheet_plots.py).
 
-The array's access time was measured by `make access` on the schematic read column
-with estimated loads, before the array was redrawn: the shortest wordline-to-SAE
-delay that reads a one and a zero in mismatch samples 1 and 2 with at least 100 mV
-of bitline split at SAE was 84 ps at tt, 146 ps at slow_cold and 52 ps at fast_hot.
-The harvest's wl_to_data of 5.0 ns is therefore set by the half clock cycle between
-the wordline and SAE. The 4 ns stretch needs a self-timed SAE.
-
-The remanence of the erase was measured by `make rewake` at tt, seed 1, with the
-clamped bitlines of this tree but before the stack bias and its discharge clamp
+The access sweep (`make access`) was last run on the schematic read column with
+estimated loads, before the array was redrawn and before the self-timed sense
+enable: the shortest wordline-to-SAE delay that read a one and a zero with at
+least 100 mV of split was 84 ps at tt, 146 ps at slow_cold and 52 ps at fast_hot.
+Its split criterion is now five measured offset sigmas, 232 mV, and it has not
+been rerun. The remanence of the erase was measured by `make rewake` at tt, seed
+1, on the tree of commit 2a0e0b6 before the stack bias and its discharge clamp
 took their final sizes: 0.0029 mV against 1 mV, no forced repeats and no cell
-whose wake depends on its previous state (16 minutes on one thread). The corner
-crossings (`make crossings`, Block Benches at the Corner Crossings) were rerun outside
-CI on commit c03acd7, whose circuits are those of commit 2a0e0b6, and every block met
-its budgets at every crossing.
+whose wake depends on its previous state. The corner crossings (`make crossings`,
+Block Benches at the Corner Crossings) were last run outside CI on commit c03acd7,
+whose circuits are those of commit 2a0e0b6, and every block met its budgets at
+every crossing; they have not been rerun with the self-timed read.
 
 The run times of the CI run are listed in the following table.
 
 | item | time |
 |---|---|
-| one harvest (six in parallel, one thread each) | 9.0 to 9.7 minutes of simulation and about 18 s of post script |
-| one run of the entropy bench | 76 to 83 s |
-| the macro's rows, all runs | 12.2 minutes of wall time (spec check) |
-| the macro's planted faults (3) | 47 s |
-| the array's rows (array reads, balance and coupling benches) | 10.5 minutes of wall time |
-| the array's planted faults (4) | 10.1 minutes (the strap fault reruns the balance bench at every corner) |
-| whole `.ci/run`, wall | 21.3 minutes (1,277 s) |
-| whole `.ci/run`, CPU (user and system) | 99.5 core-minutes (5,973 s) |
-| whole `.ci/run` of commit 5b240d4 (documents and pending changed), wall | 21.9 minutes (1,314 s), with the same figures |
-| whole `.ci/run` of commit 5b240d4, CPU (user and system) | 103.8 core-minutes (6,230 s) |
-| whole `.ci/run` of commit 9b319df (documents, figure printing and table layout changed), wall | 22.4 minutes (1,342 s), with the same figures |
-| whole `.ci/run` of commit 9b319df, CPU (user and system) | 102.3 core-minutes (6,136 s) |
+| one harvest (six in parallel, one thread each) | 10.4 to 11.6 minutes of simulation and 49 to 60 s of post script (block decks and model) |
+| one run of the entropy bench | about 130 to 150 s (wake transient, operating points and noise) |
+| the macro's rows, all runs | 15.6 minutes of wall time (spec check) |
+| the macro's planted faults (3) | 32 s |
+| the array's rows (array reads, balance and coupling benches) | 11.8 minutes of wall time |
+| the array's planted faults (5) | 11.0 minutes (the strap fault reruns the balance bench at every corner) |
+| whole `.ci/run` of commit daf7855, wall | 23.6 minutes (1,413 s) |
+| whole `.ci/run` of commit daf7855, CPU (user and system) | 133.5 core-minutes (8,012 s) |
 
 The whole run stays within the budget of about 150 core-minutes that keeps CI
-within 120 minutes on a machine of 2 cores. The CI run of the previous landing
-(commit 2c14fc8) took 32.2 minutes and 146.3 core-minutes. A profile of a slow_cold
-harvest put 39 % of its time in factoring the matrix and 70 % of its timepoints on
-the 100 ps step limit. KLU and a 200 ps limit took that harvest from 34.8 to 14.9
-minutes on the first drawn array with the same bits, errors, flips and latency and
-energy within 0.02 %. The array read and standby benches use KLU too.
+within 120 minutes on a machine of 2 cores. The CI run of commit 9b319df, before
+the self-timed read, the model's loaded decks and the entropy at the decision
+rails, took 22.4 minutes and 102.3 core-minutes.
 
 Rows that are not met are listed in `signoff/pending`, which CI prints. The entropy
-ratio is out of reach. Three recorded attempts (doc/entropy_attempts.rst, rerun by
-`make entropy-attempts` outside CI on the tree of commit 2a0e0b6) end between 0.992 and
-1.118 against 2, because trip offset and kT/C noise scale alike with device area
-and rail width. Each attempt's record is in `doc/attempts/`.
+ratio is out of reach. Three recorded attempts (doc/entropy_attempts.rst) end
+between 0.992 and 1.118 against 2, because trip offset and kT/C noise scale alike
+with device area and rail width. Each attempt's record is in `doc/attempts/`. The
+records were made by `make entropy-attempts` outside CI on commit c03acd7, with the
+entropy bench at the settled wake rails. Rerun with the bench at the decision
+rails, the target stops at attempt 3's 0.3 uA row at slow_cold, where a cell of
+the wake transient does not decide within its window, so the records stand as
+made then (listed in `signoff/pending`).
 
 ## 4. Setting up and running
 
@@ -358,6 +389,8 @@ run outside CI.
 | make rules | own LU.b, LU.a and wide-metal spacing scripts on the drawn array |
 | make balance CORNER=c | balance bench: each cell's systematic offset and neighbour shift in mV on the extraction, and the offsets table of the entropy bench |
 | make access | shortest wordline-to-SAE delay that reads, at every corner |
+| make sense-offset | offset sigma of 32 sense amplifiers at every corner, samples 1 and 2 |
+| make entropy-decision | the entropy ratio at the settled and at the decision rails, its record in doc/attempts/ |
 | make rewake CORNER=c SEED=n | remanence of the erase between two harvests |
 | make crossings | each block's shortest bench at the corner crossings, writes doc/crossings.rst |
 | make balance-check | the balance bench at tt on a copy of the extraction with +2 mV planted on the gates of cell xr7c7, its known answer |

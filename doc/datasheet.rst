@@ -485,7 +485,8 @@ bit too narrow (fails the sequencer bench), a cross-coupling strap of the bit
 cell started 0.2 um off its image (fails the balance bench's cell offset), the
 upper half of one n-well tie's poly ring left out (fails the coupling bench's
 neighbour coupling) and the self-timed sense enable fired from WL_EN with its
-replica bypassed (fails array_read). The CI run of commit daf7855 caught each.
+replica bypassed (fails array_read). The CI runs of commits daf7855 and 303da98
+caught each, the last with 15 to 16 wrong bits of array_read in every run.
 
 The pictures of this datasheet are written by ``make datasheet`` from one
 finished sign-off run of the macro, which each names in its footer. The present

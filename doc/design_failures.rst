@@ -371,7 +371,8 @@ the order it was met. A failure that is still open is also in signoff/pending.
        found no edge (CI run of commit daf7855).
      - The bench timed wordline to data on Q, which a wrong read leaves still.
      - array_read times the amplifier's decision, when either output falls,
-       so every figure stands whatever the amplifier decides.
+       so every figure stands whatever the amplifier decides (15 to 16 wrong
+       bits in each run under the fault in the CI run of commit 303da98).
    * - The wake transient of the entropy bench stopped at slow_cold in two
        variants of the recorded attempts (outside CI): the 0.3 uA row found no
        operating point, and with rshunt=1e12 the present design stopped with

@@ -788,7 +788,8 @@ findings are listed in the table below, most severe first.
        bitlines split, and column 0 of array_read read wrong at every corner
        and sample of the CI run of commit daf7855, which caught the fault.
        The bench now times the amplifier's decision rather than Q, so such a
-       read gives every figure (errors 1 at tt outside CI on commit 7f9c2ef).
+       read gives every figure: 15 to 16 wrong bits in each of the six runs
+       of the CI run of commit 303da98.
    * - K5
      - medium
      - The entropy bench judged the noise-sensitive cell at the settled wake

@@ -285,14 +285,19 @@ Entropy Sources Used for Random Bit Generation, section 6.3.1).
 
 Eight faults are planted as patches on a copy, and the same run caught each: the
 header's gate driver on VDDA (standby), STACK_FULL's polarity swapped at
-stack_bias (the stack bench's full-mode current, about 31 uA against 1 uA), the
+stack_bias (the stack bench's full-mode current against 1 uA), the
 sequencer's phase counter one bit too narrow (the logic bench), the tie loop
 stepping by the array width (kit DRC and the own LU.b script), q's lower
 cross-coupling strap started 0.2 um further left than its image on the qb side
 (the balance bench's cell_offset, 1.28 to 6.54 mV against 1 mV), the upper half
 of one n-well tie's poly ring left out (the coupling bench's neighbour_coupling,
 1.35 aF against 0.5 aF) and the self-timed sense enable fired from WL_EN with
-its replica bypassed (array_read, in every run). The polarity fault was judged
+its replica bypassed (array_read, 15 to 16 wrong bits in each of its six runs in
+the CI run of commit 303da98, whose array_read times the amplifier's decision;
+in the CI run of commit daf7855 the bench, which then timed Q, gave no figure at
+all under this fault). The polarity fault read 18.4 to 59.1 uA of full-mode
+current in the CI run of commit 303da98, the header fault 243.7 uA of standby
+and the counter fault 50 failures of the logic bench. The polarity fault was judged
 by the model bench's row current until that bench gained the ramp deck, which
 stops under the fault, and that row now misses at fast_hot without it.
 
@@ -324,6 +329,8 @@ The run times of the CI run are listed in the following table.
 | the array's planted faults (5) | 11.0 minutes (the strap fault reruns the balance bench at every corner) |
 | whole `.ci/run` of commit daf7855, wall | 23.6 minutes (1,413 s) |
 | whole `.ci/run` of commit daf7855, CPU (user and system) | 133.5 core-minutes (8,012 s) |
+| whole `.ci/run` of commit 303da98 (array_read's timing of the decision, documents), wall | 23.4 minutes (1,403 s), with the same figures |
+| whole `.ci/run` of commit 303da98, CPU (user and system) | 134.2 core-minutes (8,054 s) |
 
 The whole run stays within the budget of about 150 core-minutes that keeps CI
 within 120 minutes on a machine of 2 cores. The CI run of commit 9b319df, before

@@ -135,8 +135,11 @@ extraction. Each figure is the worst of the runs that its row names. The macro's
 configuration ended with SIGNOFF OPEN, its open rows being entropy_ratio, recorded
 as out of reach, hold_split, listed after three recorded attempts, and
 model_row_current, listed with its figures. The array's configuration ended with
-SIGNOFF PASS. Only SIGNOFF PASS is signed off. The harvests read with the
-self-timed sense enable, the product mode.
+SIGNOFF PASS, and `signoff run signoff/array_core.toml --release` (outside CI
+on commit b945c64) ended with SIGNOFF PASS too. Only SIGNOFF PASS is signed off.
+The macro's configuration has not been run with --release, which would leave its
+three open rows. The harvests read with the self-timed sense enable, the product
+mode.
 
 | row | figure | limit | corners | level | result |
 |---|---|---|---|---|---|

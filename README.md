@@ -334,6 +334,8 @@ The run times of the CI run are listed in the following table.
 | whole `.ci/run` of commit daf7855, CPU (user and system) | 133.5 core-minutes (8,012 s) |
 | whole `.ci/run` of commit 303da98 (array_read's timing of the decision, documents), wall | 23.4 minutes (1,403 s), with the same figures |
 | whole `.ci/run` of commit 303da98, CPU (user and system) | 134.2 core-minutes (8,054 s) |
+| whole `.ci/run` of commit 60a4919 (documents only changed), wall | 22.2 minutes (1,335 s), with the same verdicts and all faults caught |
+| whole `.ci/run` of commit 60a4919, CPU (user and system) | 128.2 core-minutes (7,694 s) |
 
 The whole run stays within the budget of about 150 core-minutes that keeps CI
 within 120 minutes on a machine of 2 cores. The CI run of commit 9b319df, before
